@@ -1,0 +1,39 @@
+# Rowtick: build, tests and sign-off
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all cosim test unit rtl-test signoff channel clean
+
+all: cosim
+
+cosim: build/sar_ctrl_cosim
+
+build/sar_ctrl_cosim: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+
+build/tb_sar_ctrl: tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+
+# the README's test command
+test: unit rtl-test signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test: build/tb_sar_ctrl
+	vvp -n build/tb_sar_ctrl
+
+signoff: all
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+# one whole-channel run at a corner, while designing
+channel: all
+	signoff sim signoff/rowtick.toml channel --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement, trim and bench helpers for the Rowtick channel."""

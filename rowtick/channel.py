@@ -1,0 +1,158 @@
+"""Whole-channel transistor runs for the command benches.
+
+A run is one ngspice transient of the top level with the logic co-simulated,
+holding a sequence of conversions, one every 15 clock periods.
+"""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .measure import conversions
+from .waves import SimulationError, check_log, read_wrdata
+
+PERIOD = 31.25e-9
+FIRST_EDGE = 10e-9
+SLOT = 15
+FIRST_ARM = 2
+EDGE = 0.2e-9
+CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
+OUTPUTS = ["done", "no_event", "saturated"] + CODE_BITS
+
+MODES = {"measure": (0, 0), "zero": (0, 1), "full": (1, 0)}
+
+
+@dataclass
+class Request:
+    mode: str
+    interval: float = 0.0
+
+
+def rising(k):
+    return FIRST_EDGE + k * PERIOD
+
+
+def falling(k):
+    return rising(k) + PERIOD / 2
+
+
+def pwl(points):
+    return " ".join(f"{t * 1e9:.4f}n {v:.4g}" for t, v in points)
+
+
+def pulse_points(points, level, start, stop):
+    points += [(start, 0), (start + EDGE, level), (stop, level), (stop + EDGE, 0)]
+
+
+def stimulus(requests, trim, vdda, vddd):
+    """Sources for a sequence of conversions; returns deck text and stop time."""
+    start, event, mode1, mode0 = [(0, 0)], [(0, 0)], [], []
+    for slot, request in enumerate(requests):
+        arm = FIRST_ARM + SLOT * slot
+        bit1, bit0 = MODES[request.mode]
+        t_mode = rising(arm - 3)
+        mode1 += [(t_mode, vddd * bit1)]
+        mode0 += [(t_mode, vddd * bit0)]
+        if request.mode == "measure":
+            t_event = rising(arm + 3) - request.interval
+            pulse_points(event, vdda, t_event, t_event + 5e-9)
+            pulse_points(start, vddd, falling(arm) - 8e-9, rising(arm + 3) + 20e-9)
+        else:
+            pulse_points(start, vddd, falling(arm) - 8e-9, falling(arm) + 8e-9)
+    stop = rising(FIRST_ARM + SLOT * len(requests) + 1)
+
+    def held(changes):
+        points, previous = [(0, changes[0][1])], changes[0][1]
+        for t, value in changes[1:]:
+            if value != previous:
+                points += [(t, previous), (t + EDGE, value)]
+                previous = value
+        return pwl(points)
+
+    trim_lines = "\n".join(
+        f"vt{bit} trim{bit} 0 {vddd * ((trim >> bit) & 1):.4g}" for bit in range(5))
+    text = f"""
+vsa vdda_s 0 {vdda}
+rsa vdda_s vdda 0.5
+csa vdda 0 100p
+vsd vddd_s 0 {vddd}
+rsd vddd_s vddd 0.5
+csd vddd 0 100p
+vrp vrefp_s 0 2.29
+rrp vrefp_s vrefp 10
+crp vrefp 0 100p
+vrn vrefn_s 0 0.45
+rrn vrefn_s vrefn 10
+crn vrefn 0 100p
+vcm vcm_s 0 1.3227
+rcm vcm_s vcm 1k
+ccm vcm 0 10p
+iiref 0 iref 10u
+riref iref 0 20meg
+vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n 15.425n 31.25n)
+rclk clk_s clk 50
+vev ev_s 0 pwl({pwl(event)})
+rev ev_s event 50
+ven en_s 0 {vddd}
+ren en_s en 1k
+vrst rst_s 0 pwl(0 0 30n 0 30.2n {vddd})
+rrst rst_s rst_n 1k
+vstart st_s 0 pwl({pwl(start)})
+rstart st_s start 1k
+vm1 m1_s 0 pwl({held(mode1)})
+rm1 m1_s mode1 1k
+vm0 m0_s 0 pwl({held(mode0)})
+rm0 m0_s mode0 1k
+{trim_lines}
+xdut vdda vddd 0 iref vrefp vrefn vcm clk event en rst_n start mode1 mode0
++ trim4 trim3 trim2 trim1 trim0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ done no_event saturated rowtick
+cdone done 0 10f
+cnoev no_event 0 10f
+csat saturated 0 10f
+"""
+    return text, stop
+
+
+def deck(requests, trim, vdda, vddd, header, netlist, root, name):
+    body, stop = stimulus(requests, trim, vdda, vddd)
+    top = "\n".join(Path(root, part).read_text() for part in ("analog/rowtick.spice", "rtl/sar_ctrl.spice"))
+    top = top.replace("$ROOT", str(root))
+    saved = " ".join(f"v({node})" for node in OUTPUTS)
+    return f"""* Rowtick channel run {name}
+.include {header}
+.include {netlist}
+{top}
+.option method=gear reltol=1e-4
+{body}
+.tran 0.1n {stop * 1e9:.3f}n
+.control
+save {saved}
+run
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
+
+
+def run(requests, trim, vdda, vddd, name, workdir=None):
+    """Simulate a sequence of conversions and return their results in order."""
+    workdir = Path(workdir or os.environ["SIGNOFF_DIR"])
+    root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
+    text = deck(requests, trim, vdda, vddd, os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], root, name)
+    (workdir / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {name}")
+    check_log(log, name)
+    time, waves = read_wrdata(workdir / f"{name}.txt", OUTPUTS)
+    found = conversions(time, waves["done"], waves["no_event"], waves["saturated"],
+                        [waves[bit] for bit in CODE_BITS], vddd / 2)
+    if len(found) != len(requests):
+        raise SimulationError(f"{name}: {len(found)} conversions finished, {len(requests)} asked for")
+    return found

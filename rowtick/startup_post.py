@@ -1,0 +1,46 @@
+"""Start-up time, and whether the cell starts at the current its trim code asks for."""
+
+import os
+import sys
+from pathlib import Path
+
+from .measure import settle_time
+from .waves import SimulationError, parse_figures, read_wrdata, require
+
+ENABLE = 10e-9
+TOLERANCE = 1e-3
+CODE = 16
+IREF, PIN_RESISTANCE, RATIO = 10e-6, 20e6, 15
+
+
+def intended_current(code, pin_voltage):
+    """Cell current that the trim law gives for the current that enters the pin."""
+    return (IREF - pin_voltage / PIN_RESISTANCE) * RATIO * (0.88 + code * 0.24 / 31)
+
+
+def figures(run_dir):
+    run_dir = Path(run_dir)
+    time, waves = read_wrdata(run_dir / "startup_out.txt", ["current"])
+    current = waves["current"]
+    pin = require(parse_figures((run_dir / "run.log").read_text()), "pin_v")
+    intended = intended_current(CODE, pin)
+    final = current[-1]
+    return {
+        "settle_ns": settle_time(time, current, ENABLE, TOLERANCE) * 1e9,
+        "final_current_ua": final * 1e6,
+        "current_error_pct": (final / intended - 1) * 100,
+    }
+
+
+def main():
+    try:
+        for name, value in figures(os.environ["SIGNOFF_DIR"]).items():
+            print(f"{name} = {value:.6g}")
+    except (SimulationError, KeyError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""Trim bench: the production procedure on the whole channel, then a 15 ns conversion."""
+
+import os
+import sys
+
+from . import channel
+from .trim import Point, scaled_interval, trim
+from .waves import SimulationError
+
+INTERVAL = 15e-9
+
+
+class Channel:
+    """Conversions on transistors at one supply; each call is one simulation."""
+
+    def __init__(self, vdda, vddd, label):
+        self.vdda, self.vddd, self.label = vdda, vddd, label
+        self.interval = {}
+
+    def measure(self, code):
+        requests = [channel.Request("zero"), channel.Request("full"),
+                    channel.Request("measure", INTERVAL)]
+        zero, full, interval = channel.run(requests, code, self.vdda, self.vddd,
+                                           f"{self.label}_code{code}")
+        for name, result in (("zero", zero), ("full", full), ("15 ns", interval)):
+            if result.saturated or result.no_event:
+                raise SimulationError(f"the {name} conversion at code {code} failed "
+                                      f"(saturated {result.saturated}, no_event {result.no_event})")
+        self.interval[code] = interval.code
+        return Point(code, zero.code, full.code)
+
+
+def figures(vdda, vddd):
+    bench = Channel(vdda, vddd, "trim")
+    result = trim(bench.measure)
+    final = result.final
+    return {
+        "zero_code": result.zero_before,
+        "span_before_codes": result.span_before,
+        "trim_code": final.code,
+        "span_codes": final.span,
+        "interval_15ns_codes": round(scaled_interval(bench.interval[final.code], final.zero, final.span), 2),
+        "simulations": result.runs,
+    }
+
+
+def main():
+    try:
+        for name, value in figures(float(os.environ["SIGNOFF_VDD"]),
+                                   float(os.environ["SIGNOFF_VDDD"])).items():
+            print(f"{name} = {value}")
+    except (SimulationError, KeyError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""Reading what ngspice writes: wrdata tables and printed figures."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    """A simulator output is missing, garbled or reports a failure."""
+
+
+def read_wrdata(path, names):
+    """Return (time, {name: values}) from an ngspice wrdata file.
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2n columns. Every row must be complete and numeric.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such simulator output")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * len(names):
+            raise SimulationError(
+                f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise SimulationError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: values that are not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+
+FATAL = ("error", "mismatched xspice/co-simulator", "timestep too small",
+         "unable to open input file", "simulation interrupted")
+
+
+def parse_figures(text):
+    """Every 'name = number' line of a log, the last value of each name."""
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        figures[name] = float(value)
+    return figures
+
+
+def check_log(text, source="ngspice"):
+    """Raise on any line that reports a failed or dead simulation."""
+    for line in text.splitlines():
+        lower = line.lower()
+        if lower.startswith("warning: can't find init file"):
+            continue
+        for mark in FATAL:
+            if mark in lower and "no error" not in lower:
+                raise SimulationError(f"{source}: {line.strip()}")
+
+
+def require(figures, name):
+    value = figures.get(name)
+    if value is None or not math.isfinite(value):
+        raise SimulationError(f"the simulation printed no value for {name}")
+    return value

@@ -1,0 +1,422 @@
+// Self-checking testbench for sar_ctrl with behavioural window and comparator
+`timescale 1ns / 1ps
+
+module tb_sar_ctrl;
+
+    localparam real PERIOD = 31.25;
+    localparam real LSB = PERIOD / 900.0;
+    localparam real STOP_EXCESS = 0.3;
+    localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
+    localparam logic [1:0] MEASURE = 2'd0;
+    localparam logic [1:0] ZERO = 2'd1;
+    localparam logic [1:0] FULL = 2'd2;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    int conversions = 0;
+
+    // stimulus
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       start;
+    logic [1:0] mode;
+    logic       event_in = 1'b0;
+    logic       stop_broken = 1'b0;
+
+    // window and comparator
+    logic opened, closed, clk_late;
+    logic comp = 1'b0;
+    int   charge = 0;
+    int   charge_offset = 0;
+    real  t_open = 0.0;
+    real  window = 0.0;
+    int   strobes = 0;
+
+    // outputs
+    logic       arm, sel_clk, stop_en, win_rst, cmp_en;
+    logic [9:0] bot, code;
+    logic       done, no_event, saturated;
+
+    wire [27:0] all_outputs = {arm, sel_clk, stop_en, win_rst, cmp_en, bot, code, done, no_event, saturated};
+
+    sar_ctrl dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .mode     (mode),
+        .comp     (comp),
+        .closed   (closed),
+        .arm      (arm),
+        .sel_clk  (sel_clk),
+        .stop_en  (stop_en),
+        .win_rst  (win_rst),
+        .cmp_en   (cmp_en),
+        .bot      (bot),
+        .code     (code),
+        .done     (done),
+        .no_event (no_event),
+        .saturated(saturated)
+    );
+
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    // Window: the start latch takes arm on the selected edge, and the stop
+    // latch, enabled by the start latch, is set by the clock through the
+    // slower stop path.
+    wire start_source = sel_clk ? clk : event_in;
+    assign #(STOP_EXCESS) clk_late = clk;
+
+    always @(posedge start_source or posedge win_rst)
+        if (win_rst) opened <= 1'b0;
+        else if (arm) opened <= 1'b1;
+
+    always @(posedge clk_late or posedge win_rst)
+        if (win_rst) closed <= 1'b0;
+        else if (stop_en && opened && !stop_broken) closed <= 1'b1;
+
+    always @(posedge opened) t_open = $realtime;
+
+    always @(posedge closed) begin
+        window = $realtime - t_open;
+        charge = charge_offset + lsb_count(window);
+    end
+
+    // The comparator says 1 when Q + 9.5 exceeds 1023 minus the register, so the
+    // search ends near code Q + 10.
+    always @(posedge clk) begin
+        if (cmp_en === 1'b1) begin
+            strobes = strobes + 1;
+            if (closed !== 1'b1 || win_rst !== 1'b0)
+                fail("comparator strobed while the window is not closed");
+            comp <= (2 * charge + 19 > 2 * (1023 - int'(bot)));
+        end
+    end
+
+    // Unknown outputs are counted on every change and at both clock edges.
+    logic watch_unknown = 1'b0;
+
+    always @(all_outputs)
+        if (watch_unknown && $isunknown(all_outputs)) count_unknown();
+
+    always @(clk)
+        if (watch_unknown) #0.5 if ($isunknown(all_outputs)) count_unknown();
+
+    // The monitor expects done on the tenth decision edge of a search, with the
+    // window and array back in reset as it rises.
+    int   edge_count = 0;
+    int   search_edge = -1;
+    logic cmp_en_before = 1'b0;
+    logic done_before = 1'b0;
+
+    always @(negedge clk) begin
+        #1;
+        edge_count = edge_count + 1;
+        if (rst_n !== 1'b1) begin
+            search_edge = -1;
+        end else begin
+            if (cmp_en === 1'b1 && cmp_en_before !== 1'b1)
+                search_edge = edge_count;
+            if (cmp_en === 1'b1 && arm !== 1'b0)
+                fail("arm high during the search");
+            if (done === 1'b1 && done_before !== 1'b1) begin
+                if (no_event !== 1'b1 && edge_count != search_edge + 10)
+                    fail($sformatf("done %0d edges after the search began", edge_count - search_edge));
+                if (win_rst !== 1'b1 || arm !== 1'b0 || cmp_en !== 1'b0 || stop_en !== 1'b0 || bot !== MID_SCALE)
+                    fail("window and array not back in reset as done rose");
+            end
+        end
+        cmp_en_before = cmp_en;
+        done_before = done;
+    end
+
+    function automatic int lsb_count(input real duration);
+        return $rtoi(duration / LSB + 0.5);
+    endfunction
+
+    function automatic int expected_code(input int q);
+        if (q + 10 < 0) return 0;
+        if (q + 10 > 1023) return 1023;
+        return q + 10;
+    endfunction
+
+    task automatic fail(input string message);
+        failures = failures + 1;
+        $display("FAIL at %0.3f ns: %s", $realtime, message);
+    endtask
+
+    task automatic count_unknown();
+        unknown_outputs = unknown_outputs + 1;
+        $display("FAIL at %0.3f ns: unknown output %b", $realtime, all_outputs);
+    endtask
+
+    task automatic expect_bit(input string name, input logic actual, input logic wanted);
+        if (actual !== wanted) fail($sformatf("%s is %b, expected %b", name, actual, wanted));
+    endtask
+
+    task automatic expect_int(input string name, input int actual, input int wanted);
+        if (actual != wanted) fail($sformatf("%s is %0d, expected %0d", name, actual, wanted));
+    endtask
+
+    task automatic expect_window(input real wanted);
+        if (window < wanted - 0.002 || window > wanted + 0.002)
+            fail($sformatf("window %0.3f ns, expected %0.3f ns", window, wanted));
+    endtask
+
+    task automatic expect_idle();
+        expect_bit("win_rst", win_rst, 1'b1);
+        expect_bit("arm", arm, 1'b0);
+        expect_bit("stop_en", stop_en, 1'b0);
+        expect_bit("cmp_en", cmp_en, 1'b0);
+        if (bot !== MID_SCALE) fail($sformatf("bot is %b in idle", bot));
+    endtask
+
+    task automatic expect_result(input int q);
+        int wanted;
+        wanted = expected_code(q);
+        conversions = conversions + 1;
+        expect_bit("done", done, 1'b1);
+        expect_bit("no_event", no_event, 1'b0);
+        expect_int("code", int'(code), wanted);
+        expect_bit("saturated", saturated, wanted == 0 || wanted == 1023);
+        expect_int("strobes", strobes, 10);
+    endtask
+
+    task automatic expect_no_event(input logic [9:0] previous_code);
+        conversions = conversions + 1;
+        expect_bit("done", done, 1'b1);
+        expect_bit("no_event", no_event, 1'b1);
+        expect_bit("saturated", saturated, 1'b0);
+        expect_int("strobes", strobes, 0);
+        if (code !== previous_code) fail("code changed in a conversion with no event");
+    endtask
+
+    // Counts falling edges until done rises (sampled 1 ns after each edge).
+    task automatic wait_done(output int edges);
+        edges = -1;
+        for (int index = 1; index <= 40; index++) begin
+            @(negedge clk);
+            #1;
+            if (done === 1'b1) begin
+                edges = index;
+                break;
+            end
+        end
+        if (edges < 0) fail("done never rose");
+    endtask
+
+    // Sets the mode one edge ahead of start, then returns just after the
+    // arming edge with start still high.
+    task automatic arm_conversion(input logic [1:0] conversion_mode);
+        @(negedge clk);
+        #2;
+        mode = conversion_mode;
+        @(negedge clk);
+        #2;
+        strobes = 0;
+        start = 1'b1;
+        @(negedge clk);
+        #1;
+        expect_bit("done", done, 1'b0);
+        expect_bit("no_event", no_event, 1'b0);
+        expect_bit("saturated", saturated, 1'b0);
+        expect_bit("win_rst", win_rst, 1'b0);
+        expect_bit("arm", arm, 1'b1);
+        expect_bit("sel_clk", sel_clk, conversion_mode != MEASURE);
+        expect_bit("stop_en", stop_en, !conversion_mode[1]);
+    endtask
+
+    task automatic clocked_conversion(input logic [1:0] conversion_mode, input int q);
+        real  duration;
+        int   edges;
+        logic [9:0] result;
+        duration = conversion_mode[1] ? PERIOD + STOP_EXCESS : STOP_EXCESS;
+        charge_offset = q - lsb_count(duration);
+        arm_conversion(conversion_mode);
+        start = 1'b0;
+        wait_done(edges);
+        expect_int("edges from arming to done", edges, conversion_mode[1] ? 12 : 11);
+        expect_window(duration);
+        expect_result(q);
+        expect_idle();
+
+        // result holds while idle
+        result = code;
+        repeat (3) @(negedge clk);
+        #1;
+        expect_bit("done (held)", done, 1'b1);
+        if (code !== result) fail("code changed while idle");
+    endtask
+
+    // The event comes `listen` periods after r0, `phase` ns after a rising edge.
+    task automatic measure_conversion(input int q, input int listen, input real phase);
+        int edges;
+        charge_offset = q - lsb_count(PERIOD - phase + STOP_EXCESS);
+        arm_conversion(MEASURE);
+        repeat (listen + 1) @(posedge clk);
+        #(phase);
+        event_in = 1'b1;
+        #3;
+        event_in = 1'b0;
+        @(posedge clk);
+        #2;
+        start = 1'b0;
+        wait_done(edges);
+        expect_window(PERIOD - phase + STOP_EXCESS);
+        expect_result(q);
+        expect_idle();
+    endtask
+
+    // Start is released `listen` periods after r0, with an optional event at
+    // `event_time` ns after that release (negative for none).
+    task automatic measure_release(input int listen, input real event_time, output int edges);
+        arm_conversion(MEASURE);
+        repeat (listen + 1) @(posedge clk);
+        #2;
+        start = 1'b0;
+        if (event_time >= 0.0) begin
+            #(event_time);
+            event_in = 1'b1;
+            #3;
+            event_in = 1'b0;
+        end
+        wait_done(edges);
+    endtask
+
+    int q_sweep[24] = '{-40, -11, -10, -9, 0, 1, 9, 10, 100, 255, 422, 490, 501, 502,
+                      511, 512, 513, 700, 900, 1000, 1012, 1013, 1014, 1100};
+
+    initial begin
+        int edges;
+        logic [9:0] previous;
+
+        // reset, with unknown inputs while it is held
+        start = 1'bx;
+        mode = 2'bxx;
+        #1;
+        rst_n = 1'b0;
+        #0.5;
+        watch_unknown = 1'b1;
+        if ($isunknown(all_outputs)) count_unknown();
+        expect_idle();
+        expect_int("code after reset", int'(code), 0);
+        expect_bit("done after reset", done, 1'b0);
+        expect_bit("no_event after reset", no_event, 1'b0);
+        expect_bit("saturated after reset", saturated, 1'b0);
+        repeat (2) @(negedge clk);
+        #2;
+        start = 1'b0;
+        mode = ZERO;
+        #5;
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+        #1;
+        expect_idle();
+        expect_bit("done while idle", done, 1'b0);
+
+        // zero, full and mode 3 over the charge sweep
+        foreach (q_sweep[index]) clocked_conversion(ZERO, q_sweep[index]);
+        foreach (q_sweep[index]) clocked_conversion(FULL, q_sweep[index]);
+        clocked_conversion(2'd3, 500);
+
+        // measure mode, event after several periods at assorted phases
+        foreach (q_sweep[index])
+            measure_conversion(q_sweep[index], index % 6, 1.0 + 29.0 * ((index * 7) % 24) / 23.0);
+        measure_conversion(432, 40, 15.0);
+
+        // measure mode, start released with no event
+        previous = code;
+        measure_release(4, -1.0, edges);
+        expect_int("edges from release to no_event", edges, 2);
+        expect_no_event(previous);
+        expect_idle();
+
+        // event in the last armed half-period still converts
+        charge_offset = 300 - lsb_count(PERIOD - 10.0 + STOP_EXCESS);
+        measure_release(3, 8.0, edges);
+        expect_window(PERIOD - 10.0 + STOP_EXCESS);
+        expect_result(300);
+
+        // event after arm has dropped is ignored
+        previous = code;
+        measure_release(3, 20.0, edges);
+        expect_no_event(previous);
+
+        // event before arm, wholly in idle
+        @(negedge clk);
+        #5;
+        event_in = 1'b1;
+        #3;
+        event_in = 1'b0;
+        previous = code;
+        measure_release(3, -1.0, edges);
+        expect_no_event(previous);
+
+        // event rising before the arming edge and still high after it
+        @(negedge clk);
+        #2;
+        mode = MEASURE;
+        @(negedge clk);
+        #2;
+        strobes = 0;
+        start = 1'b1;
+        #20;
+        event_in = 1'b1;
+        @(negedge clk);
+        #5;
+        event_in = 1'b0;
+        repeat (3) @(posedge clk);
+        #2;
+        start = 1'b0;
+        wait_done(edges);
+        expect_no_event(previous);
+
+        // event before arm, then a real one
+        @(negedge clk);
+        #5;
+        event_in = 1'b1;
+        #3;
+        event_in = 1'b0;
+        measure_conversion(600, 2, 12.5);
+
+        // zero and full with a stop latch that never sets
+        stop_broken = 1'b1;
+        previous = code;
+        arm_conversion(ZERO);
+        start = 1'b0;
+        wait_done(edges);
+        expect_int("edges from arming to no_event (zero)", edges, 3);
+        expect_no_event(previous);
+        expect_idle();
+        arm_conversion(FULL);
+        start = 1'b0;
+        wait_done(edges);
+        expect_int("edges from arming to no_event (full)", edges, 3);
+        expect_no_event(previous);
+        stop_broken = 1'b0;
+
+        // asynchronous reset in the middle of a search
+        charge_offset = 0;
+        arm_conversion(ZERO);
+        start = 1'b0;
+        repeat (5) @(posedge clk);
+        #5;
+        rst_n = 1'b0;
+        #0.5;
+        expect_idle();
+        expect_int("code after reset", int'(code), 0);
+        expect_bit("done after reset", done, 1'b0);
+        repeat (2) @(negedge clk);
+        #2;
+        rst_n = 1'b1;
+        clocked_conversion(ZERO, 77);
+
+        #100;
+        $display("conversions checked = %0d", conversions);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0)
+            $fatal(1, "sar_ctrl testbench failed");
+        $finish;
+    end
+
+endmodule
