@@ -2,9 +2,17 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all cosim test unit rtl-test signoff channel clean
+.PHONY: all setup cosim test unit rtl-test signoff channel clean
 
 all: cosim
+
+# Python packages, and a check that the machine's EDA tools and kit are there
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice iverilog vvp signoff; do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
 
 cosim: build/sar_ctrl_cosim
 
@@ -17,7 +25,8 @@ build/tb_sar_ctrl: tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 	iverilog -g2012 -o $@ tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 
 # the README's test command
-test: unit rtl-test signoff
+test: setup
+	$(MAKE) unit rtl-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -32,7 +41,7 @@ signoff: all
 	done
 
 # one whole-channel run at a corner, while designing
-channel: all
+channel: setup all
 	signoff sim signoff/rowtick.toml channel --corner $(CORNER)
 
 clean:

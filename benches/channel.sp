@@ -1,7 +1,9 @@
 * Rowtick whole channel: zero, full period, 15 ns and an early event at trim code 16
 .include $ROOT/analog/rowtick.spice
 .include $ROOT/rtl/sar_ctrl.spice
-.option method=gear reltol=1e-4
+* With XSPICE devices present ngspice cuts trtol to 1, which adds about 40 %
+* more timepoints without making the analog part more accurate, so it is set back.
+.option method=gear reltol=1e-4 xtrtol=7
 
 .param code=16
 .param tper=31.25n t0=10n
@@ -20,7 +22,7 @@ crp vrefp 0 100p
 vrn vrefn_s 0 0.45
 rrn vrefn_s vrefn 10
 crn vrefn 0 100p
-vcm vcm_s 0 1.3227
+vcm vcm_s 0 1.255
 rcm vcm_s vcm 1k
 ccm vcm 0 10p
 
@@ -66,9 +68,10 @@ cdone done 0 10f
 cnoev no_event 0 10f
 csat saturated 0 10f
 
-.tran 0.1n {t0+(a3+4)*tper}
+.tran 0.5n {t0+(a3+4)*tper}
 .meas tran charge_power_mw avg par('-(i(vsa)*vdd+i(vsd)*vddd)*1e3') from={t0+(a1+1)*tper+2n} to={t0+(a1+2)*tper}
 .meas tran win_rst_in_reset find v(xdut.win_rst) at=25n
+.meas tran win_rst_lowest min v(xdut.win_rst)
 
 .control
 save v(done) v(no_event) v(saturated) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsa) i(vsd) v(xdut.win_rst)

@@ -85,7 +85,7 @@ crp vrefp 0 100p
 vrn vrefn_s 0 0.45
 rrn vrefn_s vrefn 10
 crn vrefn 0 100p
-vcm vcm_s 0 1.3227
+vcm vcm_s 0 1.255
 rcm vcm_s vcm 1k
 ccm vcm 0 10p
 iiref 0 iref 10u
@@ -124,9 +124,9 @@ def deck(requests, trim, vdda, vddd, header, netlist, root, name):
 .include {header}
 .include {netlist}
 {top}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 xtrtol=7
 {body}
-.tran 0.1n {stop * 1e9:.3f}n
+.tran 0.5n {stop * 1e9:.3f}n
 .control
 save {saved}
 run

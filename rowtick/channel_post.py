@@ -18,9 +18,10 @@ def figures(run_dir, vddd):
         raise SimulationError(f"{log_path}: no simulator log")
     log = log_path.read_text()
     check_log(log)
-    reset_level = require(parse_figures(log), "win_rst_in_reset")
-    if reset_level < 0.6 * vddd:
-        raise SimulationError("win_rst is low during reset, so the logic co-simulation is not running")
+    printed = parse_figures(log)
+    if require(printed, "win_rst_in_reset") < 0.6 * vddd or require(printed, "win_rst_lowest") > 0.4 * vddd:
+        raise SimulationError("win_rst does not follow the reset and the conversions, "
+                              "so the logic co-simulation is not running")
 
     time, waves = read_wrdata(run_dir / "channel_out.txt", OUTPUTS)
     results = conversions(time, waves["done"], waves["no_event"], waves["saturated"],

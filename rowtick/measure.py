@@ -52,18 +52,19 @@ def span_between(time, values, start, stop):
 def settle_time(time, values, start, tolerance):
     """Time from start until values stay within tolerance of their final value.
 
-    tolerance is relative to the final value. The last sample is taken as
-    final, so the record must stay settled over its last fifth.
+    tolerance is relative to the final value, and the last sample is taken as
+    final. Returns the time and whether the record shows it settled: a record
+    still moving in its last fifth gives its own length, a lower bound.
     """
     final = values[-1]
     band = abs(final) * tolerance
     outside = np.nonzero((np.abs(values - final) > band) & (time >= start))[0]
     if outside.size == 0:
-        return 0.0
+        return 0.0, True
     settled = time[outside[-1] + 1]
     if time[-1] - settled < 0.2 * (time[-1] - start):
-        raise SimulationError("the signal has not settled well before the end of the record")
-    return float(settled - start)
+        return float(time[-1] - start), False
+    return float(settled - start), True
 
 
 def phase_margin(frequency, loop_gain):

@@ -25,8 +25,10 @@ def figures(run_dir):
     pin = require(parse_figures((run_dir / "run.log").read_text()), "pin_v")
     intended = intended_current(CODE, pin)
     final = current[-1]
+    settle, settled = settle_time(time, current, ENABLE, TOLERANCE)
     return {
-        "settle_ns": settle_time(time, current, ENABLE, TOLERANCE) * 1e9,
+        "settle_ns": settle * 1e9,
+        "settled_in_record": int(settled),
         "final_current_ua": final * 1e6,
         "current_error_pct": (final / intended - 1) * 100,
     }

@@ -24,7 +24,7 @@ def interval_at(vdda, vddd, code):
 def figures(vddd):
     bench = Channel(TRIM_SUPPLY, vddd, "supply_trim")
     final = trim(bench.measure).final
-    raw = {TRIM_SUPPLY: bench.interval[final.code] - final.zero}
+    raw = {TRIM_SUPPLY: bench.interval_code(final.code) - final.zero}
     for vdda in SUPPLIES:
         raw[vdda] = interval_at(vdda, vddd, final.code)
     out = {"drift_lsb": max(raw.values()) - min(raw.values()), "trim_code": final.code}

@@ -18,16 +18,30 @@ class Channel:
         self.interval = {}
 
     def measure(self, code):
-        requests = [channel.Request("zero"), channel.Request("full"),
-                    channel.Request("measure", INTERVAL)]
-        zero, full, interval = channel.run(requests, code, self.vdda, self.vddd,
-                                           f"{self.label}_code{code}")
-        for name, result in (("zero", zero), ("full", full), ("15 ns", interval)):
+        """Zero and full at a trim code, and a 15 ns conversion unless the code is 0,
+        which only the first step of the procedure uses."""
+        requests = [channel.Request("zero"), channel.Request("full")]
+        if code:
+            requests.append(channel.Request("measure", INTERVAL))
+        results = channel.run(requests, code, self.vdda, self.vddd, f"{self.label}_code{code}")
+        zero, full = results[:2]
+        for name, result in zip(("zero", "full", "15 ns"), results):
             if result.saturated or result.no_event:
                 raise SimulationError(f"the {name} conversion at code {code} failed "
                                       f"(saturated {result.saturated}, no_event {result.no_event})")
-        self.interval[code] = interval.code
+        if code:
+            self.interval[code] = results[2].code
         return Point(code, zero.code, full.code)
+
+    def interval_code(self, code):
+        """The 15 ns code at a trim code, converted now if no run has made it."""
+        if code not in self.interval:
+            results = channel.run([channel.Request("measure", INTERVAL)], code,
+                                  self.vdda, self.vddd, f"{self.label}_interval{code}")
+            if results[0].saturated or results[0].no_event:
+                raise SimulationError(f"the 15 ns conversion at code {code} failed")
+            self.interval[code] = results[0].code
+        return self.interval[code]
 
 
 def figures(vdda, vddd):
@@ -39,7 +53,7 @@ def figures(vdda, vddd):
         "span_before_codes": result.span_before,
         "trim_code": final.code,
         "span_codes": final.span,
-        "interval_15ns_codes": round(scaled_interval(bench.interval[final.code], final.zero, final.span), 2),
+        "interval_15ns_codes": round(scaled_interval(bench.interval_code(final.code), final.zero, final.span), 2),
         "simulations": result.runs,
     }
 

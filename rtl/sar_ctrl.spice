@@ -11,14 +11,18 @@ ain [clk rst_n start mode1 mode0 comp closed]
 * logic
 * Build the image with exactly the name given here. A wrong name gives a model
 * with no ports, which ngspice reports only as a warning, and every output
-* then stays low (win_rst low during reset shows it).
+* then stays where it started (win_rst never falls).
 acore [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed]
-+ [d_arm d_sel_clk d_stop_en d_win_rst d_cmp_en
++ [d_arm d_sel_clk d_stop_en d_win_run d_cmp_en
 + d_bot9 d_bot8 d_bot7 d_bot6 d_bot5 d_bot4 d_bot3 d_bot2 d_bot1 d_bot0
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_done d_no_event d_saturated] cosim
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl_cosim"]
 + delay=100p
+
+* window reset back to its own polarity
+awin_rst d_win_run d_win_rst restore
+.model restore d_inverter (rise_delay=10p fall_delay=10p)
 
 * outputs
 aout [d_arm d_sel_clk d_stop_en d_win_rst d_cmp_en

@@ -15,7 +15,10 @@ module sar_ctrl_cosim (
     logic [9:0] bot, code;
 
     assign {clk, rst_n, start, mode, comp, closed} = ins;
-    assign outs = {arm, sel_clk, stop_en, win_rst, cmp_en, bot, code, done, no_event, saturated};
+    // win_rst leaves inverted and sar_ctrl.spice inverts it back, because the
+    // co-simulator's outputs are low until its first step, which would leave
+    // the window's latches unreset at the operating point.
+    assign outs = {arm, sel_clk, stop_en, ~win_rst, cmp_en, bot, code, done, no_event, saturated};
 
     sar_ctrl logic_core (
         .clk      (clk),

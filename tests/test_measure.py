@@ -57,13 +57,16 @@ def test_settle_time_of_an_exponential():
     tau, start = 200e-9, 100e-9
     v = 150e-6 * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
     expected = tau * math.log(1 / 1e-3)
-    assert settle_time(t, v, start, 1e-3) == pytest.approx(expected, rel=0.01)
+    settle, settled = settle_time(t, v, start, 1e-3)
+    assert settle == pytest.approx(expected, rel=0.01)
+    assert settled
 
 
-def test_settle_time_needs_a_settled_record():
+def test_settle_time_of_a_record_still_moving_is_a_lower_bound():
     t = np.linspace(0, 1e-6, 100)
-    with pytest.raises(SimulationError, match="not settled"):
-        settle_time(t, t, 0, 1e-3)
+    settle, settled = settle_time(t, 1 + t / 1e-6, 0.1e-6, 1e-3)
+    assert settle == pytest.approx(0.9e-6)
+    assert not settled
 
 
 def digital(t, edges, level=1.2):

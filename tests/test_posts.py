@@ -80,9 +80,10 @@ def write_channel(path, codes, flags, tail=60e-9, vddd=1.2):
             out.write(" ".join(f"{t[row]:.6e} {columns[name][row]:.4g}" for name in OUTPUTS) + "\n")
 
 
-def channel_dir(tmp_path, codes, flags, reset_level=1.2):
+def channel_dir(tmp_path, codes, flags, reset_level=1.2, lowest=0.0):
     write_channel(tmp_path / "channel_out.txt", codes, flags)
-    (tmp_path / "run.log").write_text(f"win_rst_in_reset = {reset_level}\ncharge_power_mw = 0.9\n")
+    (tmp_path / "run.log").write_text(
+        f"win_rst_in_reset = {reset_level}\nwin_rst_lowest = {lowest}\ncharge_power_mw = 0.9\n")
     return tmp_path
 
 
@@ -108,8 +109,9 @@ def test_channel_refuses_a_saturated_zero(tmp_path):
         channel_post.figures(run, 1.2)
 
 
-def test_channel_refuses_a_dead_cosimulation(tmp_path):
-    run = channel_dir(tmp_path, [45, 948, 477, 0], [(0, 0)] * 3 + [(1, 0)], reset_level=0.0)
+@pytest.mark.parametrize("reset_level, lowest", [(0.0, 0.0), (1.2, 1.2)])
+def test_channel_refuses_a_dead_cosimulation(tmp_path, reset_level, lowest):
+    run = channel_dir(tmp_path, [45, 948, 477, 0], [(0, 0)] * 3 + [(1, 0)], reset_level, lowest)
     with pytest.raises(SimulationError, match="co-simulation"):
         channel_post.figures(run, 1.2)
 
