@@ -22,7 +22,7 @@ crp vrefp 0 100p
 vrn vrefn_s 0 0.45
 rrn vrefn_s vrefn 10
 crn vrefn 0 100p
-vcm vcm_s 0 1.255
+vcm vcm_s 0 1.224
 rcm vcm_s vcm 1k
 ccm vcm 0 10p
 
@@ -73,9 +73,12 @@ csat saturated 0 10f
 .meas tran win_rst_in_reset find v(xdut.win_rst) at=25n
 .meas tran win_rst_lowest min v(xdut.win_rst)
 
+* The control block runs the analysis and quits: batch mode would run the
+* netlist's analysis a second time, and the Icarus co-simulation cannot restart.
 .control
 save v(done) v(no_event) v(saturated) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsa) i(vsd) v(xdut.win_rst)
 run
 wrdata channel_out.txt v(done) v(no_event) v(saturated) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+quit
 .endc
 .end

@@ -24,24 +24,38 @@ vchgb chargeb 0 0
 vtop top 0 1.4
 hsense isense 0 vtop 1
 
-* array in reset, for the sampled kT/C of the top plate
+* array in reset: its top-plate capacitance sets the reset's kT/C and refers
+* the comparator's noise to charge
 vrefp vrefp 0 2.29
 vrefn vrefn 0 dc 0.45 ac 1
 vrst top_rst 0 {vdd}
 xdac atop alsb vdda 0 0 0 0 0 0 0 0 0 top_rst vrefp vrefn vdda 0 cdac
 cwt atop 0 50f
 cwl alsb 0 8f
+iprobe 0 atop dc 0 ac 1
+
+* comparator held at the start of its integration: strobe high, inputs at
+* vcm, latch outputs still at vdda
+vcmp_clk cmp_clk 0 {vdd}
+vcm vcm 0 1.224
+vcmp cmp_inp vcm dc 0 ac 1
+xcmp cmp_inp vcm cmp_clk cmp_clk cmp_out vdda 0 comparator
+vlatch_p xcmp.dp 0 {vdd}
+vlatch_n xcmp.dn 0 {vdd}
+ccmp_out cmp_out 0 10f
 
 .control
 op
 let cell_ua = i(vtop)*1e6
 echo "cell_current_ua = $&cell_ua"
 noise v(isense) iiref dec 20 1k 10g
-setplot noise1
+setplot previous
 wrdata noise_cell.txt onoise_spectrum
-noise v(atop) vrefn dec 20 1k 100g
-setplot noise4
-let ktc_uv = sqrt(onoise_total)*1e6
-echo "reset_ktc_uv = $&ktc_uv"
+ac lin 1 10meg 10meg
+let top_pf = imag(1/v(atop))/(2*pi*10e6)*1e12
+echo "top_capacitance_pf = $&top_pf"
+noise v(xcmp.xp,xcmp.xn) vcmp dec 20 1k 1g
+setplot previous
+wrdata noise_comparator.txt inoise_spectrum
 .endc
 .end

@@ -45,5 +45,6 @@ rrst rst_s top_rst 50
 save v(top) v(xcell.nx)
 run
 wrdata ramp_out.txt v(top) v(xcell.nx)
+quit
 .endc
 .end

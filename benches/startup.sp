@@ -31,5 +31,6 @@ vtop top 0 1.4
 save i(vtop) v(iref)
 run
 wrdata startup_out.txt i(vtop)
+quit
 .endc
 .end

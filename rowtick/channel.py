@@ -85,7 +85,7 @@ crp vrefp 0 100p
 vrn vrefn_s 0 0.45
 rrn vrefn_s vrefn 10
 crn vrefn 0 100p
-vcm vcm_s 0 1.255
+vcm vcm_s 0 1.224
 rcm vcm_s vcm 1k
 ccm vcm 0 10p
 iiref 0 iref 10u
@@ -131,6 +131,7 @@ def deck(requests, trim, vdda, vddd, header, netlist, root, name):
 save {saved}
 run
 wrdata {name}.txt {saved}
+quit
 .endc
 .end
 """

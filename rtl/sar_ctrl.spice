@@ -5,7 +5,9 @@
 * inputs
 ain [clk rst_n start mode1 mode0 comp closed]
 + [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed] to_logic
-.model to_logic adc_bridge (in_low={0.4*vddd} in_high={0.6*vddd}
+* One threshold with no unknown band: an input passing through an unknown
+* state would give the logic two clock edges for every real one.
+.model to_logic adc_bridge (in_low={0.5*vddd} in_high={0.5*vddd}
 + rise_delay=100p fall_delay=100p)
 
 * logic

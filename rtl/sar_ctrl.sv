@@ -83,9 +83,11 @@ module sar_ctrl (
                 ARMED: begin
                     edges <= edges + 2'd1;
 
+                    // arm stays high through the search: the start latch is
+                    // clocked again by every later clock or event edge, and
+                    // would otherwise reopen the array's reset.
                     if (closed) begin
                         state  <= SEARCH;
-                        arm    <= 1'b0;
                         cmp_en <= 1'b1;
                     end else if (measure) begin
                         // An event just before this edge may still have opened
@@ -110,6 +112,7 @@ module sar_ctrl (
                 LAST_LOOK: begin
                     if (closed) begin
                         state  <= SEARCH;
+                        arm    <= 1'b1;
                         cmp_en <= 1'b1;
                     end else begin
                         state    <= IDLE;
@@ -130,6 +133,7 @@ module sar_ctrl (
                         saturated <= (kept == 10'd0) || (&kept);
                         done      <= 1'b1;
                         cmp_en    <= 1'b0;
+                        arm       <= 1'b0;
                         stop_en   <= 1'b0;
                         win_rst   <= 1'b1;
                         bot       <= MID_SCALE;

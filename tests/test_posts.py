@@ -46,15 +46,22 @@ def test_white_noise_over_a_window():
 
 def test_noise_needs_every_term(tmp_path):
     (tmp_path / "noise_cell.txt").write_text("1e3 1e-11\n1e4 1e-11\n1e5 1e-11\n")
-    (tmp_path / "run.log").write_text("cell_current_ua = 150\nreset_ktc_uv = 37\n")
-    with pytest.raises(SimulationError, match="comparator_noise_uv"):
+    (tmp_path / "run.log").write_text("cell_current_ua = 150\ntop_capacitance_pf = 3.2\n")
+    with pytest.raises(SimulationError, match="noise_comparator.txt"):
         noise_post.figures(tmp_path, 27)
-    (tmp_path / "run.log").write_text("cell_current_ua = 150\nreset_ktc_uv = 37\ncomparator_noise_uv = 250\n")
+    # 5 nV/sqrt(Hz) of white noise with flicker below 1 MHz, over 1 / (2 ns)
+    frequency = np.logspace(3, 9, 61)
+    density = 5e-9 * np.sqrt(1 + 1e6 / frequency)
+    with open(tmp_path / "noise_comparator.txt", "w") as out:
+        for f, d in zip(frequency, density):
+            out.write(f"{f:.6e} {d:.6e}\n")
     figures = noise_post.figures(tmp_path, 27)
-    kelvin = 300.15
-    capacitance = 1.380649e-23 * kelvin / 37e-6 ** 2
-    assert figures["ramp_capacitance_pf"] == pytest.approx(capacitance * 1e12, rel=1e-6)
-    assert figures["comparator_noise_ps"] == pytest.approx(250e-6 * capacitance / 150e-6 * 1e12, rel=1e-6)
+    kelvin, capacitance = 300.15, 3.2e-12
+    volts = 5e-9 / math.sqrt(2e-9)
+    assert figures["reset_noise_ps"] == pytest.approx(
+        math.sqrt(1.380649e-23 * kelvin * capacitance) / 150e-6 * 1e12, rel=1e-6)
+    assert figures["comparator_noise_uv"] == pytest.approx(volts * 1e6, rel=0.02)
+    assert figures["comparator_noise_ps"] == pytest.approx(volts * capacitance / 150e-6 * 1e12, rel=0.02)
 
 
 def test_intended_current_follows_the_trim_law():

@@ -60,7 +60,8 @@ module tb_sar_ctrl;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
-    // Window: the start latch takes arm on the selected edge, and the stop
+    // Window: the start latch is a flip-flop that takes arm on every selected
+    // edge, as the transistor window does, and the stop
     // latch, enabled by the start latch, is set by the clock through the
     // slower stop path.
     wire start_source = sel_clk ? clk : event_in;
@@ -68,7 +69,7 @@ module tb_sar_ctrl;
 
     always @(posedge start_source or posedge win_rst)
         if (win_rst) opened <= 1'b0;
-        else if (arm) opened <= 1'b1;
+        else opened <= arm;
 
     always @(posedge clk_late or posedge win_rst)
         if (win_rst) closed <= 1'b0;
@@ -116,8 +117,8 @@ module tb_sar_ctrl;
         end else begin
             if (cmp_en === 1'b1 && cmp_en_before !== 1'b1)
                 search_edge = edge_count;
-            if (cmp_en === 1'b1 && arm !== 1'b0)
-                fail("arm high during the search");
+            if (cmp_en === 1'b1 && arm !== 1'b1)
+                fail("arm low during the search, so a later edge would reopen the array reset");
             if (done === 1'b1 && done_before !== 1'b1) begin
                 if (no_event !== 1'b1 && edge_count != search_edge + 10)
                     fail($sformatf("done %0d edges after the search began", edge_count - search_edge));
