@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup cosim test unit rtl-test signoff channel clean
+.PHONY: all setup cosim test unit rtl-test signoff channel plots clean
 
 all: cosim
 
@@ -43,6 +43,13 @@ signoff: all
 # one whole-channel run at a corner, while designing
 channel: setup all
 	signoff sim signoff/rowtick.toml channel --corner $(CORNER)
+
+# datasheet plots, from the ramp and boost benches at typical
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/rowtick.toml ramp --corner tt
+	signoff sim signoff/rowtick.toml boost --corner tt
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -53,7 +53,7 @@ xbyp nt bypass_b vg_src vdda sg13_hv_pmos w=2u l=0.4u
 * The sink has no cascode on the pin, so its turn-off does not kick the reference.
 xsu_p nsu nt vdda vdda sg13_hv_pmos w=252u l=2u ng=18
 xsu_sw nt bypass_b nsu vdda sg13_hv_pmos w=2u l=0.4u
-xsu_n nsun vbn vss vss sg13_hv_nmos w=174u l=2u ng=9      ; 90 uA at the drain voltage of nt
+xsu_n nsun vbn vss vss sg13_hv_nmos w=192u l=2u ng=9      ; set by the start-up bench for the least settling time
 xsu_nsw nt bypass nsun vss sg13_hv_nmos w=2u l=0.45u
 
 * bypass timer: a long pmos and 0.5 pF delay en by about 300 ns

@@ -3,7 +3,9 @@
 .include $ROOT/rtl/sar_ctrl.spice
 * With XSPICE devices present ngspice cuts trtol to 1, which adds about 40 %
 * more timepoints without making the analog part more accurate, so it is set back.
-.option method=gear reltol=1e-4 xtrtol=7
+* KLU finds the whole channel's operating point at ss_cold, where the default
+* sparse solver fails.
+.option klu method=gear reltol=1e-4 xtrtol=7
 
 .param code=16
 .param tper=31.25n t0=10n
@@ -69,7 +71,9 @@ cnoev no_event 0 10f
 csat saturated 0 10f
 
 .tran 0.5n {t0+(a3+4)*tper}
-.meas tran charge_power_mw avg par('-(i(vsa)*vdd+i(vsd)*vddd)*1e3') from={t0+(a1+1)*tper+2n} to={t0+(a1+2)*tper}
+.meas tran analog_current avg i(vsa) from={t0+(a1+1)*tper+2n} to={t0+(a1+2)*tper}
+.meas tran logic_current avg i(vsd) from={t0+(a1+1)*tper+2n} to={t0+(a1+2)*tper}
+.meas tran charge_power_mw param='-(analog_current*vdd+logic_current*vddd)*1e3'
 .meas tran win_rst_in_reset find v(xdut.win_rst) at=25n
 .meas tran win_rst_lowest min v(xdut.win_rst)
 

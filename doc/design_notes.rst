@@ -69,8 +69,97 @@ Operating point lost with the start-up branches
    the operating point. The sink is now switched in its drain, and the timer
    is ``en`` delayed through a long pmos into a cap_cmim, which has a dc value.
 
+Comparator
+----------
+
+Wrong decisions at 0.2 mV from the pair's channel charge
+   The input pair took its channel charge from ``inp`` and ``inn`` as the tail
+   fell. The 3 pF top plate dropped by 85 mV and the 10 pF vcm node by only
+   27 mV, which moved the trip point by 27 mV. Reset now pulls the tail up to
+   VDDA, and dummies of 0.27 times the pair area, driven by the strobe, hand
+   the charge back. A residual offset of -3.0 to +2.6 mV over corners remains,
+   because the dummy charge follows the input level while the pair's follows
+   its overdrive. It is a fixed shift of the zero code.
+
+Oversized tail switch
+   An 8 um tail switch drove the pair into triode within 0.2 ns, so the latch
+   rather than the pair made the decision. The tail switch is 1.5/0.5 um.
+
+Offset sigma of 1.5 mV
+   The kit's length mismatch is a 0.3 % beta mismatch at L = 1 um. The pair is
+   96/1.2 um, which gives 1.09 mV in a 60-seed run at tt.
+
+Level shifters
+--------------
+
+Skewed down-shifter
+   A thick-oxide inverter at VDDD had only VDDD of gate drive on its pmos and
+   skewed rise against fall by up to 375 ps at ss_cold. The output is now two
+   nmos devices fed with the full VDDA swing, from an inverter and a
+   delay-matched transmission gate, with 15 ps of skew or less.
+
+Up-shifter device count
+   The up-shifter first had two extra buffer stages for 150 ps edges. There
+   are 21 of them in the channel, half of all its devices, so they were cut to
+   eight devices each. Edges are 190 to 450 ps over corners, which the control
+   lines and the array's own drivers accept, and every whole-channel run is
+   about a fifth shorter.
+
+Window
+------
+
+Source switched below the starved stage's switch
+   With the current source below its switch, the source's channel re-formed
+   from ``vbn_stop`` at every edge, pulled it from 0.92 to 0.73 V and made the
+   excess 5.8 ns. The switch now sits above the source, and ``vbn_stop`` has
+   1 pF of decoupling.
+
+Slow detector
+   A detector inverter with ordinary ratios tripped near mid-supply, so the
+   excess was about 2 ns and tracked the current poorly. A strong pmos against
+   a weak long nmos now trips 0.93 V below VDDA.
+
+Mode-dependent loads
+   A shared first buffer, unequal select phases and a NAND on ``opened`` each
+   made the zero, full and measure windows differ by 2 to 10 ps. Each pin has
+   one buffer per multiplexer, both select phases come from equal inverters,
+   and ``opened`` drives a single inverter. The modes now agree within 0.4 ps.
+
+Master latch reset
+   A master latch reset through a NOR holds a 1 if reset is released with the
+   clock high, so an event still high at release would open the window. The
+   master is reset through a NAND with the inverted reset.
+
 Whole channel
 -------------
+
+Start latch reclocked during the search
+   The logic first dropped ``arm`` when the search began. The start latch is a
+   flip-flop clocked by every later clock edge, so the next edge cleared
+   ``opened``, which reset the top plate in the middle of the search
+   (``channel``, tt). ``arm`` now stays high until the search ends. The RTL
+   testbench's window model had latched ``opened`` with no clocked reload, so it
+   could not show this, and it now models the flip-flop.
+
+Two logic clock edges for every real one
+   The co-simulation's input bridges had an unknown band between 40 % and
+   60 % of VDDD. The clock passed through it on every edge, and Icarus counts
+   a change to or from an unknown as an edge, so the state machine stepped
+   twice per falling edge and ran the search one step early with the
+   comparator never strobed. Each bridge now has one threshold at half of
+   VDDD.
+
+Every deck simulated twice
+   In batch mode ngspice runs the netlist's analysis after the control block,
+   so each deck with ``run`` in its control block simulated twice, and the
+   second run of a co-simulated deck failed because Icarus cannot restart. The
+   control blocks now end with ``quit``.
+
+Zero code near the floor
+   VCM was first set for the plan's 0.1 pF of top-plate parasitics. The
+   comparator adds 0.25 to 0.5 pF, so the top-plate LSB is about 1.55 mV and
+   the zero code came out at 18. VCM is now 1.224 V, 501 of those LSBs above
+   VREFN.
 
 Window latches at the operating point
    The co-simulated logic's outputs are low until its first step, so the

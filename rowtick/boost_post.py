@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .measure import phase_margin
-from .waves import SimulationError, read_wrdata
+from .waves import read_wrdata, report
 
 
 def loop(path):
@@ -26,13 +26,7 @@ def figures(run_dir):
 
 
 def main():
-    try:
-        for name, value in figures(os.environ["SIGNOFF_DIR"]).items():
-            print(f"{name} = {value:.6g}")
-    except (SimulationError, KeyError) as error:
-        print(f"boost: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("boost", lambda: figures(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

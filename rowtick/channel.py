@@ -124,7 +124,9 @@ def deck(requests, trim, vdda, vddd, header, netlist, root, name):
 .include {header}
 .include {netlist}
 {top}
-.option method=gear reltol=1e-4 xtrtol=7
+* KLU finds the whole channel's operating point at ss_cold, where the default
+* sparse solver fails.
+.option klu method=gear reltol=1e-4 xtrtol=7
 {body}
 .tran 0.5n {stop * 1e9:.3f}n
 .control

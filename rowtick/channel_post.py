@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .channel import CODE_BITS, OUTPUTS
 from .measure import conversions
-from .waves import SimulationError, check_log, parse_figures, read_wrdata, require
+from .waves import SimulationError, check_log, parse_figures, read_wrdata, report, require
 
 CASES = ("zero", "full", "measure_15ns", "early_event")
 
@@ -52,14 +52,7 @@ def figures(run_dir, vddd):
 
 
 def main():
-    try:
-        vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-        for name, value in figures(os.environ["SIGNOFF_DIR"], vddd).items():
-            print(f"{name} = {value}")
-    except (SimulationError, KeyError) as error:
-        print(f"channel: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("channel", lambda: figures(os.environ["SIGNOFF_DIR"], float(os.environ.get("SIGNOFF_VDDD", "1.2"))))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import SimulationError, parse_figures, read_wrdata, require
+from .waves import SimulationError, parse_figures, read_wrdata, report, require
 
 BOLTZMANN = 1.380649e-23
 WINDOW = 31.25e-9
@@ -62,14 +62,7 @@ def figures(run_dir, temperature):
 
 
 def main():
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        for name, value in figures(os.environ["SIGNOFF_DIR"], temperature).items():
-            print(f"{name} = {value:.4g}")
-    except (SimulationError, KeyError, OSError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("noise", lambda: figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"])))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .measure import crossing, line_deviation, span_between
-from .waves import SimulationError, read_wrdata
+from .waves import SimulationError, read_wrdata, report
 
 LOW, HIGH, MUST_PASS = 0.6, 2.2, 2.25
 
@@ -26,13 +26,7 @@ def figures(run_dir):
 
 
 def main():
-    try:
-        for name, value in figures(os.environ["SIGNOFF_DIR"]).items():
-            print(f"{name} = {value:.6g}")
-    except (SimulationError, KeyError) as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("ramp", lambda: figures(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

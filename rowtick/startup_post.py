@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .measure import settle_time
-from .waves import SimulationError, parse_figures, read_wrdata, require
+from .waves import parse_figures, read_wrdata, report, require
 
 ENABLE = 10e-9
 TOLERANCE = 1e-3
@@ -35,13 +35,7 @@ def figures(run_dir):
 
 
 def main():
-    try:
-        for name, value in figures(os.environ["SIGNOFF_DIR"]).items():
-            print(f"{name} = {value:.6g}")
-    except (SimulationError, KeyError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("startup", lambda: figures(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

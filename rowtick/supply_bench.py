@@ -6,7 +6,7 @@ import sys
 from . import channel
 from .trim import trim
 from .trim_bench import INTERVAL, Channel
-from .waves import SimulationError
+from .waves import SimulationError, report
 
 TRIM_SUPPLY = 3.3
 SUPPLIES = (3.0, 3.6)
@@ -34,13 +34,7 @@ def figures(vddd):
 
 
 def main():
-    try:
-        for name, value in figures(float(os.environ["SIGNOFF_VDDD"])).items():
-            print(f"{name} = {value}")
-    except (SimulationError, KeyError, ValueError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("supply", lambda: figures(float(os.environ["SIGNOFF_VDDD"])))
 
 
 if __name__ == "__main__":

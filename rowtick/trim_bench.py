@@ -5,7 +5,7 @@ import sys
 
 from . import channel
 from .trim import Point, scaled_interval, trim
-from .waves import SimulationError
+from .waves import SimulationError, report
 
 INTERVAL = 15e-9
 
@@ -59,14 +59,7 @@ def figures(vdda, vddd):
 
 
 def main():
-    try:
-        for name, value in figures(float(os.environ["SIGNOFF_VDD"]),
-                                   float(os.environ["SIGNOFF_VDDD"])).items():
-            print(f"{name} = {value}")
-    except (SimulationError, KeyError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("trim", lambda: figures(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])))
 
 
 if __name__ == "__main__":

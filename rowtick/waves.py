@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -73,3 +74,16 @@ def require(figures, name):
     if value is None or not math.isfinite(value):
         raise SimulationError(f"the simulation printed no value for {name}")
     return value
+
+
+def report(label, produce):
+    """Print a bench's figures as 'name = value' lines; on a failed or
+    unreadable simulation print why and return 1, as a bench must exit."""
+    try:
+        figures = produce()
+    except (SimulationError, KeyError, OSError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

@@ -47,3 +47,16 @@ def test_parse_figures_keeps_the_last_value():
     assert require(figures, "a") == 3.0
     with pytest.raises(SimulationError, match="no value for c"):
         require(figures, "c")
+
+
+def test_report_prints_figures_or_fails(capsys):
+    from rowtick.waves import report
+    assert report("bench", lambda: {"a": 1, "b": 0.123456789}) == 0
+    assert capsys.readouterr().out == "a = 1\nb = 0.123457\n"
+
+    def broken():
+        raise SimulationError("no output")
+    assert report("bench", broken) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "bench: no output" in captured.err
