@@ -54,8 +54,11 @@ Start-up over 3 us
    10 uA diode, and the cell's switch level ``von`` had 15 pF on a 10 uA
    replica (``startup``, tt: 3.1 us). The mirror lengths were halved, the
    ``von`` decoupling cut to 5 pF with a 30 uA replica, and nine extra
-   reference branches at the same current density now charge the filter while
-   its bypass is on. ``startup`` reads 1.9 us at tt.
+   reference branches now charge the filter while its bypass is on. Their sink
+   width was set for the least settling time, at which ``startup`` reads
+   1.7 us at tt but 2.06 to 2.19 us at the other corners, because the current
+   disturbed at the bypass release recovers with the filter's time constant
+   of about 0.3 us. The row stays open.
 
 Start-up branch kicked the reference
    The extra branches first had a cascode on the iref pin. Their turn-off
@@ -154,6 +157,15 @@ Every deck simulated twice
    so each deck with ``run`` in its control block simulated twice, and the
    second run of a co-simulated deck failed because Icarus cannot restart. The
    control blocks now end with ``quit``.
+
+Operating point lost at ss_cold
+   The whole channel's operating point failed at ss_cold with every stepping
+   method, and an unrelated width change in a start-up branch, which carries
+   no current at dc, moved the failure from one corner to another. Nodes inside
+   the window's latches and multiplexers float while it is held in reset.
+   The KLU solver converged with one netlist and not the other. A 10 TOhm shunt
+   on every node (``rshunt=1e13``) converged at all four corners and leaks
+   0.2 pA from the top plate. A 1 TOhm shunt also converged; 100 TOhm did not.
 
 Zero code near the floor
    VCM was first set for the plan's 0.1 pF of top-plate parasitics. The

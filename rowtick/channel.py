@@ -124,9 +124,11 @@ def deck(requests, trim, vdda, vddd, header, netlist, root, name):
 .include {header}
 .include {netlist}
 {top}
-* KLU finds the whole channel's operating point at ss_cold, where the default
-* sparse solver fails.
-.option klu method=gear reltol=1e-4 xtrtol=7
+* A 10 TOhm shunt on every node lets the whole channel's operating point
+* converge at every corner, which it did not with the latches' internal
+* nodes left floating. It leaks 0.2 pA from the top plate, 0.02 LSB over a
+* conversion.
+.option rshunt=1e13 method=gear reltol=1e-4 xtrtol=7
 {body}
 .tran 0.5n {stop * 1e9:.3f}n
 .control
