@@ -3,11 +3,10 @@
 .include $ROOT/rtl/sar_ctrl.spice
 * With XSPICE devices present ngspice cuts trtol to 1, which adds about 40 %
 * more timepoints without making the analog part more accurate, so it is set back.
-* A 10 TOhm shunt on every node lets the whole channel's operating point
-* converge at every corner, which it did not with the latches' internal
-* nodes left floating. It leaks 0.2 pA from the top plate, 0.02 LSB over a
-* conversion.
-.option rshunt=1e13 method=gear reltol=1e-4 xtrtol=7
+* A 1 TOhm shunt on every node lets the whole channel's operating point
+* converge, which it does not with the window's internal nodes floating in
+* reset. It leaks about 1 pA from the top plate, 0.1 LSB over a conversion.
+.option rshunt=1e12 method=gear reltol=1e-4 xtrtol=7
 
 .param code=16
 .param tper=31.25n t0=10n
