@@ -163,9 +163,11 @@ Operating point lost at ss_cold
    method, and an unrelated width change in a start-up branch, which carries
    no current at dc, moved the failure from one corner to another. Nodes inside
    the window's latches and multiplexers float while it is held in reset.
-   The KLU solver converged with one netlist and not the other. A 10 TOhm shunt
-   on every node (``rshunt=1e13``) converged at all four corners and leaks
-   0.2 pA from the top plate. A 1 TOhm shunt also converged; 100 TOhm did not.
+   KLU converged with one netlist and not the other, and a 10 TOhm shunt on
+   every node converged at 3.0 V but not at 3.3 V. A 1 TOhm shunt
+   (``rshunt=1e12``) converged in every case tried, and leaks about 1 pA from
+   the top plate, 0.1 LSB over a conversion. The command benches repeat a run
+   whose operating point is still lost once, with a 3 TOhm shunt.
 
 Zero code near the floor
    VCM was first set for the plan's 0.1 pF of top-plate parasitics. The

@@ -41,8 +41,13 @@ production trim of the cell current.
 
 ## Results
 
-See the table at the end of this file, which names the run that made each
-figure.
+Every figure below is from the schematic, simulated by the benches of
+`signoff/rowtick.toml` in a `signoff run` of the whole configuration (tt,
+ss_hot, ss_cold and ff_cold as the specification's corners define them).
+Nothing is drawn or extracted yet. Rows still open are listed in
+`signoff/pending` with their reasons.
+
+RESULTS_TABLE
 
 ## Tools and set-up
 
