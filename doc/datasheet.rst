@@ -61,13 +61,14 @@ mode closes one period later, so full minus zero is the span. The clock
 reaches the start latch through the same multiplexer as the event, so the
 offset of a zero conversion is the offset of a measurement.
 
-For example, an event 15.000 ns before a clock edge gives about 478 at trim
-code 16 and typical conditions, where zero gives 39 and full gives 952.
+For example, the channel bench at tt (schematic, trim code 16) reads 478 for
+an event 15.000 ns before a clock edge, 39 for zero and 952 for full.
 
 The code goes as the interval plus an offset near 40 codes, made of 10 codes
-from the placement of VCM and about 30 codes of the stop path's 1.2 ns excess.
-An event up to about 0.6 ns after a clock edge is closed by that same edge and
-reads below the zero code.
+from the placement of VCM and about 30 codes of the stop path's 1.2 ns excess
+(zero codes of 23 to 52 over corners in the trim and channel benches). An
+event up to about 0.6 ns after a clock edge is closed by that same edge and
+reads below the zero code (the window's block bench at tt, schematic).
 
 Trim
 ----

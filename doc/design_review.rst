@@ -37,7 +37,8 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
      - IREF enters a cascoded NMOS diode stack at VSS (pin near 1.6 V). The
        NMOS transfer to the PMOS mirror is cascoded, so its output does not
        follow VDDA.
-     - ``supply`` at every corner.
+     - ``supply`` at every corner. It reads 2 LSB at ss_hot but 3 LSB at tt,
+       so the row is open.
    * - R3
      - With the switch gate at VSS the switch leaves saturation above about
        1.1 V and the cascode drain follows the top plate.
@@ -79,7 +80,9 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
      - The source gate is filtered by 16 kOhm and 10 pF. A switch shorts the
        resistor for about 300 ns after ``en``, and start-up branches charge
        the filter meanwhile.
-     - ``noise`` and ``startup`` at every corner.
+     - ``noise`` and ``startup`` at every corner. ``noise`` estimates 8.3 to
+       8.9 ps. ``startup`` reaches the right current but settles in 2.06 to
+       2.19 us at three corners, so that row is open.
    * - R8
      - A parasitic CpL on the LSB-half node adds CpL/Cu to every step at an
        MSB-half boundary.
