@@ -169,6 +169,13 @@ Operating point lost at ss_cold
    the top plate, 0.1 LSB over a conversion. The command benches repeat a run
    whose operating point is still lost once, with a 3 TOhm shunt.
 
+Co-simulation image not found from a clone
+   ngspice lowers the case of a model's strings, so the trim and supply
+   benches, which gave the image's full path, could not load it from a folder
+   with capitals in its name, and every conversion of theirs failed in the
+   first clean-clone run of CI. They now link the image into their own run
+   folder and name the link, as the sign-off tool does for decks.
+
 Zero code near the floor
    VCM was first set for the plan's 0.1 pF of top-plate parasitics. The
    comparator adds 0.25 to 0.5 pF, so the top-plate LSB is about 1.55 mV and

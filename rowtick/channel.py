@@ -120,13 +120,17 @@ csat saturated 0 10f
 # leaks about 1 pA from the top plate, 0.1 LSB over a conversion. Where it still
 # fails, the run is repeated once with the next value.
 SHUNTS = ("1e12", "3e12")
+
+# ngspice lowers the case of a model's strings, so the co-simulation image is
+# reached through a link in the run's own folder rather than by its full path.
+IMAGE = "build/sar_ctrl_cosim"
 OPERATING_POINT_LOST = "transient op failed"
 
 
 def deck(requests, trim, vdda, vddd, header, netlist, root, name, shunt=SHUNTS[0]):
     body, stop = stimulus(requests, trim, vdda, vddd)
     top = "\n".join(Path(root, part).read_text() for part in ("analog/rowtick.spice", "rtl/sar_ctrl.spice"))
-    top = top.replace("$ROOT", str(root))
+    top = top.replace(f"$ROOT/{IMAGE}", f"./{Path(IMAGE).name}")
     saved = " ".join(f"v({node})" for node in OUTPUTS)
     return f"""* Rowtick channel run {name}
 .include {header}
@@ -149,6 +153,9 @@ def run(requests, trim, vdda, vddd, name, workdir=None):
     """Simulate a sequence of conversions and return their results in order."""
     workdir = Path(workdir or os.environ["SIGNOFF_DIR"])
     root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
+    link = workdir / Path(IMAGE).name
+    if not link.exists():
+        link.symlink_to(root / IMAGE)
     for attempt, shunt in enumerate(SHUNTS):
         text = deck(requests, trim, vdda, vddd, os.environ["SIGNOFF_HEADER"],
                     os.environ["SIGNOFF_NETLIST"], root, name, shunt)
