@@ -47,7 +47,23 @@ specification's corners (tt, ss_hot, ss_cold, ff_cold). Nothing is drawn or
 extracted yet. The full table, corner by corner, is `doc/results.md`, and
 the rows still open are in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| row (specification's limit) | figure over tt, ss_hot, ss_cold, ff_cold | bench | status |
+|---|---|---|---|
+| span at trim code 16, tt (873 to 927 codes) | 912 | channel | met |
+| 15 ns, unscaled, trim code 16 (384 to 497 codes) | 398 to 489 | channel | met |
+| early event gives no_event (project's row) | 1 at every corner | channel | met |
+| charging power, tt (at most 1.6 mW) | 0.92 mW | channel | met |
+| zero code before trim (10 to 100) | 23 to 51 | trim | see doc/results.md |
+| span after trim (892 to 908) | 897 to 901 | trim | see doc/results.md |
+| 15 ns after trim, tt (430 to 434) and corners (428 to 436) | 432.5 to 433.4 | trim | see doc/results.md |
+| supply drift (at most 2 LSB) | 3 LSB at tt, 2 at ss_hot | supply | open |
+| ramp nonlinearity (at most 1.56 mV) | 0.24 to 0.68 mV | ramp | met on the schematic; the row asks for the extracted cell |
+| boost phase margin (at least 60 degrees) | 69.8 to 74.8 | boost | met |
+| start-up (at most 2000 ns) | 1690 to 2186 ns | startup | open |
+| start-up current against the trim law (project's row, 1 %) | -0.19 to 0.22 % | startup | met |
+| time noise, stretch (10 ps) | 8.3 to 8.9 ps, an estimate from .noise | noise | met |
+| logic bench and reset test (0 failures, 0 unknown outputs) | 0 and 0 | logic | met |
+| model agreement, DNL, logic flow | not built yet | | open |
 
 The verdict of that run is SIGNOFF OPEN: every failure is on the pending
 list. The error model, the linearity run, the logic's OpenROAD flow and the
@@ -57,7 +73,7 @@ layout of the charge cell and boost amplifier are not built yet.
 
 | what | figure | run |
 |---|---|---|
-| one whole-channel conversion at tt, one thread | CPU_CONVERSION | the channel bench at tt |
+| one whole-channel conversion at tt, one thread | about 137 s of CPU | `signoff sim` of the channel bench at tt: 549 s of user time for its four conversions |
 | `bash .ci/run` on a fresh clone, 8 cores | CI_TIME | the CI run of this commit |
 
 A conversion is held to 60 s of CPU by aim and misses it, which is listed
