@@ -53,10 +53,10 @@ the rows still open are in `signoff/pending` with their reasons.
 | 15 ns, unscaled, trim code 16 (384 to 497 codes) | 398 to 489 | channel | met |
 | early event gives no_event (project's row) | 1 at every corner | channel | met |
 | charging power, tt (at most 1.6 mW) | 0.92 mW | channel | met |
-| zero code before trim (10 to 100) | 23 to 51 | trim | see doc/results.md |
-| span after trim (892 to 908) | 897 to 901 | trim | see doc/results.md |
-| 15 ns after trim, tt (430 to 434) and corners (428 to 436) | 432.5 to 433.4 | trim | see doc/results.md |
-| supply drift (at most 2 LSB) | 3 LSB at tt, 2 at ss_hot | supply | open |
+| zero code before trim (10 to 100) | 23 to 51 | trim | met |
+| span after trim (892 to 908) | 897 to 904 | trim | met |
+| 15 ns after trim, tt (430 to 434) and corners (428 to 436) | 432.5 to 433.4 | trim | met |
+| supply drift (at most 2 LSB) | 2 LSB at ss_hot, 3 at the other corners | supply | open |
 | ramp nonlinearity (at most 1.56 mV) | 0.24 to 0.68 mV | ramp | met on the schematic; the row asks for the extracted cell |
 | boost phase margin (at least 60 degrees) | 69.8 to 74.8 | boost | met |
 | start-up (at most 2000 ns) | 1690 to 2186 ns | startup | open |
@@ -74,7 +74,7 @@ layout of the charge cell and boost amplifier are not built yet.
 | what | figure | run |
 |---|---|---|
 | one whole-channel conversion at tt, one thread | about 137 s of CPU | `signoff sim` of the channel bench at tt: 549 s of user time for its four conversions |
-| `bash .ci/run` on a fresh clone, 8 cores | CI_TIME | the CI run of this commit |
+| `bash .ci/run` on a fresh clone, 8 cores | 43 minutes, ending SIGNOFF OPEN | the clean-clone CI run of this version |
 
 A conversion is held to 60 s of CPU by aim and misses it, which is listed
 in `signoff/pending`. Each clock edge costs about 130 timepoints of a few
