@@ -120,11 +120,11 @@ csat saturated 0 10f
 # leaks about 1 pA from the top plate, 0.1 LSB over a conversion. Where it still
 # fails, the run is repeated once with the next value.
 SHUNTS = ("1e12", "3e12")
+OPERATING_POINT_LOST = "transient op failed"
 
 # ngspice lowers the case of a model's strings, so the co-simulation image is
 # reached through a link in the run's own folder rather than by its full path.
 IMAGE = "build/sar_ctrl_cosim"
-OPERATING_POINT_LOST = "transient op failed"
 
 
 def deck(requests, trim, vdda, vddd, header, netlist, root, name, shunt=SHUNTS[0]):
