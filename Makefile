@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup cosim test unit rtl-test signoff channel plots clean
+.PHONY: all setup cosim test unit rtl-test signoff channel plots crossings mismatch-zero results clean
 
 all: cosim
 
@@ -50,6 +50,26 @@ plots: setup
 	signoff sim signoff/rowtick.toml ramp --corner tt
 	signoff sim signoff/rowtick.toml boost --corner tt
 	$(PYTHON) doc/plots.py
+
+# outside CI: each block's short bench at the crossings of the ranges that
+# the sign-off corners leave out, and the zero code with mismatch at ff_cold.
+# A bench that fails still leaves its row in doc/results.md, as a failure.
+CROSSINGS = ss_cold_fast_passives,ff_hot_low_supply,ff_cold_slow_passives
+CROSSING_BENCHES = ramp boost startup
+JOBS ?= 2
+VALUES ?= build/signoff/rowtick/spec/values.csv
+
+crossings: setup all
+	-signoff sim signoff/crossings/rowtick.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	$(PYTHON) doc/results.py record crossings "make crossings" build/crossings/spec/values.csv $(CROSSING_BENCHES)
+
+mismatch-zero: setup all
+	-signoff sim signoff/mismatch/rowtick.toml zero --corner ff_cold --samples 10 -j $(JOBS) --out build/mismatch
+	$(PYTHON) doc/results.py record mismatch "make mismatch-zero" build/mismatch/spec/values.csv zero
+
+# doc/results.md from the last clean-clone CI run's values
+results:
+	$(PYTHON) doc/results.py record ci "$(RUN)" $(VALUES)
 
 clean:
 	rm -rf build

@@ -1,4 +1,7 @@
 * Rowtick boost loop gain, switch on and switch off
+* blocks that stay schematic when this bench judges a drawn one
+.include $ROOT/analog/bias.spice
+.include $ROOT/analog/charge_cell.spice
 .param code=31 switch_on=1
 
 vdda vdda 0 {vdd}

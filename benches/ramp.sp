@@ -1,5 +1,9 @@
 * Rowtick ramp: cell, bias and boost amplifier charging the array at trim code 31
 .option method=gear reltol=1e-4
+* blocks that stay schematic when this bench judges a drawn one
+.include $ROOT/analog/bias.spice
+.include $ROOT/analog/boost_amp.spice
+.include $ROOT/analog/cdac.spice
 .param code=31
 
 vdda vdda 0 {vdd}

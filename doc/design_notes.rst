@@ -25,8 +25,9 @@ Break before make between dump and switch
 Ramp turn-on inside the judged range
    With VREFN at 0.55 V the top plate reached 0.6 V about 1 ns after the
    switch turned on, while the gate coupling and the cascode drain were still
-   settling, so ``ramp`` read 3.3 mV at ss_hot. VREFN, VREFP and VCM moved down
-   by a further 0.1 V (0.45, 2.29 and 1.3227 V). The ramp now spends about
+   settling, so ``ramp`` read 3.3 mV at ss_hot. VREFN and VREFP moved down
+   by a further 0.1 V (0.45 and 2.29 V), and VCM with them (it is now
+   1.224 V, see below). The ramp now spends about
    3 ns below 0.6 V and reads 0.68 mV at ss_hot. The full-period ramp also
    ends lower, which helps the headroom at 3.0 V.
 

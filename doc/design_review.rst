@@ -123,7 +123,8 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
      - A 0.3 ns stop-path excess is shorter than the start latch's clock to
        output at ss_hot, so r0 could be missed in zero mode.
      - high
-     - The excess is about 1.2 ns. VREFN, VREFP and VCM moved down by
-       0.15 V (0.45, 2.29 and 1.3227 V) so that the full-period ramp ends
-       near 2.1 V and the ramp's turn-on has settled before 0.6 V.
+     - The excess is about 1.2 ns. VREFN and VREFP moved down by 0.15 V
+       (0.45 and 2.29 V) so that the full-period ramp ends near 2.1 V and
+       the ramp's turn-on has settled before 0.6 V. VCM is 1.224 V, 501
+       top-plate LSBs above VREFN with the comparator's input included.
      - ``channel`` and ``trim`` zero conversions at every corner.

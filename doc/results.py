@@ -1,51 +1,136 @@
-"""Writes doc/results.md from the values of a whole `signoff run`.
+"""Writes doc/results.md from the values of recorded runs.
 
-Usage: python3 doc/results.py RUN_LABEL [build/signoff/rowtick/spec/values.csv]
+Usage:
+    python3 doc/results.py record RUN LABEL VALUES_CSV [BENCH ...]   keep a run's values as doc/results/RUN.csv
+    python3 doc/results.py                               write doc/results.md from the kept runs
+
+RUN is ci (a whole `signoff run` of signoff/rowtick.toml), crossings
+(`make crossings`) or mismatch (`make mismatch-zero`).
 """
 
 import csv
+import io
+import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+KEPT = Path("doc/results")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CONFIGS = ("signoff/rowtick.limits.toml", "signoff/rowtick.toml",
+           "signoff/crossings/rowtick.toml", "signoff/mismatch/rowtick.toml")
+
+
+def natural(text):
+    """Sort key that puts sample 2 before sample 10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
 
 
 def limits():
     rows = {}
-    for path in ("signoff/rowtick.limits.toml", "signoff/rowtick.toml"):
+    for path in CONFIGS:
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
-            bounds = []
-            if "min" in spec:
-                bounds.append(f">= {spec['min']}")
-            if "max" in spec:
-                bounds.append(f"<= {spec['max']}")
-            rows[spec["name"]] = (" and ".join(bounds), spec.get("unit", ""), spec.get("stretch", False))
+            rows[spec["name"]] = spec
     return rows
 
 
-def main(label, source="build/signoff/rowtick/spec/values.csv"):
-    values = defaultdict(dict)
-    netlists = defaultdict(set)
-    with open(source) as handle:
-        for record in csv.DictReader(handle):
-            values[record["row"]][record["where"]] = float(record["value"])
-            netlists[record["row"]].add(record["netlist"])
-    lines = [
-        f"Figures from {label}, written by doc/results.py from the run's values.",
-        "A blank cell is a corner the row does not cover or a run that gave no value.",
-        "",
-        "| row | limit | unit | " + " | ".join(CORNERS) + " | netlist |",
-        "|---|---|---|" + "---|" * len(CORNERS) + "---|",
-    ]
-    for name, (bound, unit, stretch) in limits().items():
-        cells = [f"{values[name][corner]:.4g}" if corner in values[name] else "" for corner in CORNERS]
+def bound(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']}")
+    return " and ".join(parts)
+
+
+def met(spec, value):
+    return spec.get("min", value) <= value <= spec.get("max", value)
+
+
+def record(run, label, source, *benches):
+    text = Path(source).read_text()
+    header = next(csv.reader(io.StringIO(text)), None)
+    if header != ["row", "where", "value", "unit", "netlist"]:
+        raise SystemExit(f"{source}: not a values file of signoff")
+    KEPT.mkdir(exist_ok=True)
+    (KEPT / f"{run}.csv").write_text(f"# {label}\n# {' '.join(benches)}\n{text}")
+
+
+def load(run):
+    """The label, the benches run, and each row's values and netlists."""
+    path = KEPT / f"{run}.csv"
+    if not path.is_file():
+        return None, [], {}, {}
+    label, benches, body = path.read_text().split("\n", 2)
+    values, netlists = defaultdict(dict), defaultdict(set)
+    for entry in csv.DictReader(io.StringIO(body)):
+        values[entry["row"]][entry["where"]] = float(entry["value"])
+        netlists[entry["row"]].add(entry["netlist"])
+    return label[2:], benches[2:].split(), values, netlists
+
+
+def table(columns, names, specs, values, netlists):
+    lines = ["| row | limit | unit | " + " | ".join(columns) + " | netlist |",
+             "|---|---|---|" + "---|" * len(columns) + "---|"]
+    for name in names:
+        spec = specs[name]
+        cells = []
+        for column in columns:
+            value = values[name].get(column)
+            if value is None:
+                cells.append("")
+            else:
+                cells.append(f"{value:.4g}" + ("" if met(spec, value) else " (unmet)"))
         netlist = ", ".join(sorted(netlists[name])) or "not measured"
-        lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound} | {unit} | "
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        lines.append(f"| {name}{stretch} | {bound(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(cells) + f" | {netlist} |")
-    Path("doc/results.md").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def write():
+    specs = limits()
+    lines = []
+
+    label, _, values, netlists = load("ci")
+    if label:
+        main_rows = [name for name, spec in specs.items()
+                     if not spec.get("samples") or name in values]
+        lines += ["## Sign-off corners", "",
+                  f"Figures from {label}.",
+                  "A blank cell is a corner the row does not cover or a run that gave no value.", ""]
+        lines += table(CORNERS, main_rows, specs, values, netlists) + [""]
+
+    for run, title, note in (
+            ("crossings", "Crossings of the ranges",
+             "Each block's short bench at the crossings that the sign-off corners do not reach. "
+             "A blank cell is a run that failed or gave no value, which counts as a failure."),
+            ("mismatch", "Zero code with mismatch",
+             "The zero conversion at trim code 0 with mismatch in every device, one column a sample. "
+             "A blank cell is a sample whose run failed.")):
+        label, benches, values, netlists = load(run)
+        if not label:
+            continue
+        columns = sorted({where for row in values.values() for where in row}, key=natural) or ["no value"]
+        names = [name for name, spec in specs.items() if spec["figure"].split(".")[0] in benches]
+        lines += [f"## {title}", "", f"Figures from {label}. {note}", ""]
+        lines += table(columns, names, specs, values, netlists) + [""]
+
+    head = ["# Results", "",
+            "Written by doc/results.py from the values that each run left, kept in doc/results/.", ""]
+    Path("doc/results.md").write_text("\n".join(head + lines))
+
+
+def main(argv):
+    if argv and argv[0] == "record":
+        if len(argv) < 4:
+            raise SystemExit(__doc__)
+        record(*argv[1:])
+    elif argv:
+        raise SystemExit(__doc__)
+    write()
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main(sys.argv[1:])

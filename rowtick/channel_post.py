@@ -30,9 +30,13 @@ def figures(run_dir, vddd):
         raise SimulationError(f"{len(results)} conversions finished, {len(CASES)} expected")
     zero, full, measure, early = results
 
-    for name, result in (("zero", zero), ("measure_15ns", measure)):
+    for name, result in (("zero", zero), ("full", full), ("measure_15ns", measure)):
         if result.no_event:
             raise SimulationError(f"the {name} conversion ended with no_event")
+
+    # At trim code 16 a full period can pass code 1023 on the low capacitor
+    # corner, so only the span is lost there. The trim never converts at 16.
+    for name, result in (("zero", zero), ("measure_15ns", measure)):
         if result.saturated:
             raise SimulationError(f"the {name} conversion saturated at code {result.code}")
     out = {
@@ -40,7 +44,6 @@ def figures(run_dir, vddd):
         "measure_15ns_code": measure.code,
         "interval_15ns_raw_codes": measure.code - zero.code,
         "early_event_no_event": int(early.no_event),
-        "full_no_event": int(full.no_event),
     }
     if full.saturated:
         out["full_saturated"] = 1

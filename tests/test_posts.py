@@ -127,3 +127,9 @@ def test_channel_refuses_a_missing_conversion(tmp_path):
     run = channel_dir(tmp_path, [45, 948, 477], [(0, 0)] * 3)
     with pytest.raises(SimulationError, match="3 conversions"):
         channel_post.figures(run, 1.2)
+
+
+def test_channel_refuses_a_full_period_with_no_event(tmp_path):
+    run = channel_dir(tmp_path, [45, 0, 477, 0], [(0, 0), (1, 0), (0, 0), (1, 0)])
+    with pytest.raises(SimulationError, match="full conversion ended with no_event"):
+        channel_post.figures(run, 1.2)
