@@ -12,7 +12,12 @@ xsb2 strobe nstrobe vss vss sg13_hv_nmos w=3u l=0.45u            ; same edge rat
 * input pair and tail switch
 xm1 xp inp tail vss sg13_hv_nmos w=96u l=1.2u ng=8               ; area and length for 1.1 mV offset sigma
 xm2 xn inn tail vss sg13_hv_nmos w=96u l=1.2u ng=8               ; area and length for 1.1 mV offset sigma
-xmt tail strobe vss vss sg13_hv_nmos w=1.5u l=0.5u               ; holds the pair near 0.3 V overdrive
+* The pair's drains fall during the decision and pull current out of the top
+* plate through their gate-drain overlap. That current flows through the array's
+* bottom-plate drivers, whose impedance depends on the code and on vdda, and a
+* fast tail turned it into an offset that followed both. A weak tail spreads
+* the drains' fall over several ns, so the drivers hold their plates.
+xmt tail strobe vss vss sg13_hv_nmos w=0.5u l=1u                 ; integration over about 4 ns
 
 * The input devices take their channel charge from inp and inn as the tail
 * falls. Dummies with their channel on during reset give most of it back at the

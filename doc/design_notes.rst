@@ -92,6 +92,30 @@ Offset sigma of 1.5 mV
    The kit's length mismatch is a 0.3 % beta mismatch at L = 1 um. The pair is
    96/1.2 um, which gives 1.09 mV in a 60-seed run at tt.
 
+Offset that followed the code and the supply
+   While a decision is made the pair's drains fall, and their gate-drain
+   overlap pulls current out of the top plate. That current flows through
+   the array's bottom-plate drivers, whose impedance depends on which plates
+   sit at VREFP and on VDDA. With a 1.5/0.5 um tail the drains fell within
+   about 1.4 ns, and the trip point sat 13 to 25 mV above VCM, moving with
+   the code and the supply. Given the same two charges at 3.0, 3.3 and 3.6 V,
+   ``kickback`` read a 15 ns minus zero difference of 437, 438 and 439 codes
+   at tt, 397 to 399 at ss_hot, and 398 and 401 (3.0 and 3.6 V) at ss_cold,
+   close to the 3 LSB that ``supply`` reads. Drivers ten times wider removed
+   the effect, which showed the path. The tail switch is now 0.5/1 um, so the
+   drains fall over 5 to 8 ns and the drivers hold their plates. The
+   difference then reads 434 at every supply at tt, 395 at ss_hot, 395 to 396
+   at ss_cold and 482 at ff_cold, the trip point is within a few mV of VCM,
+   and the net charge over a search stays under 0.05 fC. The offset bench,
+   with the array as the source, read 14.9 to 15.9 mV before the change.
+
+Net charge under gear integration
+   The first ``kickback`` runs, under gear, found 14 to 20 fC taken from the
+   top plate per search, although the plate returned to its starting voltage
+   within 20 uV. Each strobe moves about 220 fC in and out of the input, and
+   a trapezoid sum of gear's currents does not telescope. The bench now
+   integrates with trap, whose currents sum exactly to the change of charge.
+
 Level shifters
 --------------
 

@@ -1,0 +1,212 @@
+"""Kickback bench: the comparator's net charge from the top plate over a search."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .channel import EDGE, FIRST_EDGE, IMAGE, falling, pwl, rising
+from .measure import conversions
+from .waves import SimulationError, check_log, read_wrdata, report
+
+SUPPLIES = (3.0, 3.3, 3.6)
+CURRENT = 150e-6
+LSB_CHARGE = 5.208e-15
+
+# charge windows that give about the zero code and the 15 ns code at tt
+WINDOWS = {"zero": 1.0e-9, "interval": 16.0e-9}
+SLOT = 15
+FIRST_ARM = 2
+STROBES = 10
+
+CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
+SAVED = ["i(vsense)", "done", "saturated"] + CODE_BITS
+
+
+def integral(time, values, start, stop):
+    """Integral of a sampled signal from start to stop, interpolated at both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise SimulationError(f"integration window {start:.4g} to {stop:.4g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(v, t))
+
+
+def search_times(slot, window):
+    """Opening of a slot's charge window, and the span from before its first
+    strobe until the comparator and the plates are back in reset after its
+    last one. The search starts at the first falling edge after closed rises."""
+    arm = FIRST_ARM + SLOT * slot
+    t_open = rising(arm + 1)
+    t_closed = t_open + window + 2e-9
+    enable = next(k for k in range(arm + 1, arm + SLOT) if falling(k) > t_closed + 1e-9)
+    return t_open, t_closed, rising(enable + 1) - 4e-9, falling(enable + STROBES) + 10e-9
+
+
+def stimulus(vdda, vddd):
+    """Sources for one zero and one 15 ns search; returns deck text and stop time."""
+    start, closed, charge, reset = [(0, 0)], [(0, 0)], [(0, 0)], [(0, vdda)]
+    for slot, window in enumerate(WINDOWS.values()):
+        arm = FIRST_ARM + SLOT * slot
+        t_open, t_closed, _, end = search_times(slot, window)
+        start += [(falling(arm) - 8e-9, 0), (falling(arm) - 8e-9 + EDGE, vddd),
+                  (falling(arm) + 8e-9, vddd), (falling(arm) + 8e-9 + EDGE, 0)]
+        reset += [(t_open - 1e-9, vdda), (t_open - 1e-9 + EDGE, 0), (end + 5e-9, 0), (end + 5e-9 + EDGE, vdda)]
+        charge += [(t_open, 0), (t_open + EDGE, CURRENT), (t_open + window, CURRENT),
+                   (t_open + window + EDGE, 0)]
+        closed += [(t_closed, 0), (t_closed + EDGE, vddd),
+                   (end, vddd), (end + EDGE, 0)]
+    stop = rising(FIRST_ARM + SLOT * len(WINDOWS))
+    text = f"""
+vsa vdda_s 0 {vdda}
+rsa vdda_s vdda 0.5
+csa vdda 0 100p
+vsd vddd_s 0 {vddd}
+rsd vddd_s vddd 0.5
+csd vddd 0 100p
+vrp vrefp_s 0 2.29
+rrp vrefp_s vrefp 10
+crp vrefp 0 100p
+vrn vrefn_s 0 0.45
+rrn vrefn_s vrefn 10
+crn vrefn 0 100p
+vcm vcm_s 0 1.224
+rcm vcm_s vcm 1k
+ccm vcm 0 10p
+vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n 15.425n 31.25n)
+rclk clk_s clk 50
+
+* cell as a current with 200 ps edges, window reset through 50 Ohm
+icharge 0 top pwl({pwl(charge)})
+vrst rst_s 0 pwl({pwl(reset)})
+rrst rst_s top_rst 50
+
+xdac top lsb bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 top_rst vrefp vrefn vdda 0 cdac
+vsense top cmp_in 0
+xcmp cmp_in vcm clk cmp_en comp vdda 0 comparator
+xdn comp comp_l vddd vdda 0 level_down
+xdn_clk clk clk_l vddd vdda 0 level_down
+cw_top top 0 50f
+cw_lsb lsb 0 8f
+cw_vcm vcm 0 20f
+cw_clk clk 0 40f
+
+* logic inputs
+vrst_n rst_n 0 pwl(0 0 30n 0 30.2n {vddd})
+vstart start 0 pwl({pwl(start)})
+vclosed closed 0 pwl({pwl(closed)})
+vm1 mode1 0 0
+vm0 mode0 0 {vddd}
+
+ain [clk_l rst_n start mode1 mode0 comp_l closed]
++ [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed] to_logic
+.model to_logic adc_bridge (in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=100p fall_delay=100p)
+acore [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed]
++ [d_arm d_sel_clk d_stop_en d_win_run d_cmp_en
++ d_bot9 d_bot8 d_bot7 d_bot6 d_bot5 d_bot4 d_bot3 d_bot2 d_bot1 d_bot0
++ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_done d_no_event d_saturated] cosim
+.model cosim d_cosim simulation="ivlng" sim_args=["./{Path(IMAGE).name}"] delay=100p
+
+* The array's drivers and the strobe gate take vdda levels, which the
+* channel's up-shifters make. Here the bridges drive them through 1 kOhm.
+ahigh [d_cmp_en d_bot9 d_bot8 d_bot7 d_bot6 d_bot5 d_bot4 d_bot3 d_bot2 d_bot1 d_bot0]
++ [a_cmp_en a_bot9 a_bot8 a_bot7 a_bot6 a_bot5 a_bot4 a_bot3 a_bot2 a_bot1 a_bot0] to_vdda
+.model to_vdda dac_bridge (out_low=0 out_high={vdda} out_undef={0.5 * vdda} t_rise=200p t_fall=200p)
+rcmp_en a_cmp_en cmp_en 1k
+""" + "".join(f"rbot{k} a_bot{k} bot{k} 1k\n" for k in range(10)) + f"""
+alow [d_done d_saturated d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [done saturated code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] to_vddd
+.model to_vddd dac_bridge (out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=100p t_fall=100p)
+"""
+    return text, stop
+
+
+def deck(vdda, vddd, header, netlist, name):
+    body, stop = stimulus(vdda, vddd)
+    saved = " ".join(SAVED)
+    return f"""* Rowtick comparator kickback run {name}
+.include {header}
+.include {netlist}
+* Trapezoidal integration makes the trapezoid sum of the sensed current equal
+* the change of the comparator's input charge exactly. Under gear the same sum
+* is off by 1 to 2 fC per strobe, because each strobe moves about 220 fC in and
+* out of the input.
+.option method=trap reltol=1e-4
+{body}
+.tran 0.2n {stop * 1e9:.3f}n
+.control
+save {saved}
+run
+wrdata {name}.txt {saved}
+quit
+.endc
+.end
+"""
+
+
+def simulate(vdda, vddd, workdir, root):
+    name = f"kickback_{vdda:.1f}".replace(".", "v")
+    link = workdir / Path(IMAGE).name
+    if not link.exists():
+        link.symlink_to(root / IMAGE)
+    text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name)
+    (workdir / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {name}")
+    check_log(log, name)
+    return read_wrdata(workdir / f"{name}.txt", SAVED)
+
+
+def searches(time, waves, vddd):
+    """Code and net charge (C) of each search, in the order of WINDOWS."""
+    found = conversions(time, waves["done"], np.zeros_like(time), waves["saturated"],
+                        [waves[bit] for bit in CODE_BITS], vddd / 2)
+    if len(found) != len(WINDOWS):
+        raise SimulationError(f"{len(found)} searches finished, {len(WINDOWS)} expected")
+    out = {}
+    for slot, (label, result) in enumerate(zip(WINDOWS, found)):
+        if result.saturated:
+            raise SimulationError(f"the {label} search ended at a rail")
+        _, _, begin, end = search_times(slot, WINDOWS[label])
+        # current into the comparator through vsense, so charge taken from the top plate
+        out[label] = (result.code, integral(time, waves["i(vsense)"], begin, end))
+    return out
+
+
+def figures(vddd, workdir, root):
+    by_supply = {}
+    for vdda in SUPPLIES:
+        time, waves = simulate(vdda, vddd, workdir, root)
+        by_supply[vdda] = searches(time, waves, vddd)
+    out = {}
+    for vdda, result in by_supply.items():
+        tag = f"{vdda:.1f}".replace(".", "v")
+        for label, (code, charge) in result.items():
+            out[f"{label}_code_{tag}"] = code
+            out[f"{label}_charge_{tag}_fc"] = charge * 1e15
+        out[f"difference_{tag}_lsb"] = (result["interval"][1] - result["zero"][1]) / LSB_CHARGE
+    low, high = by_supply[SUPPLIES[0]], by_supply[SUPPLIES[-1]]
+    out["difference_drift_lsb"] = ((high["interval"][1] - high["zero"][1])
+                                   - (low["interval"][1] - low["zero"][1])) / LSB_CHARGE
+    # The same charges at every supply, so the codes' difference moves only
+    # with the array, the comparator and the logic.
+    differences = [result["interval"][0] - result["zero"][0] for result in by_supply.values()]
+    out["code_difference_drift"] = max(differences) - min(differences)
+    return out
+
+
+def main():
+    root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
+    return report("kickback", lambda: figures(float(os.environ["SIGNOFF_VDDD"]),
+                                              Path(os.environ["SIGNOFF_DIR"]), root))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
