@@ -17,7 +17,7 @@ xm2 xn inn tail vss sg13_hv_nmos w=96u l=1.2u ng=8               ; area and leng
 * bottom-plate drivers, whose impedance depends on the code and on vdda, and a
 * fast tail turned it into an offset that followed both. A weak tail spreads
 * the drains' fall over several ns, so the drivers hold their plates.
-xmt tail strobe vss vss sg13_hv_nmos w=0.5u l=1u                 ; integration over about 4 ns
+xmt tail strobe vss vss sg13_hv_nmos w=0.5u l=1u                 ; integrates over 4 to 8 ns
 
 * The input devices take their channel charge from inp and inn as the tail
 * falls. Dummies with their channel on during reset give most of it back at the

@@ -44,24 +44,82 @@ def test_white_noise_over_a_window():
     assert charge == pytest.approx(1e-11 * math.sqrt(window / 2), rel=0.002)
 
 
-def test_noise_needs_every_term(tmp_path):
-    (tmp_path / "noise_cell.txt").write_text("1e3 1e-11\n1e4 1e-11\n1e5 1e-11\n")
+def write_rppd(path, resistance, scale=1.0, kelvin=300.15):
+    # onoise at the lone resistor, and inoise referred through its own resistance
+    thermal = math.sqrt(4 * 1.380649e-23 * kelvin * resistance) * scale
+    with open(path, "w") as out:
+        for f in (1e5, 1e6):
+            out.write(f"{f:.6e} {thermal:.6e} {f:.6e} {thermal / resistance:.6e}\n")
+
+
+def test_rppd_ratio_against_thermal_noise(tmp_path):
+    write_rppd(tmp_path / "noise_rppd.txt", 15.4e3)
+    assert noise_post.rppd_ratio(tmp_path, 300.15) == pytest.approx(1.0, rel=1e-4)
+    write_rppd(tmp_path / "noise_rppd.txt", 15.4e3, scale=0.5)
+    assert noise_post.rppd_ratio(tmp_path, 300.15) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_noise_refuses_a_silent_resistor(tmp_path):
     (tmp_path / "run.log").write_text("cell_current_ua = 150\ntop_capacitance_pf = 3.2\n")
-    with pytest.raises(SimulationError, match="noise_comparator.txt"):
-        noise_post.figures(tmp_path, 27)
-    # 5 nV/sqrt(Hz) of white noise with flicker below 1 MHz, over 1 / (2 ns)
-    frequency = np.logspace(3, 9, 61)
-    density = 5e-9 * np.sqrt(1 + 1e6 / frequency)
-    with open(tmp_path / "noise_comparator.txt", "w") as out:
-        for f, d in zip(frequency, density):
-            out.write(f"{f:.6e} {d:.6e}\n")
-    figures = noise_post.figures(tmp_path, 27)
-    kelvin, capacitance = 300.15, 3.2e-12
-    volts = 5e-9 / math.sqrt(2e-9)
-    assert figures["reset_noise_ps"] == pytest.approx(
-        math.sqrt(1.380649e-23 * kelvin * capacitance) / 150e-6 * 1e12, rel=1e-6)
-    assert figures["comparator_noise_uv"] == pytest.approx(volts * 1e6, rel=0.02)
-    assert figures["comparator_noise_ps"] == pytest.approx(volts * capacitance / 150e-6 * 1e12, rel=0.02)
+    with pytest.raises(SimulationError, match="noise_rppd.txt"):
+        noise_post.figures(tmp_path, 27, 3.3)
+    write_rppd(tmp_path / "noise_rppd.txt", 15.4e3, scale=1e-3)
+    with pytest.raises(SimulationError, match="thermal noise"):
+        noise_post.figures(tmp_path, 27, 3.3)
+
+
+def test_integration_time_from_strobe_to_latch():
+    # strobe at 1 ns, dp and dn falling 0.35 V/ns from then: 0.7 V after 2 ns
+    time = np.linspace(0, 10e-9, 10001)
+    strobe = np.where(time > 1e-9, 3.3, 0.0)
+    fall = np.clip(3.3 - 0.35e9 * (time - 1e-9), 0, 3.3)
+    assert noise_post.integration_time(time, strobe, fall, fall + 0.1, 3.3) == pytest.approx(2.14e-9, rel=0.01)
+    assert noise_post.integration_time(time, strobe, fall + 0.1, fall, 3.3) == pytest.approx(2.14e-9, rel=0.01)
+    with pytest.raises(SimulationError, match="never strobed"):
+        noise_post.integration_time(time, np.zeros_like(time), fall, fall, 3.3)
+    with pytest.raises(SimulationError, match="never took over"):
+        noise_post.integration_time(time, strobe, np.full_like(time, 3.3), np.full_like(time, 3.3), 3.3)
+
+
+@pytest.mark.parametrize("winner", ["dp", "dn"])
+def test_decision_time_from_strobe_to_latch_split(winner):
+    # strobe at 1 ns, one latch side falls 1 V/ns from 2 ns: 1.65 V apart at 3.65 ns
+    time = np.linspace(0, 20e-9, 20001)
+    strobe = np.where(time > 1e-9, 3.3, 0.0)
+    held = np.full_like(time, 3.3)
+    falling = np.clip(3.3 - 1e9 * (time - 2e-9), 0, 3.3)
+    dp, dn = (falling, held) if winner == "dp" else (held, falling)
+    assert noise_post.decision_time(time, strobe, dp, dn, 3.3) == pytest.approx(2.65e-9, abs=2e-12)
+    with pytest.raises(SimulationError, match="never decided"):
+        noise_post.decision_time(time, strobe, held, held, 3.3)
+
+
+def ramp(time, start, slope, supply=3.3):
+    return np.clip(slope * (time - start), 0, supply)
+
+
+def test_stage_jitter_is_the_noise_over_the_input_slope():
+    # input rising 1 V/ns through a 1.5 V threshold, output rising 10 V/ns after it
+    time = np.linspace(0, 10e-9, 100001)
+    waves = {"a": ramp(time, 1e-9, 1e9), "b": ramp(time, 2.6e-9, 10e9), "c": ramp(time, 3e-9, 2e9)}
+    frequency = np.linspace(0, 2e12, 400001)
+    density = np.full_like(frequency, 4e-9)
+    spectra = {"slow": (frequency, density), "fast": (frequency, 2 * density)}
+    path = [("a", "b", "slow"), ("b", "c", "fast")]
+    out = noise_post.stage_jitter(time, waves, path, 0.5e-9, {"slow": 1.5, "fast": 1.5}, spectra, 3.3)
+    settle_b, settle_c = 1.65 / 10e9, 1.65 / 2e9
+    assert out[0] == pytest.approx(4e-9 / math.sqrt(2 * settle_b) / 1e9, rel=0.01)
+    assert out[1] == pytest.approx(8e-9 / math.sqrt(2 * settle_c) / 10e9, rel=0.01)
+
+
+def test_edge_takes_the_first_crossing_either_way():
+    time = np.linspace(0, 10e-9, 10001)
+    falling = 3.3 - ramp(time, 2e-9, 1e9)
+    t_cross, slope = noise_post.edge(time, falling, 1.65, 0.0)
+    assert t_cross == pytest.approx(3.65e-9, rel=1e-3)
+    assert slope == pytest.approx(-1e9, rel=1e-3)
+    with pytest.raises(SimulationError, match="no crossing"):
+        noise_post.edge(time, falling, 1.65, 5e-9)
 
 
 def test_intended_current_follows_the_trim_law():
