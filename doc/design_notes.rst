@@ -107,7 +107,9 @@ Offset that followed the code and the supply
    difference then reads 434 at every supply at tt, 395 at ss_hot, 395 to 396
    at ss_cold and 482 at ff_cold, the trip point is within a few mV of VCM,
    and the net charge over a search stays under 0.05 fC. The offset bench,
-   with the array as the source, read 14.9 to 15.9 mV before the change.
+   with the array as the source, read 14.9 to 15.9 mV before the change and
+   -0.7 to 2.8 mV after it. ``supply`` at tt now reads 436, 435 and 435 codes
+   at 3.0, 3.3 and 3.6 V, 1 LSB of drift.
 
 Net charge under gear integration
    The first ``kickback`` runs, under gear, found 14 to 20 fC taken from the
