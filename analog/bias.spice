@@ -67,11 +67,13 @@ xtm_i3p bypass bypass_b vdda vdda sg13_hv_pmos w=1u l=0.4u
 xtm_i3n bypass bypass_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * switch on-level replica: vdda - 0.55 V less one switch VSG
-* 30 uA, so the cell's von decoupling is charged within the start-up time
-xrx vdda nxr vss rppd w=2u l=140u                         ; 18 kOhm x 30 uA = 0.55 V below vdda
-xrsw von von nxr nxr sg13_hv_pmos w=30u l=0.4u ng=2       ; switch density, body at source as in the cell
-xrs_n nrs vbn vss vss sg13_hv_nmos w=60u l=2u ng=4        ; 30 uA, untrimmed
-xrs_nc von iref nrs vss sg13_hv_nmos w=60u l=1u ng=4
+* von recovers from each window's gate charge with about 60 ns. A 30 ns
+* recovery bent the charge law of the longer windows, and 110 ns left the
+* next conversion starting 10 mV high.
+xrx vdda nxr vss rppd w=3.4u l=140u                       ; 11 kOhm x 50 uA = 0.55 V below vdda
+xrsw von von nxr nxr sg13_hv_pmos w=50u l=0.4u ng=4       ; switch density, body at source as in the cell
+xrs_n nrs vbn vss vss sg13_hv_nmos w=100u l=2u ng=6       ; 50 uA, untrimmed
+xrs_nc von iref nrs vss sg13_hv_nmos w=100u l=1u ng=6
 
 * stop-path bias for the window, trimmed with the cell
 xst_p nst nt vdda vdda sg13_hv_pmos w=28u l=2u ng=2

@@ -30,6 +30,33 @@ Ramp turn-on inside the judged range
    3 ns below 0.6 V and reads 0.68 mV at ss_hot. The full-period ramp also
    ends lower, which helps the headroom at 3.0 V.
 
+Zero window short of the charge law
+   The zero window's charge is compared with the quadratic through the
+   measure and full windows, extrapolated to a zero interval
+   (``window_charge``). It read -0.58 LSB at ss_hot and 3.0 V, with the
+   opening transient settled to 1 % only 2.1 ns after the edge, so the 1.4 ns
+   zero window closed on part of it. As the switch turned on, its gate dumped
+   about 0.25 pC into ``von``, which rose by 50 mV and lifted nx with it, and
+   the slow dump pull-up left nx high for the switch to drain into the top
+   plate. The dump pull-up is now half of the switch pull-down, and a local
+   edge on a 46 fF cap_cmim takes about a third of the gate charge back out
+   of ``von`` as the window opens. The bench then read -0.04 LSB at ss_hot and
+   3.0 V. The return is a balance and not a cure. With the whole charge
+   returned the zero window read -0.94 LSB at ss_hot, and with 60 fF it read
+   +0.61 LSB at ss_cold and 3.0 V, because the switch's own overshoot is
+   offset by the part of the nx lift that remains.
+
+On-level still moving at the next conversion
+   Both gate edges of a window push ``von`` up, and its replica recovered
+   through the 18 kOhm in its source with a time constant of about 110 ns.
+   ``von`` was 80 mV high 20 ns after a window and 8.7 to 13.7 mV high 270 ns
+   later (``window_charge``, tt and ss_hot), where the next conversion may
+   start. A 90 uA replica through 6.2 kOhm (30 ns) left under 1 mV, but its
+   recovery fell inside the measure windows and bent their charge law, which
+   the quadratic cannot follow. The replica now runs at 50 uA through
+   11 kOhm (about 60 ns), and the residue 270 ns later is 4.1 mV at ss_hot
+   and 3.0 V.
+
 Boost loop
 ----------
 
