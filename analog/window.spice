@@ -56,13 +56,20 @@ Xsk slave_fb slave ckb ck vdda vss window_tg wn=0.5u wp=0.8u $ weak keeper
 * input buffers
 * Each pin feeds one buffer per multiplexer. A shared first stage lets the
 * start selection load the stop path and shifts it by 2 ps between modes.
-Xclk_in_start clk clk_in_start vdda vss window_inv wn=0.7u wp=2u $ small pin load
+* The clock buffers are NANDs held low by clock_on whenever no window can open,
+* which leaves the latches and the tracking stage still through the search and
+* in idle. The event buffers are the same NAND with the gate input tied high,
+* because a gate on the event would open the window for an event already high
+* at arming.
+Xclock_off win_rstb closed_tap clock_off vdda vss window_nand wn=0.5u wp=0.6u
+Xclock_on clock_off clock_on vdda vss window_inv
+Xclk_in_start clk clock_on clk_in_start vdda vss window_nand wn=1.4u wp=2u $ small pin load, pin next to the output
 Xclk_start clk_in_start clk_start vdda vss window_inv
-Xclk_in_stop clk clk_in_stop vdda vss window_inv wn=0.7u wp=2u $ small pin load
+Xclk_in_stop clk clock_on clk_in_stop vdda vss window_nand wn=1.4u wp=2u $ small pin load, pin next to the output
 Xclk_stop clk_in_stop clk_stop vdda vss window_inv
-Xevent_in_start event event_in_start vdda vss window_inv wn=0.7u wp=2u $ small pin load
+Xevent_in_start event vdda event_in_start vdda vss window_nand wn=1.4u wp=2u $ twin of the clock leg
 Xevent_start event_in_start event_start vdda vss window_inv
-Xevent_in_dummy event event_in_dummy vdda vss window_inv wn=0.7u wp=2u $ small pin load
+Xevent_in_dummy event vdda event_in_dummy vdda vss window_nand wn=1.4u wp=2u $ twin of the clock leg
 Xevent_dummy event_in_dummy event_dummy vdda vss window_inv
 
 * start and dummy multiplexers
@@ -95,6 +102,13 @@ Xopened_b opened opened_b vdda vss window_inv
 Xstop_en_b stop_en stop_en_b vdda vss window_inv
 Xstop_d opened_b stop_en_b stop_d vdda vss window_nor
 Xstop stop_d stop_clock win_rst win_rstb closed vdda vss window_flop
+
+* clock gate taps
+* The gate reads closed through a minimum inverter, and opened carries an
+* equal one, so both window edges see the same added load. A full-size gate
+* input on closed alone lengthened every window by 42 ps.
+Xclosed_tap closed closed_tap vdda vss window_inv wn=0.3u wp=0.6u
+Xopened_tap opened opened_tap vdda vss window_inv wn=0.3u wp=0.6u
 
 * outputs
 Xclosedb closed closedb vdda vss window_inv

@@ -10,7 +10,9 @@
 
 .param code=16
 .param tper=31.25n t0=10n
-.param a0=2 a1=17 a2=32 a3=47
+.param a0=2 a1=19 a2=36 a3=53
+* The logic runs the window's clock for two periods before it arms the window.
+.param warm=2
 
 * supplies and references
 vsa vdda_s 0 {vdd}
@@ -37,7 +39,7 @@ riref iref 0 20meg
 vclk clk_s 0 pulse(0 {vdd} {t0} 0.2n 0.2n 15.425n {tper})
 rclk clk_s clk 50
 vev ev_s 0 pwl(0 0
-+ {t0+(a2+2)*tper+16.25n} 0 {t0+(a2+2)*tper+16.45n} {vdd} {t0+(a2+2)*tper+21.25n} {vdd} {t0+(a2+2)*tper+21.45n} 0
++ {t0+(a2+warm+2)*tper+16.25n} 0 {t0+(a2+warm+2)*tper+16.45n} {vdd} {t0+(a2+warm+2)*tper+21.25n} {vdd} {t0+(a2+warm+2)*tper+21.45n} 0
 + {t0+a3*tper+12.625n} 0 {t0+a3*tper+12.825n} {vdd} {t0+a3*tper+17.625n} {vdd} {t0+a3*tper+17.825n} 0)
 rev ev_s event 50
 
@@ -49,7 +51,7 @@ rrst rst_s rst_n 1k
 vstart st_s 0 pwl(0 0
 + {t0+a0*tper+7.625n} 0 {t0+a0*tper+7.825n} {vddd} {t0+a0*tper+23.625n} {vddd} {t0+a0*tper+23.825n} 0
 + {t0+a1*tper+7.625n} 0 {t0+a1*tper+7.825n} {vddd} {t0+a1*tper+23.625n} {vddd} {t0+a1*tper+23.825n} 0
-+ {t0+a2*tper+7.625n} 0 {t0+a2*tper+7.825n} {vddd} {t0+(a2+3)*tper+20n} {vddd} {t0+(a2+3)*tper+20.2n} 0
++ {t0+a2*tper+7.625n} 0 {t0+a2*tper+7.825n} {vddd} {t0+(a2+warm+3)*tper+20n} {vddd} {t0+(a2+warm+3)*tper+20.2n} 0
 + {t0+a3*tper+7.625n} 0 {t0+a3*tper+7.825n} {vddd} {t0+(a3+1)*tper+23.625n} {vddd} {t0+(a3+1)*tper+23.825n} 0)
 rstart st_s start 1k
 vm1 m1_s 0 pwl(0 0 {t0+(a1-3)*tper} 0 {t0+(a1-3)*tper+0.2n} {vddd} {t0+(a2-3)*tper} {vddd} {t0+(a2-3)*tper+0.2n} 0)
@@ -71,9 +73,9 @@ cdone done 0 10f
 cnoev no_event 0 10f
 csat saturated 0 10f
 
-.tran 0.5n {t0+(a3+4)*tper}
-.meas tran analog_current avg i(vsa) from={t0+(a1+1)*tper+2n} to={t0+(a1+2)*tper}
-.meas tran logic_current avg i(vsd) from={t0+(a1+1)*tper+2n} to={t0+(a1+2)*tper}
+.tran 0.5n {t0+(a3+warm+4)*tper}
+.meas tran analog_current avg i(vsa) from={t0+(a1+warm+1)*tper+2n} to={t0+(a1+warm+2)*tper}
+.meas tran logic_current avg i(vsd) from={t0+(a1+warm+1)*tper+2n} to={t0+(a1+warm+2)*tper}
 .meas tran charge_power_mw param='-(analog_current*vdd+logic_current*vddd)*1e3'
 .meas tran win_rst_in_reset find v(xdut.win_rst) at=25n
 .meas tran win_rst_lowest min v(xdut.win_rst)

@@ -133,6 +133,39 @@ Master latch reset
    clock high, so an event still high at release would open the window. The
    master is reset through a NAND with the inverted reset.
 
+Clock running through the search and idle
+   The window's input buffers and tracking stage switched on every clock
+   edge, also through the ten-period search and in idle, and each edge took
+   about 145 timepoints (``window``, tt). The four conversions of ``channel``
+   took 575 s of CPU at tt. The clock buffers are now NANDs held low while
+   ``win_rst`` is high or the window has closed, and the event buffers are the
+   same NAND with the gate input tied high, so the two legs still match. We
+   leave the event ungated because an event already high when the gate opens
+   would otherwise make a start edge. The gate opens with the clock low
+   (``window`` prints the clock level there, 0 V at every arming) and closes
+   with it high, which gives only a falling edge, and the latches take no
+   data on that edge.
+
+Gate input on closed
+   The first gate read ``closed`` with a full-size NOR, which lengthened every
+   window by 42 ps (``window``, tt). The gate now reads ``closed`` through a
+   minimum inverter, and ``opened`` carries an equal one, so both window edges
+   see the same added load.
+
+First stop edge after a quiet stretch
+   Each stop-path edge kicks ``vbn_stop`` up by 26 mV and leaves it about
+   3 mV low once the ramp has been discharged, and it takes more than one
+   period to recover. An edge after a gated stretch therefore found
+   ``vbn_stop`` 1.3 mV higher than a clock running on every edge, and a zero
+   window whose stop edge was the first one after the gate opened came out
+   6 ps short (``window``, tt). A 4 pF decoupling cap cut the recovery error
+   but lengthened every window by 60 ps, because the edge's own kick speeds
+   up the ramp. The cap stays at 1 pF, and the logic now releases
+   ``win_rst`` two periods before it raises ``arm``, so the first edge that
+   can close a window is the third after the gate opens. The zero, measure
+   and full windows then agree with the same window clocked on every edge
+   within 0.7 ps.
+
 Whole channel
 -------------
 

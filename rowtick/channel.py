@@ -1,7 +1,8 @@
 """Whole-channel transistor runs for the command benches.
 
 A run is one ngspice transient of the top level with the logic co-simulated,
-holding a sequence of conversions, one every 15 clock periods.
+holding a sequence of conversions, each requested two periods after the last
+one is done.
 """
 
 import os
@@ -14,8 +15,13 @@ from .waves import SimulationError, check_log, read_wrdata
 
 PERIOD = 31.25e-9
 FIRST_EDGE = 10e-9
-SLOT = 15
 FIRST_ARM = 2
+# periods from the start request to the arming edge, while the window's clock warms up
+WARM = 2
+# falling edge, counted from the start request, at which done rises
+DONE = {"zero": WARM + 11, "full": WARM + 12, "measure": WARM + 13}
+# periods from done to the next start request
+GAP = 2
 EDGE = 0.2e-9
 CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 OUTPUTS = ["done", "no_event", "saturated"] + CODE_BITS
@@ -48,19 +54,21 @@ def pulse_points(points, level, start, stop):
 def stimulus(requests, trim, vdda, vddd):
     """Sources for a sequence of conversions; returns deck text and stop time."""
     start, event, mode1, mode0 = [(0, 0)], [(0, 0)], [], []
-    for slot, request in enumerate(requests):
-        arm = FIRST_ARM + SLOT * slot
+    arm = FIRST_ARM
+    for request in requests:
         bit1, bit0 = MODES[request.mode]
         t_mode = rising(arm - 3)
         mode1 += [(t_mode, vddd * bit1)]
         mode0 += [(t_mode, vddd * bit0)]
         if request.mode == "measure":
-            t_event = rising(arm + 3) - request.interval
+            t_event = rising(arm + WARM + 3) - request.interval
             pulse_points(event, vdda, t_event, t_event + 5e-9)
-            pulse_points(start, vddd, falling(arm) - 8e-9, rising(arm + 3) + 20e-9)
+            pulse_points(start, vddd, falling(arm) - 8e-9, rising(arm + WARM + 3) + 20e-9)
         else:
             pulse_points(start, vddd, falling(arm) - 8e-9, falling(arm) + 8e-9)
-    stop = rising(FIRST_ARM + SLOT * len(requests) + 1)
+        last_done = arm + DONE[request.mode]
+        arm = last_done + GAP
+    stop = rising(last_done + 1)
 
     def held(changes):
         points, previous = [(0, changes[0][1])], changes[0][1]

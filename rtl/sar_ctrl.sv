@@ -1,9 +1,10 @@
 // SAR control for the Rowtick fine-interval channel. A start request releases
-// the window and array reset and arms the window's start latch, and we then wait
-// for the stop latch to report that the charge window has closed. The ten bit
-// decisions follow, one per clock, with the comparator strobed on the rising edge
-// and its result taken on the falling edge. The result is the complement of the
-// bottom-plate register, and the plates return to reset as done rises.
+// the window reset, which also lets the clock into the window, and two periods
+// later we arm the window's start latch and wait for the stop latch to report
+// that the charge window has closed. The ten bit decisions follow, one per
+// clock, with the comparator strobed on the rising edge and its result taken on
+// the falling edge. The result is the complement of the bottom-plate register,
+// and the plates return to reset as done rises.
 
 module sar_ctrl (
     input  logic       clk,
@@ -27,8 +28,13 @@ module sar_ctrl (
     localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
     localparam logic [1:0] MEASURE = 2'd0;
 
-    typedef enum logic [1:0] {
+    // The window's stop path holds some state from its last clock edge, so its
+    // clock runs for this many edges before the first one that can close a window.
+    localparam logic [1:0] WARM_EDGES = 2'd2;
+
+    typedef enum logic [2:0] {
         IDLE,
+        WARM,
         ARMED,
         LAST_LOOK,
         SEARCH
@@ -36,6 +42,7 @@ module sar_ctrl (
 
     state_t     state;
     logic       measure;
+    logic       full;
     logic [1:0] edges;
     logic [9:0] trial;
     logic [9:0] kept;
@@ -47,6 +54,7 @@ module sar_ctrl (
         if (!rst_n) begin
             state     <= IDLE;
             measure   <= 1'b0;
+            full      <= 1'b0;
             edges     <= 2'd0;
             trial     <= MID_SCALE;
             arm       <= 1'b0;
@@ -68,15 +76,24 @@ module sar_ctrl (
                     sel_clk <= (mode != MEASURE);
 
                     if (start) begin
-                        state     <= ARMED;
+                        state     <= WARM;
                         measure   <= (mode == MEASURE);
+                        full      <= mode[1];
                         edges     <= 2'd0;
                         done      <= 1'b0;
                         no_event  <= 1'b0;
                         saturated <= 1'b0;
                         win_rst   <= 1'b0;
-                        arm       <= 1'b1;
-                        stop_en   <= ~mode[1];
+                    end
+                end
+
+                WARM: begin
+                    edges <= edges + 2'd1;
+                    if (edges == WARM_EDGES - 2'd1) begin
+                        state   <= ARMED;
+                        edges   <= 2'd0;
+                        arm     <= 1'b1;
+                        stop_en <= ~full;
                     end
                 end
 

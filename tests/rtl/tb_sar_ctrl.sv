@@ -5,7 +5,8 @@ module tb_sar_ctrl;
 
     localparam real PERIOD = 31.25;
     localparam real LSB = PERIOD / 900.0;
-    localparam real STOP_EXCESS = 0.3;
+    localparam real STOP_EXCESS = 1.2;
+    localparam int WARM_EDGES = 2;
     localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
     localparam logic [1:0] MEASURE = 2'd0;
     localparam logic [1:0] ZERO = 2'd1;
@@ -27,7 +28,8 @@ module tb_sar_ctrl;
     logic opened, closed, clk_late;
     logic comp = 1'b0;
     int   charge = 0;
-    int   charge_offset = 0;
+    int   charge_wanted = 0;
+    real  window_wanted = 0.0;
     real  t_open = 0.0;
     real  window = 0.0;
     int   strobes = 0;
@@ -61,11 +63,14 @@ module tb_sar_ctrl;
     always #(PERIOD / 2.0) clk = ~clk;
 
     // Window: the start latch is a flip-flop that takes arm on every selected
-    // edge, as the transistor window does, and the stop
-    // latch, enabled by the start latch, is set by the clock through the
-    // slower stop path.
-    wire start_source = sel_clk ? clk : event_in;
-    assign #(STOP_EXCESS) clk_late = clk;
+    // edge, as the transistor window does, and the stop latch, enabled by the
+    // start latch, is set by the clock through the slower stop path. The
+    // window's clock runs only while win_rst is low and the window has not
+    // closed. An event within the stop-path excess after a clock edge opens a
+    // window that this same edge closes.
+    wire clk_gated = clk && (win_rst === 1'b0) && (closed !== 1'b1);
+    wire start_source = sel_clk ? clk_gated : event_in;
+    assign #(STOP_EXCESS) clk_late = clk_gated;
 
     always @(posedge start_source or posedge win_rst)
         if (win_rst) opened <= 1'b0;
@@ -79,7 +84,9 @@ module tb_sar_ctrl;
 
     always @(posedge closed) begin
         window = $realtime - t_open;
-        charge = charge_offset + lsb_count(window);
+        // rounded against the intended window, so a window that lands on half an
+        // LSB cannot flip the expected code
+        charge = charge_wanted + lsb_count(window - window_wanted);
     end
 
     // The comparator says 1 when Q + 9.5 exceeds 1023 minus the register, so the
@@ -106,6 +113,16 @@ module tb_sar_ctrl;
     // window and array back in reset as it rises.
     int   edge_count = 0;
     int   search_edge = -1;
+    int   warm_edges = 0;
+
+    // The stop path must run for WARM_EDGES clock edges before arm rises.
+    always @(posedge clk)
+        if (win_rst !== 1'b0) warm_edges = 0;
+        else if (arm !== 1'b1) warm_edges = warm_edges + 1;
+
+    always @(posedge arm)
+        if (rst_n === 1'b1 && warm_edges < WARM_EDGES)
+            fail($sformatf("arm rose after %0d clock edges with the window running", warm_edges));
     logic cmp_en_before = 1'b0;
     logic done_before = 1'b0;
 
@@ -206,7 +223,7 @@ module tb_sar_ctrl;
     endtask
 
     // Sets the mode one edge ahead of start, then returns just after the
-    // arming edge with start still high.
+    // arming edge, WARM_EDGES periods after start is taken, with start still high.
     task automatic arm_conversion(input logic [1:0] conversion_mode);
         @(negedge clk);
         #2;
@@ -221,6 +238,10 @@ module tb_sar_ctrl;
         expect_bit("no_event", no_event, 1'b0);
         expect_bit("saturated", saturated, 1'b0);
         expect_bit("win_rst", win_rst, 1'b0);
+        expect_bit("arm (warming up)", arm, 1'b0);
+        expect_bit("stop_en (warming up)", stop_en, 1'b0);
+        repeat (WARM_EDGES) @(negedge clk);
+        #1;
         expect_bit("arm", arm, 1'b1);
         expect_bit("sel_clk", sel_clk, conversion_mode != MEASURE);
         expect_bit("stop_en", stop_en, !conversion_mode[1]);
@@ -231,7 +252,8 @@ module tb_sar_ctrl;
         int   edges;
         logic [9:0] result;
         duration = conversion_mode[1] ? PERIOD + STOP_EXCESS : STOP_EXCESS;
-        charge_offset = q - lsb_count(duration);
+        charge_wanted = q;
+        window_wanted = duration;
         arm_conversion(conversion_mode);
         start = 1'b0;
         wait_done(edges);
@@ -248,10 +270,15 @@ module tb_sar_ctrl;
         if (code !== result) fail("code changed while idle");
     endtask
 
+    function automatic real measure_window(input real phase);
+        return (phase < STOP_EXCESS) ? STOP_EXCESS - phase : PERIOD - phase + STOP_EXCESS;
+    endfunction
+
     // The event comes `listen` periods after r0, `phase` ns after a rising edge.
     task automatic measure_conversion(input int q, input int listen, input real phase);
         int edges;
-        charge_offset = q - lsb_count(PERIOD - phase + STOP_EXCESS);
+        charge_wanted = q;
+        window_wanted = measure_window(phase);
         arm_conversion(MEASURE);
         repeat (listen + 1) @(posedge clk);
         #(phase);
@@ -262,7 +289,7 @@ module tb_sar_ctrl;
         #2;
         start = 1'b0;
         wait_done(edges);
-        expect_window(PERIOD - phase + STOP_EXCESS);
+        expect_window(measure_window(phase));
         expect_result(q);
         expect_idle();
     endtask
@@ -324,6 +351,12 @@ module tb_sar_ctrl;
             measure_conversion(q_sweep[index], index % 6, 1.0 + 29.0 * ((index * 7) % 24) / 23.0);
         measure_conversion(432, 40, 15.0);
 
+        // events inside the stop-path excess, closed by the edge just before them
+        measure_conversion(20, 0, 0.05);
+        measure_conversion(12, 1, 0.6);
+        measure_conversion(3, 2, 1.15);
+        measure_conversion(700, 3, STOP_EXCESS + 0.05);
+
         // measure mode, start released with no event
         previous = code;
         measure_release(4, -1.0, edges);
@@ -332,7 +365,8 @@ module tb_sar_ctrl;
         expect_idle();
 
         // event in the last armed half-period still converts
-        charge_offset = 300 - lsb_count(PERIOD - 10.0 + STOP_EXCESS);
+        charge_wanted = 300;
+        window_wanted = PERIOD - 10.0 + STOP_EXCESS;
         measure_release(3, 8.0, edges);
         expect_window(PERIOD - 10.0 + STOP_EXCESS);
         expect_result(300);
@@ -396,7 +430,8 @@ module tb_sar_ctrl;
         stop_broken = 1'b0;
 
         // asynchronous reset in the middle of a search
-        charge_offset = 0;
+        charge_wanted = 0;
+        window_wanted = STOP_EXCESS;
         arm_conversion(ZERO);
         start = 1'b0;
         repeat (5) @(posedge clk);
