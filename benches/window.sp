@@ -1,5 +1,7 @@
 * Rowtick window: charge pulse widths in zero, 15 ns measure and full mode, and an event held high at arming
-.option method=gear reltol=1e-4
+* The window's latches and multiplexer nodes float while it is held in reset,
+* and a 1 TOhm shunt on every node lets the operating point converge at every corner.
+.option rshunt=1e12 method=gear reltol=1e-4
 .param code=16
 .param tper=31.25n t0=10n
 .param a0=2 a1=19 a2=36 a3=53
