@@ -59,8 +59,9 @@ vev ev_s 0 pwl(0 0
 rev ev_s event 50
 
 * window controls as the logic drives them, at vddd through 1 kOhm and the up-shifters
-* Each slot arms at its third falling edge and resets at its seventh. Zero and
-* measure arm with stop_en high; full raises stop_en one period after arming.
+* Each slot releases win_rst at its first falling edge, arms two periods later
+* as the logic does after warming the window's clock, and resets at its seventh.
+* Zero and measure arm with stop_en high; full raises stop_en one period after arming.
 vsel sel_s 0 pwl(0 {vddd} {tl(b1)} {vddd} {tl(b1)+0.2n} 0 {tl(b5)} 0 {tl(b5)+0.2n} {vddd})
 varm arm_s 0 pwl(0 0
 + {tl(b0+2)} 0 {tl(b0+2)+0.2n} {vddd} {tl(b0+6)} {vddd} {tl(b0+6)+0.2n} 0
@@ -70,12 +71,12 @@ varm arm_s 0 pwl(0 0
 + {tl(b4+2)} 0 {tl(b4+2)+0.2n} {vddd} {tl(b4+6)} {vddd} {tl(b4+6)+0.2n} 0
 + {tl(b5+2)} 0 {tl(b5+2)+0.2n} {vddd} {tl(b5+6)} {vddd} {tl(b5+6)+0.2n} 0)
 vwrst wrst_s 0 pwl(0 {vddd}
-+ {tl(b0+2)} {vddd} {tl(b0+2)+0.2n} 0 {tl(b0+6)} 0 {tl(b0+6)+0.2n} {vddd}
-+ {tl(b1+2)} {vddd} {tl(b1+2)+0.2n} 0 {tl(b1+6)} 0 {tl(b1+6)+0.2n} {vddd}
-+ {tl(b2+2)} {vddd} {tl(b2+2)+0.2n} 0 {tl(b2+6)} 0 {tl(b2+6)+0.2n} {vddd}
-+ {tl(b3+2)} {vddd} {tl(b3+2)+0.2n} 0 {tl(b3+6)} 0 {tl(b3+6)+0.2n} {vddd}
-+ {tl(b4+2)} {vddd} {tl(b4+2)+0.2n} 0 {tl(b4+6)} 0 {tl(b4+6)+0.2n} {vddd}
-+ {tl(b5+2)} {vddd} {tl(b5+2)+0.2n} 0 {tl(b5+6)} 0 {tl(b5+6)+0.2n} {vddd})
++ {tl(b0)} {vddd} {tl(b0)+0.2n} 0 {tl(b0+6)} 0 {tl(b0+6)+0.2n} {vddd}
++ {tl(b1)} {vddd} {tl(b1)+0.2n} 0 {tl(b1+6)} 0 {tl(b1+6)+0.2n} {vddd}
++ {tl(b2)} {vddd} {tl(b2)+0.2n} 0 {tl(b2+6)} 0 {tl(b2+6)+0.2n} {vddd}
++ {tl(b3)} {vddd} {tl(b3)+0.2n} 0 {tl(b3+6)} 0 {tl(b3+6)+0.2n} {vddd}
++ {tl(b4)} {vddd} {tl(b4)+0.2n} 0 {tl(b4+6)} 0 {tl(b4+6)+0.2n} {vddd}
++ {tl(b5)} {vddd} {tl(b5)+0.2n} 0 {tl(b5+6)} 0 {tl(b5+6)+0.2n} {vddd})
 vstop stop_s 0 pwl(0 0
 + {tl(b0+2)} 0 {tl(b0+2)+0.2n} {vddd} {tl(b0+6)} {vddd} {tl(b0+6)+0.2n} 0
 + {tl(b1+2)} 0 {tl(b1+2)+0.2n} {vddd} {tl(b1+6)} {vddd} {tl(b1+6)+0.2n} 0

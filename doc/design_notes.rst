@@ -58,6 +58,14 @@ On-level still moving at the next conversion
    11 kOhm (about 60 ns), and the residue 270 ns later is 4.1 mV at ss_hot
    and 3.0 V.
 
+Window charge bench armed with the clock still gated
+   The ``window_charge`` bench released ``win_rst`` together with ``arm``. Since
+   the window's clock buffers are gated off while ``win_rst`` is high, that
+   left them no warm-up before the arming edge, which the logic gives them
+   with two periods between the release and ``arm``. The bench now releases
+   ``win_rst`` two periods before arming, as the logic does. The zero window
+   then read -0.12 LSB at tt and 3.0 V, against -0.10 LSB before.
+
 Boost loop
 ----------
 
