@@ -64,7 +64,8 @@ Window charge bench armed with the clock still gated
    left them no warm-up before the arming edge, which the logic gives them
    with two periods between the release and ``arm``. The bench now releases
    ``win_rst`` two periods before arming, as the logic does. The zero window
-   then read -0.12 LSB at tt and 3.0 V, against -0.10 LSB before.
+   then read -0.12 and -0.21 LSB at tt and 3.0 and 3.6 V, against -0.10 and
+   -0.20 LSB before.
 
 Boost loop
 ----------
