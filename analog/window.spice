@@ -59,8 +59,8 @@ Xsk slave_fb slave ckb ck vdda vss window_tg wn=0.5u wp=0.8u $ weak keeper
 * The clock buffers are NANDs held low by clock_on whenever no window can open,
 * which leaves the latches and the tracking stage still through the search and
 * in idle. The event buffers are the same NAND with the gate input tied high,
-* because a gate on the event would open the window for an event already high
-* at arming.
+* so the legs match. The event needs no gate, because the start latch takes it
+* only while armed.
 Xclock_off win_rstb closed_tap clock_off vdda vss window_nand wn=0.5u wp=0.6u
 Xclock_on clock_off clock_on vdda vss window_inv
 Xclk_in_start clk clock_on clk_in_start vdda vss window_nand wn=1.4u wp=2u $ small pin load, pin next to the output

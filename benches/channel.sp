@@ -36,11 +36,12 @@ iiref 0 iref 10u
 riref iref 0 20meg
 
 * clock and event through 50 Ohm
+* The last event rises 3 ns before the arming edge and is still high across it.
 vclk clk_s 0 pulse(0 {vdd} {t0} 0.2n 0.2n 15.425n {tper})
 rclk clk_s clk 50
 vev ev_s 0 pwl(0 0
 + {t0+(a2+warm+2)*tper+16.25n} 0 {t0+(a2+warm+2)*tper+16.45n} {vdd} {t0+(a2+warm+2)*tper+21.25n} {vdd} {t0+(a2+warm+2)*tper+21.45n} 0
-+ {t0+a3*tper+12.625n} 0 {t0+a3*tper+12.825n} {vdd} {t0+a3*tper+17.625n} {vdd} {t0+a3*tper+17.825n} 0)
++ {t0+(a3+warm)*tper+12.625n} 0 {t0+(a3+warm)*tper+12.825n} {vdd} {t0+(a3+warm)*tper+17.625n} {vdd} {t0+(a3+warm)*tper+17.825n} 0)
 rev ev_s event 50
 
 * logic inputs at vddd through 1 kOhm
@@ -52,7 +53,7 @@ vstart st_s 0 pwl(0 0
 + {t0+a0*tper+7.625n} 0 {t0+a0*tper+7.825n} {vddd} {t0+a0*tper+23.625n} {vddd} {t0+a0*tper+23.825n} 0
 + {t0+a1*tper+7.625n} 0 {t0+a1*tper+7.825n} {vddd} {t0+a1*tper+23.625n} {vddd} {t0+a1*tper+23.825n} 0
 + {t0+a2*tper+7.625n} 0 {t0+a2*tper+7.825n} {vddd} {t0+(a2+warm+3)*tper+20n} {vddd} {t0+(a2+warm+3)*tper+20.2n} 0
-+ {t0+a3*tper+7.625n} 0 {t0+a3*tper+7.825n} {vddd} {t0+(a3+1)*tper+23.625n} {vddd} {t0+(a3+1)*tper+23.825n} 0)
++ {t0+a3*tper+7.625n} 0 {t0+a3*tper+7.825n} {vddd} {t0+(a3+warm+1)*tper+23.625n} {vddd} {t0+(a3+warm+1)*tper+23.825n} 0)
 rstart st_s start 1k
 vm1 m1_s 0 pwl(0 0 {t0+(a1-3)*tper} 0 {t0+(a1-3)*tper+0.2n} {vddd} {t0+(a2-3)*tper} {vddd} {t0+(a2-3)*tper+0.2n} 0)
 rm1 m1_s mode1 1k

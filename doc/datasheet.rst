@@ -17,7 +17,7 @@ temperature                   -40 to 105 C
 IREF                          10 uA into the pin (pin near 1.6 V)
 VREFP, VREFN                  2.29 V and 0.45 V from outside
 VCM                           1.224 V from outside
-clock                         32 MHz at VDDA levels
+clock                         32 MHz at VDDA levels, high for at least 13 ns
 ============================  =============================
 
 Ports
@@ -45,8 +45,11 @@ saturated               output     VDDD    the search ended at 0 or 1023, the co
 Operation
 ---------
 
-In measure mode the channel is armed at the falling clock edge after
-``start`` is seen, and it stays armed while ``start`` is high. The first event
+A conversion begins at the falling clock edge at which ``start`` is seen.
+The window's reset is released there, which also lets the clock into the
+window, and the channel is armed two falling edges later, so the stop path
+has seen two clock edges before the first one that can close a window. In
+measure mode the channel stays armed while ``start`` is high. The first event
 rising edge opens the charge window, and the next rising clock edge, through
 the stop path, closes it. The logic sees the window closed at the following
 falling edge, and the comparator then decides once per rising edge for ten

@@ -123,7 +123,8 @@ Wrong decisions at 0.2 mV from the pair's channel charge
 
 Oversized tail switch
    An 8 um tail switch drove the pair into triode within 0.2 ns, so the latch
-   rather than the pair made the decision. The tail switch is 1.5/0.5 um.
+   rather than the pair made the decision. The tail switch became
+   1.5/0.5 um, and later 0.5/1 um (see below).
 
 Offset sigma of 1.5 mV
    The kit's length mismatch is a 0.3 % beta mismatch at L = 1 um. The pair is

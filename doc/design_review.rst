@@ -128,3 +128,144 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
        the ramp's turn-on has settled before 0.6 V. VCM is 1.224 V, 501
        top-plate LSBs above VREFN with the comparator's input included.
      - ``channel`` and ``trim`` zero conversions at every corner.
+
+Second round: the channel on transistors
+----------------------------------------
+
+Once the channel converted at every corner, its waveforms and the plan for
+corners, layout and the model were read again by a reviewer with no part in
+them. These are the cases, with what has been done so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a 0 V source between the cell and the top plate (tt, trim code
+       16), a 1.2 ns window delivered 20.9 fC less than current times width
+       and a 15 ns window 11.9 fC more. The zero window closed inside the
+       cell's opening transient, so the zero code was not a measurement's
+       offset.
+     - high
+     - The dump pull-up is half of the switch pull-down, and a local edge on
+       a 46 fF cap_cmim takes about a third of the switch gate's charge back
+       out of ``von`` at the opening edge. This is a balance, not a cure. The
+       window's ``chargeb`` leads ``charge`` by a gate delay, and during that
+       skew each gate's pull-up and its pull-down to ``von`` conduct
+       together. Drivers without that overlap are the next step.
+     - ``window_charge`` at every corner and at 3.0 and 3.6 V, within
+       0.5 LSB. Open at ss_cold and 3.0 V (see ``signoff/pending``).
+   * - S2
+     - Both edges of a window push ``von`` up by about 70 mV, and it was
+       still 7 mV high 270 ns later, so a conversion soon after another
+       started from a different on-level.
+     - medium
+     - The replica runs at 50 uA through 11 kOhm, so ``von`` recovers in
+       about 60 ns and is 2 to 4.6 mV high 270 ns later. A faster replica
+       bent the charge law of the measure windows. The closing edge's charge
+       is not returned yet.
+     - ``window_charge`` prints the step and the residue. ``trim`` and
+       ``supply`` convert back to back.
+   * - S3
+     - The supply row read 3 LSB at three corners, while the cell's
+       short-window charge moved by 0.2 LSB from 3.0 to 3.6 V.
+     - high
+     - Block benches placed the cause. The window's measure width minus its
+       zero width moves by at most 1.6 ps over supply (``window``), and the
+       cell's 15 ns charge referred to the zero window by at most 0.2 LSB
+       (``window_charge``). The comparator's trip point followed the code
+       and VDDA through the bottom-plate drivers' impedance (``kickback``:
+       437, 438 and 439 codes at tt from fixed charges). A 0.5/1 um tail
+       switch spreads the pair's drain current over 4 to 8 ns, and the same
+       charges then read 434 at every supply.
+     - ``kickback`` (``kickback_drift``) and ``supply`` at every corner.
+   * - P1
+     - 18 to 24 conversions a corner at 137 s of CPU each take 21 to 27
+       minutes on 8 cores, with more benches still to come.
+     - high
+     - The window's clock is gated off while no window can open, and the
+       logic releases the window's reset two periods before arming. A
+       conversion now takes about 112 s of CPU at tt, so the 60 s aim is
+       still open.
+     - README run-time table, ``channel-cpu`` in ``signoff/pending``.
+   * - P2
+     - A line through windows that end at different top-plate voltages also
+       measures the ramp's bow, and the comparator's input was missing from
+       the array's load.
+     - medium
+     - ``window_charge`` fits a quadratic through four measure windows and a
+       full one, with the comparator on the top plate.
+     - ``window_charge``.
+   * - P5
+     - Extraction covers only the inside of a drawn block, so the routes
+       between blocks would lose their estimated loads.
+     - medium
+     - The estimates of ``ns``, ``vcg``, ``top`` and the other routes stay in
+       the top level and in the benches, and the charge cell and boost
+       amplifier configurations include the blocks that stay schematic.
+     - ``ramp`` and ``boost`` in all three configurations. No block is drawn
+       yet.
+   * - N1
+     - The time-noise estimate left out the window and assumed a 1 ns
+       integration time for the comparator.
+     - low
+     - ``noise`` adds the jitter of the input buffers, multiplexer, tracking
+       stage and stop latch from ``.noise`` at their crossings, and takes the
+       comparator's integration time from its own transient. It prints which
+       parts the estimate holds.
+     - ``noise`` at every corner.
+
+Review of the clock gate and the comparator tail
+------------------------------------------------
+
+The window's clock gate with its two-period warm-up, and the comparator's
+weaker tail, change how a conversion runs, so they were given to a reviewer
+with no part in them, who worked cases by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The channel bench's early event rose 65 ns before the arming edge
+       once arming moved two periods later, so the case could no longer
+       fail.
+     - medium
+     - The event now rises 3 ns before the arming edge and is still high
+       across it.
+     - ``channel`` (``early_event_no_event``) at every corner.
+   * - W2
+     - The weak tail takes 10.6 ns to decide at ss_hot and 3.0 V. With about
+       1 ns more to the output latch, a clock high for less than about 12 ns
+       would end the decision early and keep the previous bit, with no flag.
+     - medium
+     - The datasheet asks for a clock high for at least 13 ns. The benches
+       run at 49 % duty.
+     - Not run yet at the 13 ns minimum (see ``signoff/pending``).
+   * - W3
+     - An event that lands in the stop latch's setup window can leave
+       ``closed`` metastable, and the clock gate, which reads ``closed``,
+       could then pass a second stop edge and close the window 2 to 3 ns
+       late. It needs a metastable latch, so it is rare.
+     - low
+     - Not fixed yet. Turning the gate off with a signal that changes only
+       while the clock is low would remove the loop.
+     - ``late_event`` at ff_cold covers the ordinary late events. The
+       metastable case is not run.
+   * - W4
+     - The datasheet still armed at the first falling edge, a design note
+       gave the old tail size, and a window comment gave a reason for the
+       ungated event buffers that no longer held.
+     - low
+     - Corrected.
+     - Documents.
