@@ -69,9 +69,29 @@ an event 15.000 ns before a clock edge, 39 for zero and 952 for full.
 
 The code goes as the interval plus an offset near 40 codes, made of 10 codes
 from the placement of VCM and about 30 codes of the stop path's 1.2 ns excess
-(zero codes of 23 to 52 over corners in the trim and channel benches). An
-event up to about 0.6 ns after a clock edge is closed by that same edge and
-reads below the zero code (the window's block bench at tt, schematic).
+(zero codes of 23 to 52 over corners in the trim and channel benches before
+the comparator's tail was weakened, which raised them by about 9 to 16
+codes).
+
+An event that arrives just after a clock edge, inside the stop path's
+excess, is closed by that same edge and reads below the zero code. One that
+comes later is closed by the next edge and reads near the zero code plus a
+full period. The ``late_event`` bench shows this at ff_cold, where the zero
+code is lowest (schematic, trim code 0):
+
+=====================================  ======
+case                                   code
+=====================================  ======
+zero interval                          41
+event 0.6 ns after the edge            23
+event 0.8 ns after the edge            902
+event 0.9 ns after the edge            899
+=====================================  ======
+
+The codes fall by about 30 for each ns of delay, and a window that the same
+edge barely closes still carries the 10 codes of the VCM placement, so we
+expect no such event to reach code 0 or set ``saturated``. The bench holds
+its lowest code to at least 1 (``late_event_code``).
 
 Trim
 ----

@@ -95,7 +95,18 @@ Start-up over 3 us
    width was set for the least settling time, at which ``startup`` reads
    1.7 us at tt but 2.06 to 2.19 us at the other corners, because the current
    disturbed at the bypass release recovers with the filter's time constant
-   of about 0.3 us. The row stays open.
+   of about 0.3 us. That was the first attempt at the row.
+
+   The second attempt came with the on-level replica's move to 50 uA, whose
+   larger sink adds gate area on ``vbn`` and the iref pin, which only iref
+   charges. ``startup`` then read 1.86 us at tt and 2.15, 2.32 and 2.24 us at
+   ss_hot, ss_cold and ff_cold. The reference gate is still about 2.5 mV off
+   when the bypass opens and recovers through the filter in about 0.4 us. A
+   start-up sink matched to the mirror and a slower bypass release both
+   settled later. A shorter replica sink (50/1 um with a 0.5 um cascode) read
+   1.49, 2.19, 2.05 and 1.93 us, but moved the boost loop's phase margin to
+   about 90 degrees and the ramp's nonlinearity to 0.99 mV at ss_hot, so it
+   was not kept. The row stays open.
 
 Start-up branch kicked the reference
    The extra branches first had a cascode on the iref pin. Their turn-off
