@@ -4,7 +4,7 @@
 .option rshunt=1e12 method=gear reltol=1e-4
 .param code=16
 .param tper=31.25n t0=10n
-.param a0=2 a1=19 a2=36 a3=53
+.param a0=2 a1=11 a2=20 a3=29
 .param logic=0.2n
 
 * supplies and references
@@ -34,22 +34,25 @@ rev ev_s event 50
 * control lines as the logic drives them, 0.2 ns after a falling clock edge
 * Arming edges: zero at a0, measure at a1, full at a2, and measure with the
 * event already high at a3. win_rst falls two periods before each.
+* Slots are nine periods apart, not a conversion's fifteen. The gate holds the
+* window still after it closes, so the shorter gap moves no width by more
+* than 0.1 ps.
 vwrst wrst_s 0 pwl(0 {vddd}
-+ {t0+(a0-1.5)*tper+logic} {vddd} {t0+(a0-1.5)*tper+logic+0.1n} 0 {t0+(a0+11.5)*tper+logic} 0 {t0+(a0+11.5)*tper+logic+0.1n} {vddd}
-+ {t0+(a1-1.5)*tper+logic} {vddd} {t0+(a1-1.5)*tper+logic+0.1n} 0 {t0+(a1+13.5)*tper+logic} 0 {t0+(a1+13.5)*tper+logic+0.1n} {vddd}
-+ {t0+(a2-1.5)*tper+logic} {vddd} {t0+(a2-1.5)*tper+logic+0.1n} 0 {t0+(a2+12.5)*tper+logic} 0 {t0+(a2+12.5)*tper+logic+0.1n} {vddd}
++ {t0+(a0-1.5)*tper+logic} {vddd} {t0+(a0-1.5)*tper+logic+0.1n} 0 {t0+(a0+5.5)*tper+logic} 0 {t0+(a0+5.5)*tper+logic+0.1n} {vddd}
++ {t0+(a1-1.5)*tper+logic} {vddd} {t0+(a1-1.5)*tper+logic+0.1n} 0 {t0+(a1+5.5)*tper+logic} 0 {t0+(a1+5.5)*tper+logic+0.1n} {vddd}
++ {t0+(a2-1.5)*tper+logic} {vddd} {t0+(a2-1.5)*tper+logic+0.1n} 0 {t0+(a2+5.5)*tper+logic} 0 {t0+(a2+5.5)*tper+logic+0.1n} {vddd}
 + {t0+(a3-1.5)*tper+logic} {vddd} {t0+(a3-1.5)*tper+logic+0.1n} 0 {t0+(a3+3.5)*tper+logic} 0 {t0+(a3+3.5)*tper+logic+0.1n} {vddd})
 rwrst wrst_s win_rst 1k
 varm arm_s 0 pwl(0 0
-+ {t0+(a0+0.5)*tper+logic} 0 {t0+(a0+0.5)*tper+logic+0.1n} {vddd} {t0+(a0+11.5)*tper+logic} {vddd} {t0+(a0+11.5)*tper+logic+0.1n} 0
-+ {t0+(a1+0.5)*tper+logic} 0 {t0+(a1+0.5)*tper+logic+0.1n} {vddd} {t0+(a1+13.5)*tper+logic} {vddd} {t0+(a1+13.5)*tper+logic+0.1n} 0
-+ {t0+(a2+0.5)*tper+logic} 0 {t0+(a2+0.5)*tper+logic+0.1n} {vddd} {t0+(a2+12.5)*tper+logic} {vddd} {t0+(a2+12.5)*tper+logic+0.1n} 0
++ {t0+(a0+0.5)*tper+logic} 0 {t0+(a0+0.5)*tper+logic+0.1n} {vddd} {t0+(a0+5.5)*tper+logic} {vddd} {t0+(a0+5.5)*tper+logic+0.1n} 0
++ {t0+(a1+0.5)*tper+logic} 0 {t0+(a1+0.5)*tper+logic+0.1n} {vddd} {t0+(a1+5.5)*tper+logic} {vddd} {t0+(a1+5.5)*tper+logic+0.1n} 0
++ {t0+(a2+0.5)*tper+logic} 0 {t0+(a2+0.5)*tper+logic+0.1n} {vddd} {t0+(a2+5.5)*tper+logic} {vddd} {t0+(a2+5.5)*tper+logic+0.1n} 0
 + {t0+(a3+0.5)*tper+logic} 0 {t0+(a3+0.5)*tper+logic+0.1n} {vddd} {t0+(a3+2.5)*tper+logic} {vddd} {t0+(a3+2.5)*tper+logic+0.1n} 0)
 rarm arm_s arm 1k
 vstop stop_s 0 pwl(0 0
-+ {t0+(a0+0.5)*tper+logic} 0 {t0+(a0+0.5)*tper+logic+0.1n} {vddd} {t0+(a0+11.5)*tper+logic} {vddd} {t0+(a0+11.5)*tper+logic+0.1n} 0
-+ {t0+(a1+0.5)*tper+logic} 0 {t0+(a1+0.5)*tper+logic+0.1n} {vddd} {t0+(a1+13.5)*tper+logic} {vddd} {t0+(a1+13.5)*tper+logic+0.1n} 0
-+ {t0+(a2+1.5)*tper+logic} 0 {t0+(a2+1.5)*tper+logic+0.1n} {vddd} {t0+(a2+12.5)*tper+logic} {vddd} {t0+(a2+12.5)*tper+logic+0.1n} 0
++ {t0+(a0+0.5)*tper+logic} 0 {t0+(a0+0.5)*tper+logic+0.1n} {vddd} {t0+(a0+5.5)*tper+logic} {vddd} {t0+(a0+5.5)*tper+logic+0.1n} 0
++ {t0+(a1+0.5)*tper+logic} 0 {t0+(a1+0.5)*tper+logic+0.1n} {vddd} {t0+(a1+5.5)*tper+logic} {vddd} {t0+(a1+5.5)*tper+logic+0.1n} 0
++ {t0+(a2+1.5)*tper+logic} 0 {t0+(a2+1.5)*tper+logic+0.1n} {vddd} {t0+(a2+5.5)*tper+logic} {vddd} {t0+(a2+5.5)*tper+logic+0.1n} 0
 + {t0+(a3+0.5)*tper+logic} 0 {t0+(a3+0.5)*tper+logic+0.1n} {vddd} {t0+(a3+3.5)*tper+logic} {vddd} {t0+(a3+3.5)*tper+logic+0.1n} 0)
 rstop stop_s stop_en 1k
 vsel sel_s 0 pwl(0 {vddd}

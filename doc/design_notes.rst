@@ -276,3 +276,26 @@ Window latches at the operating point
    fallback failed too. The window reset now leaves the co-simulation
    inverted and is inverted back by an XSPICE inverter in the wrapper, so the
    window is held in reset at the operating point.
+
+Benches
+-------
+
+Noise bench operating point at ss_cold
+   With the window and its stage copies in the deck of the cell, the array
+   and the comparator, every ``.noise`` and ``.dc`` solved the operating point
+   of all of them again by gmin stepping, a few seconds each, and at ss_cold
+   one of them failed even with a 1 TOhm shunt on every node (``noise``,
+   ss_cold). The comparator's output latch holds either state while its
+   strobe is low, and the sweep of the stage copies lost its operating point
+   on that latch at tt as well. The estimate now runs three decks, each with
+   only the blocks of its own analyses: the cell, reset and comparator noise,
+   then the window's stage copies and the tracking stage with the bias, and
+   last the window's and the comparator's edges. Both comparator latches get
+   a nodeset. A corner now takes about 70 s of CPU, against 300 s at tt.
+
+Tracking noise without the window's load on vbn_stop
+   In the split, the tracking stage copy first saw ``vbn_stop`` loaded by
+   50 fF, and its noise rose from 0.89 to 1.04 ps (``noise``, tt). The
+   window's 1 pF decoupling cap and its idle tracking source filter the bias
+   noise above about 3 MHz. The stages deck now carries both as the window's
+   load on ``vbn_stop``, and the tracking noise is 0.88 ps again.

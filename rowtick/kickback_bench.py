@@ -79,14 +79,15 @@ ccm vcm 0 10p
 vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n 15.425n 31.25n)
 rclk clk_s clk 50
 
-* cell as a current with 200 ps edges, window reset through 50 Ohm
+* The cell is replaced by a current pulse with 200 ps edges, the stimulus of
+* this block bench. The window's plate reset comes through 50 Ohm.
 icharge 0 top pwl({pwl(charge)})
 vrst rst_s 0 pwl({pwl(reset)})
 rrst rst_s top_rst 50
 
-xdac top lsb bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 top_rst vrefp vrefn vdda 0 cdac
+xdac top lsb bot9_h bot8_h bot7_h bot6_h bot5_h bot4_h bot3_h bot2_h bot1_h bot0_h top_rst vrefp vrefn vdda 0 cdac
 vsense top cmp_in 0
-xcmp cmp_in vcm clk cmp_en comp vdda 0 comparator
+xcmp cmp_in vcm clk cmp_en_h comp vdda 0 comparator
 xdn comp comp_l vddd vdda 0 level_down
 xdn_clk clk clk_l vddd vdda 0 level_down
 cw_top top 0 50f
@@ -112,12 +113,13 @@ acore [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed]
 .model cosim d_cosim simulation="ivlng" sim_args=["./{Path(IMAGE).name}"] delay=100p
 
 * The array's drivers and the strobe gate take vdda levels, which the
-* channel's up-shifters make. Here the bridges drive them through 1 kOhm.
+* channel's own up-shifters make from the logic's vddd outputs.
 ahigh [d_cmp_en d_bot9 d_bot8 d_bot7 d_bot6 d_bot5 d_bot4 d_bot3 d_bot2 d_bot1 d_bot0]
-+ [a_cmp_en a_bot9 a_bot8 a_bot7 a_bot6 a_bot5 a_bot4 a_bot3 a_bot2 a_bot1 a_bot0] to_vdda
-.model to_vdda dac_bridge (out_low=0 out_high={vdda} out_undef={0.5 * vdda} t_rise=200p t_fall=200p)
++ [a_cmp_en a_bot9 a_bot8 a_bot7 a_bot6 a_bot5 a_bot4 a_bot3 a_bot2 a_bot1 a_bot0] to_level
+.model to_level dac_bridge (out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=100p t_fall=100p)
 rcmp_en a_cmp_en cmp_en 1k
-""" + "".join(f"rbot{k} a_bot{k} bot{k} 1k\n" for k in range(10)) + f"""
+xup_cmp cmp_en cmp_en_h vddd vdda 0 level_up
+""" + "".join(f"rbot{k} a_bot{k} bot{k} 1k\nxup_b{k} bot{k} bot{k}_h vddd vdda 0 level_up\n" for k in range(10)) + f"""
 alow [d_done d_saturated d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + [done saturated code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] to_vddd
 .model to_vddd dac_bridge (out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=100p t_fall=100p)
@@ -125,7 +127,7 @@ alow [d_done d_saturated d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
     return text, stop
 
 
-def deck(vdda, vddd, header, netlist, name):
+def deck(vdda, vddd, header, netlist, name, max_step=0.2e-9):
     body, stop = stimulus(vdda, vddd)
     saved = " ".join(SAVED)
     return f"""* Rowtick comparator kickback run {name}
@@ -137,7 +139,7 @@ def deck(vdda, vddd, header, netlist, name):
 * out of the input.
 .option method=trap reltol=1e-4
 {body}
-.tran 0.2n {stop * 1e9:.3f}n
+.tran 0.2n {stop * 1e9:.3f}n 0 {max_step * 1e9:g}n
 .control
 save {saved}
 run

@@ -11,13 +11,19 @@ adds its current noise over the ramp. All parts add in power.
 
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .measure import crossing
-from .waves import SimulationError, parse_figures, read_wrdata, report, require
+from .waves import SimulationError, check_log, parse_figures, read_wrdata, report, require
+
+# Each deck holds only the blocks of its own analyses. In one deck, every
+# .noise and .dc solved the window's operating point again, a few seconds each,
+# and the operating point was lost at ss_cold.
+DECKS = ("noise", "noise_stages", "noise_window")
 
 BOLTZMANN = 1.380649e-23
 WINDOW = 31.25e-9
@@ -147,10 +153,34 @@ def rppd_ratio(run_dir, kelvin):
     return float(waves["output"][0] / math.sqrt(4 * BOLTZMANN * kelvin * resistance))
 
 
+def simulate(run_dir, root, header, netlist):
+    """Run each deck of the bench in run_dir with the corner's models and cells."""
+    for name in DECKS:
+        title, body = Path(root, "benches", f"{name}.sp").read_text().split("\n", 1)
+        (run_dir / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (run_dir / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice exited with {result.returncode} on {name}")
+        check_log(log, name)
+
+
+def printed(run_dir):
+    """Figures printed by every deck of the bench."""
+    text = ""
+    for name in DECKS:
+        path = run_dir / f"{name}.log"
+        if not path.is_file():
+            raise SimulationError(f"{path}: no simulator log")
+        text += path.read_text()
+    return parse_figures(text)
+
+
 def figures(run_dir, temperature, supply):
     run_dir = Path(run_dir)
     kelvin = temperature + 273.15
-    log = parse_figures((run_dir / "run.log").read_text())
+    log = printed(run_dir)
 
     ratio = rppd_ratio(run_dir, kelvin)
     if not 0.8 < ratio < 1.25:
@@ -208,10 +238,16 @@ def figures(run_dir, temperature, supply):
     }
 
 
+def run(run_dir, root, temperature, supply):
+    simulate(run_dir, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    return figures(run_dir, temperature, supply)
+
+
 def main():
     print(f"noise estimate holds {PARTS}")
-    return report("noise", lambda: figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"]),
-                                           float(os.environ["SIGNOFF_VDD"])))
+    root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
+    return report("noise", lambda: run(Path(os.environ["SIGNOFF_DIR"]), root, float(os.environ["SIGNOFF_TEMP"]),
+                                       float(os.environ["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

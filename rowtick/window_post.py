@@ -11,9 +11,9 @@ from .waves import SimulationError, read_wrdata, report
 
 PERIOD = 31.25e-9
 FIRST_EDGE = 10e-9
-SLOT = 15
+SLOT = 9
 INTERVAL = 15e-9
-SLOTS = {"zero": 2, "measure": 19, "full": 36, "held": 53}
+SLOTS = {"zero": 2, "measure": 11, "full": 20, "held": 29}
 SIGNALS = ["charge", "chargeb", "opened", "closed"]
 
 

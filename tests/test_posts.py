@@ -60,7 +60,11 @@ def test_rppd_ratio_against_thermal_noise(tmp_path):
 
 
 def test_noise_refuses_a_silent_resistor(tmp_path):
-    (tmp_path / "run.log").write_text("cell_current_ua = 150\ntop_capacitance_pf = 3.2\n")
+    (tmp_path / "noise.log").write_text("cell_current_ua = 150\ntop_capacitance_pf = 3.2\n")
+    with pytest.raises(SimulationError, match="noise_stages.log"):
+        noise_post.figures(tmp_path, 27, 3.3)
+    (tmp_path / "noise_stages.log").write_text("ramp_current_ua = 70\n")
+    (tmp_path / "noise_window.log").write_text("")
     with pytest.raises(SimulationError, match="noise_rppd.txt"):
         noise_post.figures(tmp_path, 27, 3.3)
     write_rppd(tmp_path / "noise_rppd.txt", 15.4e3, scale=1e-3)
