@@ -299,3 +299,18 @@ Tracking noise without the window's load on vbn_stop
    window's 1 pF decoupling cap and its idle tracking source filter the bias
    noise above about 3 MHz. The stages deck now carries both as the window's
    load on ``vbn_stop``, and the tracking noise is 0.88 ps again.
+
+Kickback searches cut short after the warm-up
+   Since the logic runs the window's clock for two periods before it arms
+   the window, every conversion starts two periods later than the kickback
+   bench's timing assumed. The bench reset the top plate two strobes before
+   its search ended, which moved the codes and showed as about 196 fC taken
+   from the top plate in the zero search (``kickback``, tt, with the
+   up-shifters in place). The bench now adds the warm-up to its timing, and
+   reads 0 codes of drift and under 0.03 fC per search again.
+
+Array and strobe driven past the up-shifters
+   The kickback bench drove the array's bottom plates and the strobe enable
+   through 1 kOhm at vdda, an ideal path between the logic and the blocks.
+   They now come from vddd bridges through the channel's ``level_up``
+   shifters. The codes at tt are the same as before (59 and 493 at 3.3 V).
