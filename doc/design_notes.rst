@@ -297,3 +297,41 @@ Window latches at the operating point
    fallback failed too. The window reset now leaves the co-simulation
    inverted and is inverted back by an XSPICE inverter in the wrapper, so the
    window is held in reset at the operating point.
+
+Benches
+-------
+
+Noise bench operating point at ss_cold
+   With the window and its stage copies in the deck of the cell, the array
+   and the comparator, every ``.noise`` and ``.dc`` solved the operating point
+   of all of them again by gmin stepping, a few seconds each, and at ss_cold
+   one of them failed even with a 1 TOhm shunt on every node (``noise``,
+   ss_cold). The comparator's output latch holds either state while its
+   strobe is low, and the sweep of the stage copies lost its operating point
+   on that latch at tt as well. The estimate now runs three decks, each with
+   only the blocks of its own analyses: the cell, reset and comparator noise,
+   then the window's stage copies and the tracking stage with the bias, and
+   last the window's and the comparator's edges. Both comparator latches get
+   a nodeset. A corner now takes about 70 s of CPU, against 300 s at tt.
+
+Tracking noise without the window's load on vbn_stop
+   In the split, the tracking stage copy first saw ``vbn_stop`` loaded by
+   50 fF, and its noise rose from 0.89 to 1.04 ps (``noise``, tt). The
+   window's 1 pF decoupling cap and its idle tracking source filter the bias
+   noise above about 3 MHz. The stages deck now carries both as the window's
+   load on ``vbn_stop``, and the tracking noise is 0.88 ps again.
+
+Kickback searches cut short after the warm-up
+   Since the logic runs the window's clock for two periods before it arms
+   the window, every conversion starts two periods later than the kickback
+   bench's timing assumed. The bench reset the top plate two strobes before
+   its search ended, which moved the codes and showed as about 196 fC taken
+   from the top plate in the zero search (``kickback``, tt, with the
+   up-shifters in place). The bench now adds the warm-up to its timing, and
+   reads 0 codes of drift and under 0.03 fC per search again.
+
+Array and strobe driven past the up-shifters
+   The kickback bench drove the array's bottom plates and the strobe enable
+   through 1 kOhm at vdda, an ideal path between the logic and the blocks.
+   They now come from vddd bridges through the channel's ``level_up``
+   shifters. The codes at tt are the same as before (59 and 493 at 3.3 V).
