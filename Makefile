@@ -55,12 +55,12 @@ plots: setup
 # the sign-off corners leave out, and the zero code with mismatch at ff_cold.
 # A bench that fails still leaves its row in doc/results.md, as a failure.
 CROSSINGS = ss_cold_fast_passives,ff_hot_low_supply,ff_cold_slow_passives
-CROSSING_BENCHES = ramp boost startup
+CROSSING_BENCHES = ramp boost startup window offset kickback window_charge
 JOBS ?= 2
 VALUES ?= build/signoff/rowtick/spec/values.csv
 
 crossings: setup all
-	-signoff sim signoff/crossings/rowtick.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	-signoff sim signoff/crossings/rowtick.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	$(PYTHON) doc/results.py record crossings "make crossings" build/crossings/spec/values.csv $(CROSSING_BENCHES)
 
 mismatch-zero: setup all

@@ -71,8 +71,8 @@ def load(run):
 
 
 def table(columns, names, specs, values, netlists):
-    lines = ["| row | limit | unit | " + " | ".join(columns) + " | netlist |",
-             "|---|---|---|" + "---|" * len(columns) + "---|"]
+    lines = ["| row | limit | unit | " + " | ".join(columns) + " | other runs | netlist |",
+             "|---|---|---|" + "---|" * len(columns) + "---|---|"]
     for name in names:
         spec = specs[name]
         cells = []
@@ -82,10 +82,17 @@ def table(columns, names, specs, values, netlists):
                 cells.append("")
             else:
                 cells.append(f"{value:.4g}" + ("" if met(spec, value) else " (unmet)"))
+        others = {where: value for where, value in values[name].items() if where not in columns}
+        if others:
+            worst = max(others, key=lambda where: (not met(spec, others[where]), abs(others[where])))
+            extra = (f"{min(others.values()):.4g} to {max(others.values()):.4g} over {len(others)} runs "
+                     f"(mismatch samples or supplies), worst {worst}")
+        else:
+            extra = ""
         netlist = ", ".join(sorted(netlists[name])) or "not measured"
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {bound(spec)} | {spec.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {netlist} |")
+                     + " | ".join(cells) + f" | {extra} | {netlist} |")
     return lines
 
 

@@ -42,44 +42,62 @@ production trim of the cell current.
 ## Results
 
 Every figure below is from the schematic, simulated by the benches of
-`signoff/rowtick.toml` in a `signoff run` of the whole configuration at the
-specification's corners (tt, ss_hot, ss_cold, ff_cold). Nothing is drawn or
-extracted yet. The full table, corner by corner, is `doc/results.md`, and
-the rows still open are in `signoff/pending` with their reasons.
+`signoff/rowtick.toml` in the clean-clone CI run (`bash .ci/run`) of this
+version, at the specification's corners (tt, ss_hot, ss_cold, ff_cold).
+Nothing is drawn or extracted yet. The full table, corner by corner, is
+`doc/results.md`, and the rows still open are in `signoff/pending` with their
+reasons and attempts. The margin is taken at the worst corner.
 
-| row (specification's limit) | figure over tt, ss_hot, ss_cold, ff_cold | bench | status |
-|---|---|---|---|
-| span at trim code 16, tt (873 to 927 codes) | 912 | channel | met |
-| 15 ns, unscaled, trim code 16 (384 to 497 codes) | 398 to 489 | channel | met |
-| early event gives no_event (project's row) | 1 at every corner | channel | met |
-| charging power, tt (at most 1.6 mW) | 0.92 mW | channel | met |
-| zero code before trim (10 to 100) | 23 to 51 | trim | met |
-| span after trim (892 to 908) | 897 to 904 | trim | met |
-| 15 ns after trim, tt (430 to 434) and corners (428 to 436) | 432.5 to 433.4 | trim | met |
-| supply drift (at most 2 LSB) | 2 LSB at ss_hot, 3 at the other corners | supply | open |
-| ramp nonlinearity (at most 1.56 mV) | 0.24 to 0.68 mV | ramp | met on the schematic; the row asks for the extracted cell |
-| boost phase margin (at least 60 degrees) | 69.8 to 74.8 | boost | met |
-| start-up (at most 2000 ns) | 1690 to 2186 ns | startup | open |
-| start-up current against the trim law (project's row, 1 %) | -0.19 to 0.22 % | startup | met |
-| time noise, stretch (10 ps) | 8.3 to 8.9 ps, an estimate from .noise | noise | met |
-| logic bench and reset test (0 failures, 0 unknown outputs) | 0 and 0 | logic | met |
-| model agreement, DNL, logic flow | not built yet | | open |
+| row (limit) | figure over tt, ss_hot, ss_cold, ff_cold | margin | bench | status |
+|---|---|---|---|---|
+| span at trim code 16, tt (873 to 927 codes) | 907 | 20 codes | channel | met |
+| 15 ns, unscaled, trim code 16 (384 to 497 codes) | 395 to 485 | 11 codes | channel | met |
+| early event gives no_event (project's row) | 1 at every corner | | channel | met |
+| charging power, tt (at most 1.6 mW) | 0.98 mW | 0.62 mW | channel | met |
+| zero code before trim (10 to 100) | 41 to 65 | 31 codes | trim | met |
+| span after trim (892 to 908) | 896 to 906 | 2 codes | trim | met |
+| 15 ns after trim, tt (430 to 434) | 432.1 | 1.9 codes | trim | met |
+| 15 ns after trim, corners (428 to 436) | 431.5 to 432.1 | 3.5 codes | trim | met |
+| supply drift (at most 2 LSB) | 1, 0, 1, 0 LSB | 1 LSB | supply | met |
+| ramp nonlinearity (at most 1.56 mV) | 0.12 to 0.73 mV | 0.83 mV | ramp | met on the schematic, the row asks for the extracted cell |
+| boost phase margin (at least 60 degrees) | 70.1 to 75.2 | 10.1 degrees | boost | met on the schematic |
+| start-up (at most 2000 ns) | 1858 to 2324 ns | -324 ns | startup | open |
+| start-up current against the trim law (project's row, 1 %) | -0.19 to 0.22 % | 0.78 % | startup | met |
+| zero-window charge against the charge law (project's row, 0.5 LSB, at 3.0 and 3.6 V) | 0.03 to 0.502 LSB | -0.002 LSB | window_charge | open |
+| comparator drift from fixed charges (project's row, 1 code) | 0, 0, 1, 0 | 0 codes | kickback | met |
+| comparator offset, 10 mismatch samples at tt (project's row, 5 mV) | -0.59 to 1.62 mV | 3.4 mV | offset | met |
+| measure leg against zero leg, 10 mismatch samples at tt (project's row, 10 ps) | -3.34 to 1.27 ps | 6.7 ps | window | met |
+| event high at arming opens no window (project's row) | 0 at every corner | | window | met |
+| late event inside the excess, ff_cold (project's row, code 1 or more) | 23 | 22 codes | late_event | met |
+| time noise, stretch (10 ps) | 8.18 to 8.60 ps, an estimate from .noise | 1.4 ps | noise | met |
+| logic bench and reset test (0 failures, 0 unknown outputs) | 0 and 0 | | logic | met |
+| model agreement, DNL, logic flow | not built yet | | | open |
 
 The verdict of that run is SIGNOFF OPEN: every failure is on the pending
 list. The error model, the linearity run, the logic's OpenROAD flow and the
-layout of the charge cell and boost amplifier are not built yet.
+layout of the charge cell and boost amplifier are not built yet. Two more
+configurations, `signoff/charge_cell.toml` and `signoff/boost_amp.toml`, hold
+the drawn blocks' rows and stay open until the blocks are drawn.
+
+Two runs are kept outside CI and recorded in `doc/results.md`: `make
+crossings` runs each block's short bench at the crossings of the ranges that
+the sign-off corners leave out, and `make mismatch-zero` converts a zero
+interval at ff_cold with mismatch in ten samples (design review R5).
 
 ## Run times
 
 | what | figure | run |
 |---|---|---|
-| one whole-channel conversion at tt, one thread | about 137 s of CPU | `signoff sim` of the channel bench at tt: 549 s of user time for its four conversions |
-| `bash .ci/run` on a fresh clone, 8 cores | 43 minutes, ending SIGNOFF OPEN | the clean-clone CI run of this version |
+| one whole-channel conversion at tt, one thread | about 112 s of CPU | `signoff sim` of the channel bench at tt: 450 s of user time for its four conversions (575 s before the window's clock was gated) |
+| `supply` at one corner | about 30 min of CPU, 12 conversions | `signoff sim` of the supply bench at the four corners: 120 min of user time |
+| `bash .ci/run` on a fresh clone, 8 cores | 59 minutes (397 min of CPU), ending SIGNOFF OPEN | the clean-clone CI run of this version |
 
 A conversion is held to 60 s of CPU by aim and misses it, which is listed
-in `signoff/pending`. Each clock edge costs about 130 timepoints of a few
-picoseconds in the window's buffers and tracking stage, and each timepoint
-about 25 ms for roughly 400 PSP devices.
+in `signoff/pending`. With the window's clock gated, most timepoints now
+fall in the search periods, at the comparator's strobe and in the nanosecond
+after each falling edge, where the logic, level shifters and array switch.
+The CPU figures were taken with other simulations running on the machine,
+so they are approximate.
 
 ## Documents
 
@@ -88,7 +106,7 @@ about 25 ms for roughly 400 PSP devices.
 | `doc/datasheet.rst` | ports, operation, trim and the main curves |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and the benches that cover them |
 | `doc/design_notes.rst` | every design failure met, with its cause and fix |
-| `doc/results.md` | every row at every corner, generated by `doc/results.py` |
+| `doc/results.md` | every row at every corner of the CI run, the crossings and the zero-code mismatch run, generated by `doc/results.py` from the values kept in `doc/results/` |
 
 ## Tools and set-up
 
@@ -98,12 +116,16 @@ OSDI models), Icarus Verilog (`iverilog`, `vvp`), the IHP SG13G2 kit under
 sign-off command. Only SIGNOFF PASS, the last line of `signoff run`, is
 signed off.
 
-Two commands do all the set-up on a fresh machine and run the work:
+Two commands do all the set-up on a fresh machine and run the work, and
+three more keep the records that CI does not make:
 
 | command | what it does |
 |---|---|
 | `make channel` | installs the Python packages, checks the tools, builds the logic's co-simulation image and runs the whole-channel deck at typical (`CORNER=ss_hot` and so on for the others) |
 | `make test` | the same set-up, then the unit tests of the measurement and trim code, the RTL testbench in Icarus, and `signoff run` on each configuration in `signoff/` |
+| `make crossings` | each block's short bench at the crossings of the ranges, recorded in `doc/results/crossings.csv` |
+| `make mismatch-zero` | the zero conversion at ff_cold in ten mismatch samples, recorded in `doc/results/mismatch.csv` |
+| `make results RUN="..." VALUES=...` | keeps a whole run's values as `doc/results/ci.csv` and writes `doc/results.md` |
 
 `make test` is the test command, and CI runs it through `.ci/run`, which
 first installs `make`, `patch` and `rsync` from Debian where they are missing.
