@@ -64,8 +64,9 @@ mode closes one period later, so full minus zero is the span. The clock
 reaches the start latch through the same multiplexer as the event, so the
 offset of a zero conversion is the offset of a measurement.
 
-For example, the channel bench at tt (schematic, trim code 16) reads 478 for
-an event 15.000 ns before a clock edge, 39 for zero and 952 for full.
+For example, the channel bench at tt (schematic, trim code 16, the
+clean-clone CI run) reads 491 for an event 15.000 ns before a clock edge, 56
+for zero and 963 for full.
 
 The code goes as the interval plus an offset near 40 codes, made of 10 codes
 from the placement of VCM and about 30 codes of the stop path's 1.2 ns excess
