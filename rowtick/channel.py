@@ -6,12 +6,11 @@ one is done.
 """
 
 import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .measure import conversions
-from .waves import SimulationError, check_log, read_wrdata
+from .waves import SimulationError, read_wrdata, require_clean, run_deck
 
 PERIOD = 31.25e-9
 FIRST_EDGE = 10e-9
@@ -51,6 +50,26 @@ def pulse_points(points, level, start, stop):
     points += [(start, 0), (start + EDGE, level), (stop, level), (stop + EDGE, 0)]
 
 
+def supplies(vdda, vddd):
+    """Supplies and references through their source impedances, as every channel-level bench has them."""
+    return f"""vsa vdda_s 0 {vdda}
+rsa vdda_s vdda 0.5
+csa vdda 0 100p
+vsd vddd_s 0 {vddd}
+rsd vddd_s vddd 0.5
+csd vddd 0 100p
+vrp vrefp_s 0 2.29
+rrp vrefp_s vrefp 10
+crp vrefp 0 100p
+vrn vrefn_s 0 0.45
+rrn vrefn_s vrefn 10
+crn vrefn 0 100p
+vcm vcm_s 0 1.224
+rcm vcm_s vcm 1k
+ccm vcm 0 10p
+"""
+
+
 def stimulus(requests, trim, vdda, vddd):
     """Sources for a sequence of conversions; returns deck text and stop time."""
     start, event, mode1, mode0 = [(0, 0)], [(0, 0)], [], []
@@ -81,22 +100,7 @@ def stimulus(requests, trim, vdda, vddd):
     trim_lines = "\n".join(
         f"vt{bit} trim{bit} 0 {vddd * ((trim >> bit) & 1):.4g}" for bit in range(5))
     text = f"""
-vsa vdda_s 0 {vdda}
-rsa vdda_s vdda 0.5
-csa vdda 0 100p
-vsd vddd_s 0 {vddd}
-rsd vddd_s vddd 0.5
-csd vddd 0 100p
-vrp vrefp_s 0 2.29
-rrp vrefp_s vrefp 10
-crp vrefp 0 100p
-vrn vrefn_s 0 0.45
-rrn vrefn_s vrefn 10
-crn vrefn 0 100p
-vcm vcm_s 0 1.224
-rcm vcm_s vcm 1k
-ccm vcm 0 10p
-iiref 0 iref 10u
+{supplies(vdda, vddd)}iiref 0 iref 10u
 riref iref 0 20meg
 vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n 15.425n 31.25n)
 rclk clk_s clk 50
@@ -135,6 +139,12 @@ OPERATING_POINT_LOST = "transient op failed"
 IMAGE = "build/sar_ctrl_cosim"
 
 
+def link_image(workdir, root):
+    link = Path(workdir) / Path(IMAGE).name
+    if not link.exists():
+        link.symlink_to(Path(root) / IMAGE)
+
+
 def deck(requests, trim, vdda, vddd, header, netlist, root, name, shunt=SHUNTS[0]):
     body, stop = stimulus(requests, trim, vdda, vddd)
     top = "\n".join(Path(root, part).read_text() for part in ("analog/rowtick.spice", "rtl/sar_ctrl.spice"))
@@ -161,22 +171,15 @@ def run(requests, trim, vdda, vddd, name, workdir=None):
     """Simulate a sequence of conversions and return their results in order."""
     workdir = Path(workdir or os.environ["SIGNOFF_DIR"])
     root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
-    link = workdir / Path(IMAGE).name
-    if not link.exists():
-        link.symlink_to(root / IMAGE)
+    link_image(workdir, root)
     for attempt, shunt in enumerate(SHUNTS):
         text = deck(requests, trim, vdda, vddd, os.environ["SIGNOFF_HEADER"],
                     os.environ["SIGNOFF_NETLIST"], root, name, shunt)
         (workdir / f"{name}.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (workdir / f"{name}.log").write_text(log)
+        log, code = run_deck(workdir, name)
         if OPERATING_POINT_LOST not in log.lower() or attempt == len(SHUNTS) - 1:
             break
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {name}")
-    check_log(log, name)
+    require_clean(log, code, name)
     time, waves = read_wrdata(workdir / f"{name}.txt", OUTPUTS)
     found = conversions(time, waves["done"], waves["no_event"], waves["saturated"],
                         [waves[bit] for bit in CODE_BITS], vddd / 2)

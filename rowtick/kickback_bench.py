@@ -1,15 +1,14 @@
 """Kickback bench: the comparator's net charge from the top plate over a search."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .channel import EDGE, FIRST_EDGE, IMAGE, WARM, falling, pwl, rising
+from .channel import EDGE, FIRST_EDGE, IMAGE, WARM, falling, link_image, pwl, rising, supplies
 from .measure import conversions
-from .waves import SimulationError, check_log, read_wrdata, report
+from .waves import SimulationError, read_wrdata, report, require_clean, run_deck
 
 SUPPLIES = (3.0, 3.3, 3.6)
 CURRENT = 150e-6
@@ -65,22 +64,7 @@ def stimulus(vdda, vddd):
                    (end, vddd), (end + EDGE, 0)]
     stop = rising(FIRST_ARM + SLOT * len(WINDOWS))
     text = f"""
-vsa vdda_s 0 {vdda}
-rsa vdda_s vdda 0.5
-csa vdda 0 100p
-vsd vddd_s 0 {vddd}
-rsd vddd_s vddd 0.5
-csd vddd 0 100p
-vrp vrefp_s 0 2.29
-rrp vrefp_s vrefp 10
-crp vrefp 0 100p
-vrn vrefn_s 0 0.45
-rrn vrefn_s vrefn 10
-crn vrefn 0 100p
-vcm vcm_s 0 1.224
-rcm vcm_s vcm 1k
-ccm vcm 0 10p
-vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n 15.425n 31.25n)
+{supplies(vdda, vddd)}vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n 15.425n 31.25n)
 rclk clk_s clk 50
 
 * The cell is replaced by a current pulse with 200 ps edges, the stimulus of
@@ -156,17 +140,10 @@ quit
 
 def simulate(vdda, vddd, workdir, root):
     name = f"kickback_{vdda:.1f}".replace(".", "v")
-    link = workdir / Path(IMAGE).name
-    if not link.exists():
-        link.symlink_to(root / IMAGE)
+    link_image(workdir, root)
     text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name)
     (workdir / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {name}")
-    check_log(log, name)
+    require_clean(*run_deck(workdir, name), name)
     return read_wrdata(workdir / f"{name}.txt", SAVED)
 
 

@@ -11,14 +11,13 @@ adds its current noise over the ramp. All parts add in power.
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .measure import crossing
-from .waves import SimulationError, check_log, parse_figures, read_wrdata, report, require
+from .waves import SimulationError, parse_figures, read_wrdata, report, require, require_clean, run_deck
 
 # Each deck holds only the blocks of its own analyses. In one deck, every
 # .noise and .dc solved the window's operating point again, a few seconds each,
@@ -158,12 +157,7 @@ def simulate(run_dir, root, header, netlist):
     for name in DECKS:
         title, body = Path(root, "benches", f"{name}.sp").read_text().split("\n", 1)
         (run_dir / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (run_dir / f"{name}.log").write_text(log)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice exited with {result.returncode} on {name}")
-        check_log(log, name)
+        require_clean(*run_deck(run_dir, name), name)
 
 
 def printed(run_dir):

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -67,6 +68,21 @@ def check_log(text, source="ngspice"):
         for mark in FATAL:
             if mark in lower and "no error" not in lower:
                 raise SimulationError(f"{source}: {line.strip()}")
+
+
+def run_deck(workdir, name):
+    """Run NAME.sp in workdir with ngspice, keep NAME.log there, and return the log and exit code."""
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    Path(workdir, f"{name}.log").write_text(log)
+    return log, result.returncode
+
+
+def require_clean(log, code, name):
+    """Raise unless ngspice exited cleanly and its log reports no failure."""
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} on {name}")
+    check_log(log, name)
 
 
 def require(figures, name):
