@@ -47,6 +47,32 @@ Zero window short of the charge law
    +0.61 LSB at ss_cold and 3.0 V, because the switch's own overshoot is
    offset by the part of the nx lift that remains.
 
+   That balance read 0.502 LSB at ss_cold and 3.0 V in the clean-clone CI
+   run, just over the 0.5 LSB row, and -0.24 to +0.24 LSB at the other seven
+   points. The window's ``chargeb`` leads ``charge`` by a gate delay, and
+   each gate's pull-up and its pull-down to ``von`` conducted together for
+   that delay. The crowbar current went into ``von`` at both edges, on top of
+   the gate charge. Each gate now has its own break-before-make pair of
+   NAND gates, so a pull-down waits until its pull-up's drive is off and the
+   other way round, and the 46 fF return is driven by the switch pull-down's
+   own drive, which falls at the moment the switch turns on. In the bench's
+   first two windows at tt and 3.0 V, ``von`` now rises by at most 11 mV in
+   the nanosecond after the opening edge instead of 57 mV, and the bench
+   reads -0.23 to +0.16 LSB over the four corners at 3.0 and 3.6 V. That was
+   the second attempt at the row.
+
+Operating point lost with the break-before-make drivers
+   The break-before-make pairs lost the operating point of ``window_charge``
+   at ff_cold and 3.0 V with every stepping method, while ``ramp`` converged
+   there. Bisection put it in the dump gate's pair, and swapping the inputs
+   of its NANDs did not help. Feed-forward NANDs of each input and the
+   other's local inverse converged when the dump's inverted input sat next to
+   the output, but they read -0.53 LSB at ss_hot and 3.0 V and -0.37 LSB at
+   tt and 3.0 V, against -0.22 and -0.23 LSB with the pairs. The
+   cross-coupled pairs stay, and the bench now has the same 1 TOhm shunt
+   on every node as the whole-channel decks (see Operating point lost at
+   ss_cold).
+
 On-level still moving at the next conversion
    Both gate edges of a window push ``von`` up, and its replica recovered
    through the 18 kOhm in its source with a time constant of about 110 ns.

@@ -152,23 +152,24 @@ them. These are the cases, with what has been done so far.
        cell's opening transient, so the zero code was not a measurement's
        offset.
      - high
-     - The dump pull-up is half of the switch pull-down, and a local edge on
-       a 46 fF cap_cmim takes about a third of the switch gate's charge back
-       out of ``von`` at the opening edge. This is a balance, not a cure. The
-       window's ``chargeb`` leads ``charge`` by a gate delay, and during that
-       skew each gate's pull-up and its pull-down to ``von`` conduct
-       together. Drivers without that overlap are the next step.
+     - The dump pull-up is half of the switch pull-down. Each gate has a
+       break-before-make pair of NAND gates, because the window's
+       ``chargeb`` leads ``charge`` by a gate delay and each gate's pull-up
+       and pull-down to ``von`` conducted together for that delay. A 46 fF
+       cap_cmim on the switch pull-down's drive takes about a third of the
+       switch gate's charge back out of ``von`` as the switch turns on.
      - ``window_charge`` at every corner and at 3.0 and 3.6 V, within
-       0.5 LSB. Open at ss_cold and 3.0 V (see ``signoff/pending``).
+       0.5 LSB.
    * - S2
      - Both edges of a window push ``von`` up by about 70 mV, and it was
        still 7 mV high 270 ns later, so a conversion soon after another
        started from a different on-level.
      - medium
      - The replica runs at 50 uA through 11 kOhm, so ``von`` recovers in
-       about 60 ns and is 2 to 4.6 mV high 270 ns later. A faster replica
-       bent the charge law of the measure windows. The closing edge's charge
-       is not returned yet.
+       about 60 ns, and the break-before-make drivers (S1) keep the crowbar
+       current out of it. It is 0.6 to 3.2 mV high 270 ns later. A faster
+       replica bent the charge law of the measure windows. The closing
+       edge's gate charge is not returned yet.
      - ``window_charge`` prints the step and the residue. ``trim`` and
        ``supply`` convert back to back.
    * - S3
