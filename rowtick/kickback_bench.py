@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import EDGE, FIRST_EDGE, IMAGE, WARM, falling, link_image, pwl, rising, supplies
+from .channel import EDGE, FIRST_EDGE, IMAGE, PERIOD, WARM, falling, link_image, pwl, rising, supplies
 from .measure import conversions
 from .waves import SimulationError, read_wrdata, report, require_clean, run_deck
 
@@ -19,6 +19,10 @@ WINDOWS = {"zero": 1.0e-9, "interval": 16.0e-9}
 SLOT = 15
 FIRST_ARM = 2
 STROBES = 10
+
+# The datasheet's shortest clock high, which the comparator must decide in
+# at the lowest supply
+SHORT_HIGH = 13e-9
 
 # Steps of up to 1 ns between edges give the same codes as 0.2 ns, and the
 # charges within 0.002 fC, in 12 % less time (3.3 V, tt).
@@ -49,7 +53,7 @@ def search_times(slot, window):
     return t_open, t_closed, rising(enable + 1) - 4e-9, falling(enable + STROBES) + 10e-9
 
 
-def stimulus(vdda, vddd):
+def stimulus(vdda, vddd, high=PERIOD / 2):
     """Sources for one zero and one 15 ns search; returns deck text and stop time."""
     start, closed, charge, reset = [(0, 0)], [(0, 0)], [(0, 0)], [(0, vdda)]
     for slot, window in enumerate(WINDOWS.values()):
@@ -64,7 +68,7 @@ def stimulus(vdda, vddd):
                    (end, vddd), (end + EDGE, 0)]
     stop = rising(FIRST_ARM + SLOT * len(WINDOWS))
     text = f"""
-{supplies(vdda, vddd)}vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n 15.425n 31.25n)
+{supplies(vdda, vddd)}vclk clk_s 0 pulse(0 {vdda} {FIRST_EDGE * 1e9}n 0.2n 0.2n {(high - EDGE) * 1e9:g}n 31.25n)
 rclk clk_s clk 50
 
 * The cell is replaced by a current pulse with 200 ps edges, the stimulus of
@@ -115,8 +119,8 @@ alow [d_done d_saturated d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
     return text, stop
 
 
-def deck(vdda, vddd, header, netlist, name, max_step=MAX_STEP):
-    body, stop = stimulus(vdda, vddd)
+def deck(vdda, vddd, header, netlist, name, max_step=MAX_STEP, high=PERIOD / 2):
+    body, stop = stimulus(vdda, vddd, high)
     saved = " ".join(SAVED)
     return f"""* Rowtick comparator kickback run {name}
 .include {header}
@@ -138,10 +142,12 @@ quit
 """
 
 
-def simulate(vdda, vddd, workdir, root):
+def simulate(vdda, vddd, workdir, root, high=PERIOD / 2):
     name = f"kickback_{vdda:.1f}".replace(".", "v")
+    if high != PERIOD / 2:
+        name += f"_high_{high * 1e9:g}ns".replace(".", "v")
     link_image(workdir, root)
-    text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name)
+    text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name, high=high)
     (workdir / f"{name}.sp").write_text(text)
     require_clean(*run_deck(workdir, name), name)
     return read_wrdata(workdir / f"{name}.txt", SAVED)
@@ -182,6 +188,13 @@ def figures(vddd, workdir, root):
     # with the array, the comparator and the logic.
     differences = [result["interval"][0] - result["zero"][0] for result in by_supply.values()]
     out["code_difference_drift"] = max(differences) - min(differences)
+
+    # the shortest clock high at the lowest supply, where the comparator is slowest
+    time, waves = simulate(SUPPLIES[0], vddd, workdir, root, high=SHORT_HIGH)
+    short = searches(time, waves, vddd)
+    for label, (code, _) in short.items():
+        out[f"{label}_code_short_high"] = code
+    out["short_high_code_change"] = max(abs(code - low[label][0]) for label, (code, _) in short.items())
     return out
 
 
