@@ -251,8 +251,11 @@ with no part in them, who worked cases by reading and hand calculation.
        would end the decision early and keep the previous bit, with no flag.
      - medium
      - The datasheet asks for a clock high for at least 13 ns. The benches
-       run at 49 % duty.
-     - Not run yet at the 13 ns minimum (see ``signoff/pending``).
+       run at 49 % duty, and ``kickback`` converts its two charges once more
+       with a 13 ns clock high at 3.0 V.
+     - ``kickback`` (``clock_high_minimum``, no code may change) at every
+       corner. At ss_hot the zero and 15 ns codes read 63 and 458 with both
+       clocks.
    * - W3
      - An event that lands in the stop latch's setup window can leave
        ``closed`` metastable, and the clock gate, which reads ``closed``,
