@@ -61,7 +61,7 @@ Xsk slave_fb slave ckb ck vdda vss window_tg wn=0.5u wp=0.8u $ weak keeper
 * in idle. The event buffers are the same NAND with the gate input tied high,
 * so the legs match. The event needs no gate, because the start latch takes it
 * only while armed.
-Xclock_off win_rstb closed_tap clock_off vdda vss window_nand wn=0.5u wp=0.6u
+Xclock_off win_rstb closed_low clock_off vdda vss window_nand wn=0.5u wp=0.6u
 Xclock_on clock_off clock_on vdda vss window_inv
 Xclk_in_start clk clock_on clk_in_start vdda vss window_nand wn=1.4u wp=2u $ small pin load, pin next to the output
 Xclk_start clk_in_start clk_start vdda vss window_inv
@@ -109,6 +109,17 @@ Xstop stop_d stop_clock win_rst win_rstb closed vdda vss window_flop
 * input on closed alone lengthened every window by 42 ps.
 Xclosed_tap closed closed_tap vdda vss window_inv wn=0.3u wp=0.6u
 Xopened_tap opened opened_tap vdda vss window_inv wn=0.3u wp=0.6u
+
+* The gate takes closed through a latch that is open only while clk is low.
+* Read straight, a closed left metastable by an event in the stop latch's
+* setup time could toggle the gate inside the same clock high and pass a
+* second stop edge. Through the latch the gate can only change in the low
+* phase, after half a period to resolve.
+Xgate_clkb clk gate_clkb vdda vss window_inv wn=0.3u wp=0.6u $ minimum load on the clock pin
+Xgate_pass closed_tap closed_low gate_clkb clk vdda vss window_tg wn=0.3u wp=0.6u
+Xgate_fb closed_low gate_fb vdda vss window_inv wn=0.3u wp=0.6u
+Xgate_keep gate_fb gate_back vdda vss window_inv wn=0.3u wp=0.6u
+Xgate_hold gate_back closed_low clk gate_clkb vdda vss window_tg wn=0.3u wp=0.6u $ keeper, closed while clk is low
 
 * outputs
 Xclosedb closed closedb vdda vss window_inv

@@ -99,9 +99,7 @@ cw_event event 0 20f
 
 .tran 0.5n {t0+(a3+5)*tper}
 
-* clock level where the window's clock gate turns on and off
-* It must be low at every turn-on. At turn-off it is high when the window has
-* just closed, which gives only a falling edge, and low when reset ends it.
+* clock level where the window's clock gate turns on and off, low every time
 .meas tran gate_on_clock_zero find v(clk) when v(xwin.clock_on)={vdd/2} rise=1
 .meas tran gate_on_clock_measure find v(clk) when v(xwin.clock_on)={vdd/2} rise=2
 .meas tran gate_on_clock_full find v(clk) when v(xwin.clock_on)={vdd/2} rise=3
@@ -110,6 +108,7 @@ cw_event event 0 20f
 .meas tran gate_off_clock_measure find v(clk) when v(xwin.clock_on)={vdd/2} fall=2
 .meas tran gate_off_clock_full find v(clk) when v(xwin.clock_on)={vdd/2} fall=3
 .meas tran gate_off_clock_held find v(clk) when v(xwin.clock_on)={vdd/2} fall=4
+.meas tran gate_clock_max param='max(max(max(abs(gate_on_clock_zero), abs(gate_on_clock_measure)), max(abs(gate_on_clock_full), abs(gate_on_clock_held))), max(max(abs(gate_off_clock_zero), abs(gate_off_clock_measure)), max(abs(gate_off_clock_full), abs(gate_off_clock_held))))'
 
 .control
 save v(charge) v(chargeb) v(opened) v(closed) v(clk) v(xwin.clock_on)

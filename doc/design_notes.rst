@@ -253,6 +253,18 @@ Gate input on closed
    minimum inverter, and ``opened`` carries an equal one, so both window edges
    see the same added load.
 
+Clock gate turned off inside the clock high
+   The gate read ``closed`` straight, so it turned off about 1.2 ns after the
+   closing clock edge with the clock still high (``window``, tt and ss_hot:
+   the clock pin at 3.30 and 3.00 V at every turn-off). A ``closed`` left
+   metastable by an event in the stop latch's setup time could then have
+   toggled the gate and passed a second stop edge in the same clock high. The
+   gate now takes ``closed`` through a latch that is open only while the clock
+   is low, so it turns off after the falling edge (the clock pin below 1 mV
+   at every turn-off), and ``closed`` has half a period to resolve first. The
+   zero width moved by 0.6 ps and the leg mismatch from -0.64 to -0.19 ps at
+   tt.
+
 First stop edge after a quiet stretch
    Each stop-path edge kicks ``vbn_stop`` up by 26 mV and leaves it about
    3 mV low once the ramp has been discharged, and it takes more than one

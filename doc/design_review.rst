@@ -262,10 +262,12 @@ with no part in them, who worked cases by reading and hand calculation.
        could then pass a second stop edge and close the window 2 to 3 ns
        late. It needs a metastable latch, so it is rare.
      - low
-     - Not fixed yet. Turning the gate off with a signal that changes only
-       while the clock is low would remove the loop.
-     - ``late_event`` at ff_cold covers the ordinary late events. The
-       metastable case is not run.
+     - The gate reads ``closed`` through a latch that is open only while the
+       clock is low, so it changes only in the low phase and ``closed`` has
+       half a period to resolve first.
+     - ``window`` (``clock_gate_low``, the clock pin level at every turn-on
+       and turn-off of the gate) at every corner. ``late_event`` at ff_cold
+       covers the ordinary late events. A metastable latch is not simulated.
    * - W4
      - The datasheet still armed at the first falling edge, a design note
        gave the old tail size, and a window comment gave a reason for the
