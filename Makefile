@@ -2,14 +2,14 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup cosim test unit rtl-test signoff channel plots crossings mismatch-zero results clean
+.PHONY: all setup cosim layout layout-images test unit rtl-test signoff channel plots crossings mismatch-zero results clean
 
-all: cosim
+all: cosim layout
 
 # Python packages, and a check that the machine's EDA tools and kit are there
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog vvp signoff; do \
+	@for tool in ngspice iverilog vvp klayout signoff; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
@@ -23,6 +23,23 @@ build/sar_ctrl_cosim: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 build/tb_sar_ctrl: tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+
+# drawn blocks, from the kit's PCells in batch KLayout
+DRAWN = charge_cell boost_amp
+KLAYOUT = KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/draw.py
+	mkdir -p build/layout
+	$(KLAYOUT) -rd cell=$* -rd out=$@ -r layout/draw.py
+
+# datasheet pictures, kept in doc/
+layout-images:
+	mkdir -p build/layout
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -rd cell=$$cell -rd out=build/layout/$$cell.gds -rd image=doc/$${cell}_layout.png -r layout/draw.py || exit 1; \
+	done
 
 # the README's test command
 test: setup
@@ -45,7 +62,7 @@ channel: setup all
 	signoff sim signoff/rowtick.toml channel --corner $(CORNER)
 
 # datasheet plots, from the ramp and boost benches at typical
-plots: setup
+plots: setup all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/rowtick.toml ramp --corner tt
 	signoff sim signoff/rowtick.toml boost --corner tt

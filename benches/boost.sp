@@ -1,4 +1,7 @@
 * Rowtick boost loop gain, switch on and switch off
+* A 1 TOhm shunt on every node lets the switch-off operating point converge
+* with the extracted amplifier at tt, where gmin and source stepping fail.
+.option rshunt=1e12
 * blocks that stay schematic when this bench judges a drawn one
 .include $ROOT/analog/bias.spice
 .include $ROOT/analog/charge_cell.spice

@@ -44,7 +44,9 @@ production trim of the cell current.
 Every figure below is from the schematic, simulated by the benches of
 `signoff/rowtick.toml` in the clean-clone CI run (`bash .ci/run`) of this
 version, at the specification's corners (tt, ss_hot, ss_cold, ff_cold).
-Nothing is drawn or extracted yet. The full table, corner by corner, is
+The charging cell and the boost amplifier have been drawn since, and every
+bench now simulates them extracted from their layouts (the datasheet's
+Layout section has their figures). The full table, corner by corner, is
 `doc/results.md`, and the rows still open are in `signoff/pending` with their
 reasons and attempts. The margin is taken at the worst corner.
 
@@ -74,10 +76,11 @@ reasons and attempts. The margin is taken at the worst corner.
 | model agreement, DNL, logic flow | not built yet | | | open |
 
 The verdict of that run is SIGNOFF OPEN: every failure is on the pending
-list. The error model, the linearity run, the logic's OpenROAD flow and the
-layout of the charge cell and boost amplifier are not built yet. Two more
-configurations, `signoff/charge_cell.toml` and `signoff/boost_amp.toml`, hold
-the drawn blocks' rows and stay open until the blocks are drawn.
+list. The error model, the linearity run and the logic's OpenROAD flow are
+not built yet. Two more configurations, `signoff/charge_cell.toml` and
+`signoff/boost_amp.toml`, hold the drawn blocks' rows: DRC, LVS and
+extraction of each block, and its short bench on the extracted netlist at
+every corner.
 
 Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
@@ -111,10 +114,13 @@ so they are approximate.
 ## Tools and set-up
 
 The project needs these tools on the machine: `ngspice` (45, with the kit's
-OSDI models), Icarus Verilog (`iverilog`, `vvp`), the IHP SG13G2 kit under
+OSDI models), Icarus Verilog (`iverilog`, `vvp`), KLayout (0.30, run in
+batch with `klayout -zz` and the kit's PCells), the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the
 sign-off command. Only SIGNOFF PASS, the last line of `signoff run`, is
-signed off.
+signed off. `make layout` draws the charging cell and the boost amplifier
+into `build/layout/` with `layout/draw.py`, and every target that simulates
+runs it first (`make layout-images` redraws their pictures in `doc/`).
 
 Two commands do all the set-up on a fresh machine and run the work, and
 three more keep the records that CI does not make:
