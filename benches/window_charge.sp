@@ -1,5 +1,7 @@
 * Rowtick window charge: zero, four measure and one full window, each from reset, at trim code 16
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the operating point converge at ss_cold
+* with the extracted cell and amplifier.
+.option method=gear reltol=1e-4 rshunt=1e12
 .param code=16
 .param tper=31.25n t0=10n
 

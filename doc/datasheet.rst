@@ -103,6 +103,61 @@ computes the code that brings the span to 900, converts again at that code,
 and tries the neighbouring code when the span is off by more than half a
 step. It is product code in ``rowtick/trim.py``.
 
+Layout
+------
+
+The charging cell and the boost amplifier are drawn from the kit's PCells by
+``layout/draw.py`` (``make layout``), and every bench simulates them as
+extracted from their layouts, with the capacitance of their own wiring. The
+routes between blocks keep their estimated loads in the benches. Both blocks
+use the same floor plan. The nmos devices sit in one row inside a ptap ring,
+the pmos devices in a row above it, with an ntap ring and an NWell for each
+body net, and a channel between the rows carries one Metal3 track for each
+net. Every transistor has its gates strapped in poly below its fingers, its
+sources joined on Metal1 below and its drains above, and each terminal drops
+to its track on Metal2 from the nmos row or on Metal4 from the pmos row.
+The capacitors sit right of the channel. The top plate leaves on TopMetal1
+and the bottom plate on Metal5, each to a via stack down to its track.
+
+==============  ==========  ===================  ===  =====
+block           area        wiring capacitance   DRC  LVS
+==============  ==========  ===================  ===  =====
+charge_cell     14105 um2   360 fF               0    match
+boost_amp       5885 um2    252 fF               0    match
+==============  ==========  ===================  ===  =====
+
+The area is the drawn block's bounding box, and the wiring capacitance is
+the sum of the extracted wiring capacitors, both from ``signoff run`` on the
+block's own configuration.
+
+.. image:: boost_amp_layout.png
+
+In the amplifier (above) the nmos row holds, from the left, the tail and its
+cascode, the input pair, the two bias legs and the load mirror with its
+cascodes. The input pair, the load mirror, its cascodes, and the folded
+branches' pmos sources and cascodes are each split into two halves placed
+ABBA, so the two sides of every pair share one centroid along the row. The
+14 um compensation capacitor is on the right.
+
+.. image:: charge_cell_layout.png
+
+In the cell the pmos row holds four wells, from the left: the source
+(body at vdda), the cascode (body at ``ns``), the switch and its dump twin
+side by side in the same orientation (body at ``nx``), and the switch
+drivers with the charge return (body at vdda). The nmos row holds only the
+dump branch's drain and the charge return's pull-down. The 46 fF return
+capacitor and the 5 pF ``von`` capacitor, one 58 um cmim, are on the right.
+
+The blocks' benches at every corner, on the extracted block, with the other
+blocks as schematics (``signoff run`` on each block's configuration):
+
+========================================  =====  ======  =======  =======
+row                                       tt     ss_hot  ss_cold  ff_cold
+========================================  =====  ======  =======  =======
+ramp nonlinearity (``ramp``, mV)          0.11   0.62    0.27     0.05
+boost phase margin (``boost``, degrees)   71.0   73.5    70.1     68.5
+========================================  =====  ======  =======  =======
+
 Plots
 -----
 

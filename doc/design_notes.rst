@@ -335,3 +335,27 @@ Array and strobe driven past the up-shifters
    through 1 kOhm at vdda, an ideal path between the logic and the blocks.
    They now come from vddd bridges through the channel's ``level_up``
    shifters. The codes at tt are the same as before (59 and 493 at 3.3 V).
+
+Layout
+------
+
+Tap ring corners
+   The first tap rings were four PCell strips abutting at the corners. The
+   kit's DRC deck found the two strips' contacts and Metal1 too close at each
+   corner (Cnt.b, M1.b) and the NWell only 0.5 um around the ntap ring, where
+   0.62 um is needed inside ThickGateOx (NW.e1). With the side strips pulled
+   back 0.5 um, the ntap strips' buried layer was still closer than its
+   1.5 um spacing (NBL.b) (``drc`` of the amplifier's configuration). The
+   side strips now stop 2 um short of the top and bottom ones, Metal1
+   bridges the gaps, and the NWell reaches 1 um beyond the ring.
+
+Operating points with the extracted blocks
+   With the amplifier extracted, the boost bench found no operating point
+   for the switch-off state at tt. Gmin stepping and source stepping both
+   failed, where the schematic converged by gmin stepping (``boost``, tt,
+   extracted amplifier). The two netlists differ only in the order of the
+   devices and in the split halves of the matched pairs. The window charge
+   bench failed the same way at ss_cold and 3.0 V with both blocks extracted
+   (``window_charge``). Both benches now put a 1 TOhm shunt on every node
+   (``rshunt=1e12``), as the channel and window benches do. The boost bench
+   then reads 71.0 degrees at tt against 72.7 degrees on the schematic.
