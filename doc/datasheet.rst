@@ -122,7 +122,7 @@ and the bottom plate on Metal5, each to a via stack down to its track.
 ==============  ==========  ===================  ===  =====
 block           area        wiring capacitance   DRC  LVS
 ==============  ==========  ===================  ===  =====
-charge_cell     14105 um2   360 fF               0    match
+charge_cell     15815 um2   426 fF               0    match
 boost_amp       5885 um2    252 fF               0    match
 ==============  ==========  ===================  ===  =====
 
@@ -144,9 +144,10 @@ ABBA, so the two sides of every pair share one centroid along the row. The
 In the cell the pmos row holds four wells, from the left: the source
 (body at vdda), the cascode (body at ``ns``), the switch and its dump twin
 side by side in the same orientation (body at ``nx``), and the switch
-drivers with the charge return (body at vdda). The nmos row holds only the
-dump branch's drain and the charge return's pull-down. The 46 fF return
-capacitor and the 5 pF ``von`` capacitor, one 58 um cmim, are on the right.
+drivers with the pmos half of their break-before-make NAND pairs (body at
+vdda). The nmos row, under the drivers, holds the dump branch's drain and
+the nmos half of the NAND pairs. The 46 fF return capacitor and the 5 pF
+``von`` capacitor, one 58 um cmim, are on the right.
 
 The blocks' benches at every corner, on the extracted block, with the other
 blocks as schematics (``signoff run`` on each block's configuration):
@@ -154,9 +155,29 @@ blocks as schematics (``signoff run`` on each block's configuration):
 ========================================  =====  ======  =======  =======
 row                                       tt     ss_hot  ss_cold  ff_cold
 ========================================  =====  ======  =======  =======
-ramp nonlinearity (``ramp``, mV)          0.11   0.62    0.27     0.05
+ramp nonlinearity (``ramp``, mV)          0.07   0.59    0.25     0.07
 boost phase margin (``boost``, degrees)   71.0   73.5    70.1     68.5
 ========================================  =====  ======  =======  =======
+
+With both blocks extracted in the channel's configuration, the block
+benches at tt read as follows, beside the schematic
+(``signoff/rowtick.toml``, tt, 3.3 V unless given):
+
+==============================================  ==========  =========
+row                                             schematic   extracted
+==============================================  ==========  =========
+ramp nonlinearity (``ramp``, mV)                0.12        0.08
+boost phase margin (``boost``, degrees)         72.7        69.8
+start-up (``startup``, ns)                      1858        1887
+start-up current error (``startup``, %)         -0.007      -0.007
+zero window at 3.0 V (``window_charge``, LSB)   -0.27       +0.27
+zero window at 3.6 V (``window_charge``, LSB)   -0.17       +0.19
+==============================================  ==========  =========
+
+The extracted zero window reads +0.22 LSB at ss_cold and 3.0 V. The
+extracted cell puts about 6 fC more into each window's opening than the
+schematic, which moves the zero window from below the charge law to above
+it.
 
 Plots
 -----

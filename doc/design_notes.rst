@@ -380,8 +380,9 @@ Operating points with the extracted blocks
    for the switch-off state at tt. Gmin stepping and source stepping both
    failed, where the schematic converged by gmin stepping (``boost``, tt,
    extracted amplifier). The two netlists differ only in the order of the
-   devices and in the split halves of the matched pairs. The window charge
-   bench failed the same way at ss_cold and 3.0 V with both blocks extracted
-   (``window_charge``). Both benches now put a 1 TOhm shunt on every node
-   (``rshunt=1e12``), as the channel and window benches do. The boost bench
-   then reads 71.0 degrees at tt against 72.7 degrees on the schematic.
+   devices and in the split halves of the matched pairs. The bench now puts
+   a 1 TOhm shunt on every node (``rshunt=1e12``), as the channel and window
+   benches do, and reads 71.0 degrees at tt against 72.7 degrees on the
+   schematic. The window charge bench lost its operating point the same way
+   at ss_cold and 3.0 V with both blocks extracted (``window_charge``), and
+   converges with the same shunt.

@@ -179,32 +179,32 @@ def capacitor(drawing, channel, x, size, top_net, bottom_net):
     channel.extend(bottom_net, bottom_x)
 
 
-def block(drawing, nmos, wells, nets, ports, capacitors=()):
+def block(drawing, nmos, wells, nets, ports, capacitors=(), nmos_under=0):
     """An nmos row in a ptap ring, a routing channel, pmos rows each in their
     own ntap ring and well, and capacitors right of the channel.
 
-    `wells` lists (body net, pmos devices) from left to right."""
+    `wells` lists (body net, pmos devices) from left to right, and the nmos
+    row starts under well number `nmos_under`."""
     n_height = max(w / ng for w, _, ng, *_ in nmos)
     p_height = max(w / ng for _, devices in wells for w, _, ng, *_ in devices)
-
-    # nmos row, sources at y = 0
     channel = Channel(drawing, n_height + 3.5, nets)
-    right = row(drawing, channel, "nmosHV", 0.0, 0.0, nmos, 2) + 0.5
-    n_right = right
 
     # pmos rows above the channel, wells 3 um apart
     p_ring = channel.top + 1.0
     p_y = p_ring + TAP + 2.5
     p_top = p_y + p_height + 2.5
     x = -1.5
+    starts = []
     for body, devices in wells:
+        starts.append(x + 1.5)
         right = row(drawing, channel, "pmosHV", x + 1.5, p_y, devices, 4) + 0.5
         ring(drawing, "ntap1", x, p_ring, right, p_top)
         channel.drop(body, x + 0.5, p_ring + 0.5, 4)
         drawing.box(NWELL, x - 1.0, p_ring - 1.0, right + 1.0, p_top + 1.0)
         x = right + 5.0
 
-    right = max(n_right, right)
+    # nmos row below the channel, sources at y = 0
+    right = max(right, row(drawing, channel, "nmosHV", starts[nmos_under], 0.0, nmos, 2) + 0.5)
     ring(drawing, "ptap1", -1.5, -3.0, right, n_height + 2.5)
     channel.drop("vss", -1.0, n_height + 2.0, 2)
 
@@ -261,10 +261,6 @@ def boost_amp(drawing):
 def charge_cell(drawing):
     # (w, l, ng, drain, gate, source); the switch and its dump twin sit side
     # by side in one well, in the same orientation
-    nmos = [
-        (0.5, 0.45, 1, "nd", "vdda", "vss"),    # xdrain
-        (1, 0.45, 1, "ret", "charge", "vss"),   # xret_n
-    ]
     source = [
         (420, 2, 30, "ns", "vg_src", "vdda"),   # xsrc
     ]
@@ -275,18 +271,43 @@ def charge_cell(drawing):
         (150, 0.4, 10, "top", "gsw", "nx"),     # xsw
         (150, 0.4, 10, "nd", "gdump", "nx"),    # xdump
     ]
-    drivers = [
-        (6, 0.4, 1, "gsw", "charge", "vdda"),   # xdsw_u
-        (24, 0.4, 4, "gsw", "chargeb", "von"),  # xdsw_d
-        (12, 0.4, 2, "gdump", "chargeb", "vdda"),   # xddu_u
-        (24, 0.4, 4, "gdump", "charge", "von"),     # xddu_d
-        (2, 0.4, 1, "ret", "charge", "vdda"),   # xret_p
+    drain = [
+        (0.5, 0.45, 1, "nd", "vdda", "vss"),    # xdrain
     ]
+
+    # switch drivers and their break-before-make NAND pairs, kept apart
+    # from the core so they can be redrawn on their own
+    drivers = [
+        (6, 0.4, 1, "gsw", "su", "vdda"),       # xdsw_u
+        (24, 0.4, 4, "gsw", "sd", "von"),       # xdsw_d
+        (12, 0.4, 2, "gdump", "du", "vdda"),    # xddu_u
+        (24, 0.4, 4, "gdump", "dd", "von"),     # xddu_d
+        (2, 0.4, 1, "su", "chargeb", "vdda"),   # xsu_c
+        (2, 0.4, 1, "su", "sd", "vdda"),        # xsu_d
+        (4, 0.4, 1, "sd", "charge", "vdda"),    # xsd_c
+        (4, 0.4, 1, "sd", "su", "vdda"),        # xsd_d
+        (2, 0.4, 1, "du", "charge", "vdda"),    # xdu_c
+        (2, 0.4, 1, "du", "dd", "vdda"),        # xdu_d
+        (4, 0.4, 1, "dd", "chargeb", "vdda"),   # xdd_c
+        (4, 0.4, 1, "dd", "du", "vdda"),        # xdd_d
+    ]
+    nands = [
+        (2, 0.45, 1, "su", "chargeb", "sux"),   # xsu_a
+        (2, 0.45, 1, "sux", "sd", "vss"),       # xsu_b
+        (6, 0.45, 2, "sd", "charge", "sdx"),    # xsd_a
+        (6, 0.45, 2, "sdx", "su", "vss"),       # xsd_b
+        (3, 0.45, 1, "du", "charge", "dux"),    # xdu_a
+        (3, 0.45, 1, "dux", "dd", "vss"),       # xdu_b
+        (6, 0.45, 2, "dd", "chargeb", "ddx"),   # xdd_a
+        (6, 0.45, 2, "ddx", "du", "vss"),       # xdd_b
+    ]
+
     wells = [("vdda", source), ("ns", cascode), ("nx", switch), ("vdda", drivers)]
-    nets = ["vss", "charge", "chargeb", "vg_src", "vcg", "gsw", "gdump", "ret", "von",
-            "vdda", "ns", "nx", "top", "nd"]
+    nets = ["vss", "charge", "chargeb", "sux", "sdx", "dux", "ddx", "vg_src", "vcg", "su", "du",
+            "gsw", "gdump", "sd", "von", "vdda", "dd", "ns", "nx", "top", "nd"]
     ports = ["vg_src", "vcg", "von", "charge", "chargeb", "top", "ns", "vdda", "vss"]
-    block(drawing, nmos, wells, nets, ports, capacitors=[(5.5, "von", "ret"), (58, "von", "vdda")])
+    block(drawing, drain + nands, wells, nets, ports, capacitors=[(5.5, "von", "sd"), (58, "von", "vdda")],
+          nmos_under=3)
 
 
 BLOCKS = {"charge_cell": charge_cell, "boost_amp": boost_amp}
