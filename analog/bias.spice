@@ -43,28 +43,61 @@ xcb vcas_p vcas_p vdda vdda sg13_hv_pmos w=2.2u l=2u        ; VSG sets vref_s ab
 xcb_n ncb vbn vss vss sg13_hv_nmos w=10u l=2u             ; 5 uA
 xcb_nc vcas_p iref ncb vss sg13_hv_nmos w=10u l=1u
 
-* source gate filter, bypassed for the first 300 ns after enable
+* source gate filter, bypassed until the start-up branch lets go
 xrf nt vg_src vss rppd w=0.5u l=30u                       ; about 16 kOhm
 xcf vg_src vdda cap_cmim w=81.6u l=81.6u                  ; 10 pF, holds VSG against vdda
-xbyp nt bypass_b vg_src vdda sg13_hv_pmos w=2u l=0.4u
+xcnt nt vdda cap_cmim w=41u l=41u                         ; 2.5 pF, a pole near 3 MHz on the reference ahead of the filter
+* The bypass leaves a step on vg_src as it opens, and a half-size dummy
+* switched the other way takes most of it back.
+xbyp nbst bypass_b vg_src vdda sg13_hv_pmos w=6u l=0.4u   ; about 1 kOhm, vg_src follows the boosted diode within 50 ns
+xbyp_d vg_src bypass vg_src vdda sg13_hv_pmos w=3u l=0.4u
 
-* start-up boost: nine more reference branches at the same density while the
-* bypass is on, so the 10 pF filter cap and the cell's gate charge in about 100 ns.
-* The sink has no cascode on the pin, so its turn-off does not kick the reference.
-xsu_p nsu nt vdda vdda sg13_hv_pmos w=252u l=2u ng=18
-xsu_sw nt bypass_b nsu vdda sg13_hv_pmos w=2u l=0.4u
-xsu_n nsun vbn vss vss sg13_hv_nmos w=192u l=2u ng=9      ; set by the start-up bench for the least settling time
-xsu_nsw nt bypass nsun vss sg13_hv_nmos w=2u l=0.45u
+* start-up branch: nine more reference diodes on their own node, and a
+* sink that copies the trim mirror nine times over, so the boosted diode sits
+* at the density of the reference at every trim code. It is cut off at nbst,
+* which leaves nt and vg_src where they are. The sink gates are parted from
+* vbn and iref before they are pulled down, so neither pin is kicked.
+xsu_p nbst nbst vdda vdda sg13_hv_pmos w=252u l=2u ng=18  ; nine reference diodes at the same density
+xsu_sw nt bypass_b nbst vdda sg13_hv_pmos w=4u l=0.4u     ; carries only the difference of the two densities
+xsu_n nsuc gsu vss vss sg13_hv_nmos w=159.9u l=2u ng=8    ; 9.08 times the fixed branch, set by the start-up bench for the least settling time
+xsu_b4 nsb4 gsu vss vss sg13_hv_nmos w=22.5u l=2u ng=9    ; fingers as wide as the trim branch they copy
+xsu_b4sw nsuc trim4 nsb4 vss sg13_hv_nmos w=4u l=0.45u
+xsu_b3 nsb3 gsu vss vss sg13_hv_nmos w=11.25u l=2u ng=9
+xsu_b3sw nsuc trim3 nsb3 vss sg13_hv_nmos w=2u l=0.45u
+xsu_b2 nsb2 gsu vss vss sg13_hv_nmos w=5.623u l=2u ng=9
+xsu_b2sw nsuc trim2 nsb2 vss sg13_hv_nmos w=1u l=0.45u
+xsu_b1 nsb1 gsu vss vss sg13_hv_nmos w=5.623u l=4u ng=9
+xsu_b1sw nsuc trim1 nsb1 vss sg13_hv_nmos w=1u l=0.45u
+xsu_b0 nsb0 gsu vss vss sg13_hv_nmos w=5.623u l=8u ng=9
+xsu_b0sw nsuc trim0 nsb0 vss sg13_hv_nmos w=1u l=0.45u
+xsu_nc nbst gsc nsuc vss sg13_hv_nmos w=90u l=0.5u ng=9   ; holds the sink drains near those of the trim mirror
+xsu_g vbn bypass gsu vss sg13_hv_nmos w=1u l=0.45u        ; minimum, for the least charge into vbn and iref
+xsu_gc iref bypass gsc vss sg13_hv_nmos w=1u l=0.45u
+xsu_off gsu boost_off vss vss sg13_hv_nmos w=1u l=0.45u
+xsu_offc gsc boost_off vss vss sg13_hv_nmos w=1u l=0.45u
+xsu_up nbst bypass vdda vdda sg13_hv_pmos w=1u l=0.4u     ; parks nbst at vdda, which gives it a dc level
 
-* bypass timer: a long pmos and 0.5 pF delay en by about 300 ns
-xtm_r tm vss en vdda sg13_hv_pmos w=0.5u l=24u             ; about 600 kOhm, no dc path from the bias
-xtm_cap tm vss cap_cmim w=18u l=18u
+* bypass timer: a copy of the reference sink discharges tm, so the delay
+* starts once the bias is up. tm ends low, where gmin also pulls it: a timer
+* that ended high lost the operating point at ss_cold.
+xtm_src tm vbn vss vss sg13_hv_nmos w=2u l=1u             ; about 2 uA, small gate area on vbn
+xtm_rst tm en vdda vdda sg13_hv_pmos w=4u l=0.4u          ; charges tm within 5 ns while en is low
+xtm_cap tm vss cap_cmim w=22u l=22u                       ; 0.73 pF, release about 0.7 to 0.8 us after enable
 xtm_i1p tm1 tm vdda vdda sg13_hv_pmos w=1u l=0.4u
 xtm_i1n tm1 tm vss vss sg13_hv_nmos w=0.5u l=0.45u
-xtm_i2p bypass_b tm1 vdda vdda sg13_hv_pmos w=1u l=0.4u
-xtm_i2n bypass_b tm1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xtm_iap tm2 tm1 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xtm_ian tm2 tm1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xtm_i2p bypass_b tm2 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xtm_i2n bypass_b tm2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xtm_i3p bypass bypass_b vdda vdda sg13_hv_pmos w=1u l=0.4u
 xtm_i3n bypass bypass_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+* two more stages, so the sink gates are parted before they are pulled down
+xtm_i4p tm4 bypass vdda vdda sg13_hv_pmos w=1u l=0.4u
+xtm_i4n tm4 bypass vss vss sg13_hv_nmos w=0.5u l=0.45u
+xtm_i5p tm5 tm4 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xtm_i5n tm5 tm4 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xtm_i6p boost_off tm5 vdda vdda sg13_hv_pmos w=1u l=0.4u
+xtm_i6n boost_off tm5 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * switch on-level replica: vdda - 0.55 V less one switch VSG
 * von recovers from each window's gate charge with about 60 ns. A 30 ns

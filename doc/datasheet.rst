@@ -94,6 +94,16 @@ edge barely closes still carries the 10 codes of the VCM placement, so we
 expect no such event to reach code 0 or set ``saturated``. The bench holds
 its lowest code to at least 1 (``late_event_code``).
 
+Start-up
+--------
+
+When ``en`` rises, the bias comes up and a start-up branch charges the cell's
+gate filter, and a timer started by the bias lets go of it about 0.7 to
+0.8 us later. ``en`` must be low for at least 10 ns before it rises, which
+resets the timer. The ``startup`` bench (schematic, trim code 16) has the
+cell current within 0.1 % of its final value 0.70 to 1.19 us after ``en``
+rises, over the four corners and 3.0 to 3.6 V.
+
 Trim
 ----
 

@@ -106,19 +106,80 @@ Start-up over 3 us
    settled later. A shorter replica sink (50/1 um with a 0.5 um cascode) read
    1.49, 2.19, 2.05 and 1.93 us, but moved the boost loop's phase margin to
    about 90 degrees and the ramp's nonlinearity to 0.99 mV at ss_hot, so it
-   was not kept. The row stays open.
+   was not kept. The row stayed open.
+
+   Short runs of ``startup`` with the inner nodes saved showed the cause. After
+   the bypass opens, ``vg_src`` settles through the filter with about 390 ns
+   (``startup``, ss_cold), and reaching 0.1 % of the current takes an error of
+   no more than about 0.1 mV there. At the release ``vg_src`` was still 7.5 mV
+   off at ss_cold, and switching off the start-up branch in its drains pulled
+   ``vbn`` and ``iref`` down by 35 mV and pushed ``nt`` up by 35 mV, which left
+   ``vg_src`` 10 mV off. At ff_cold the timer let go at 270 ns, before ``vbn``
+   had come up, with the current still 71 uA short. Opening the bypass later
+   than the branch did not help, because with the reference diode alone
+   ``vg_src`` settles with about 230 ns, close to the filter's own time.
+
+   The third attempt met the row. The nine extra diodes now sit on a node of
+   their own (``nbst``), joined to ``nt`` and ``vg_src`` while the bypass is on,
+   and the sink is a copy of the trim mirror nine times over, cascoded as the
+   trim branches are, so the boosted diode sits at the density of the
+   reference at every trim code. At the release ``nbst`` is cut off from ``nt``
+   and ``vg_src``, then the sink gates are parted from ``vbn`` and ``iref`` by
+   minimum switches, and only then pulled down, so no pin of the reference is
+   kicked. The bypass switch has a half-size dummy. The timer is ``tm``
+   discharged by a small copy of the reference sink, so it starts once the
+   bias is up and lets go about 0.7 to 0.8 us after enable at every corner. The sink
+   ratio (9.08) was set on ``startup`` for the least error after the release,
+   which is about 0.3 mV or less. ``startup`` now reads 869, 1185, 779 and
+   696 ns at tt, ss_hot, ss_cold and ff_cold, and 689 to 1185 ns at 3.0 and
+   3.6 V. A mismatch of the sink against the trim mirror moves the boosted
+   level by about 1 mV per percent, and 1 mV left at the release takes about
+   860 ns to settle, so the row's margin of about 0.8 us covers about 1 % of
+   such mismatch. No mismatch run of ``startup`` has been made.
+
+Start-up at the ends of the trim
+   With a sink of a fixed size, the boosted diode matched the reference at
+   code 16 only, and ``startup`` at tt took 2.1 and 2.4 us at codes 0 and 31,
+   in the old circuit as in the new one. The sink is now a copy of the trim
+   mirror with the same trim bits, with fingers as wide as the branches it
+   copies, because the narrow lower bits do not scale with width. Codes 0, 8,
+   16 and 31 now settle in 996, 897, 869 and 812 ns at tt.
+
+Operating point lost with the gate switches
+   The first timer of the third attempt ended high, charged from ``vcas_p``,
+   and ``boost`` lost its operating point at ss_cold (trouble at ``iref``). With
+   the sink's gate switches and pull-downs left out it converged. Gmin pulls
+   ``tm`` low, which turns the boost on, so the solver most likely passed
+   through states with a gate switch and its pull-down partly on together,
+   shorting ``vbn`` or ``iref``. The timer now ends low, where gmin puts it,
+   and every bench that was run finds its operating point. Three inverters
+   square up its slow edge, because with one the bypass fell over 30 ns and
+   ``vg_src`` was left 43 mV off at ff_cold. ``nbst`` is parked at vdda by a small
+   pmos after the release, since without a dc level on it the window part of
+   ``noise`` lost its operating point at tt.
+
+Noise estimate up with the start-up branch moved
+   The old start-up branch left the gate area of its nine pmos devices on
+   ``nt``, about 1 pF, which filtered the reference's noise. Without it the cell
+   part of ``noise`` rose from 8.36 to 8.45 ps (tt). A 2.5 pF cap_cmim from ``nt``
+   to vdda puts a pole near 3 MHz ahead of the filter, and ``noise`` reads
+   8.58 ps at tt, against 8.59 ps before.
 
 Start-up branch kicked the reference
    The extra branches first had a cascode on the iref pin. Their turn-off
    coupled through its gate and pulled the pin down by 0.2 V, which took
-   longer to recover than the start-up it saved. The extra sink now has no
-   cascode.
+   longer to recover than the start-up it saved. The extra sink then had no
+   cascode. Since the third attempt (see above) it has one again, with its
+   gate parted from the pin before it is pulled down.
 
 Operating point lost with the start-up branches
    A sink switched at its gate, and a bypass timer fed from the bias, left
    nodes with no defined dc value, and neither gmin nor source stepping found
-   the operating point. The sink is now switched in its drain, and the timer
-   is ``en`` delayed through a long pmos into a cap_cmim, which has a dc value.
+   the operating point. The sink was then switched in its drain, and the
+   timer was ``en`` delayed through a long pmos into a cap_cmim. The third
+   attempt at the start-up row switches the sink at its gates again, and
+   gives ``nbst``, the sink gates and ``tm`` a dc level each (see Operating point
+   lost with the gate switches).
 
 Comparator
 ----------

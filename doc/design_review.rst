@@ -78,11 +78,12 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
      - The 1 to 15 mirror passes the reference diode's noise to the cell.
      - medium
      - The source gate is filtered by 16 kOhm and 10 pF. A switch shorts the
-       resistor for about 300 ns after ``en``, and start-up branches charge
-       the filter meanwhile.
+       resistor until a timer started by the bias lets go, 680 to 790 ns
+       after ``en``, and a start-up branch that copies the reference ten
+       times over, trim included, charges the filter meanwhile.
      - ``noise`` and ``startup`` at every corner. ``noise`` estimates 8.3 to
-       8.9 ps. ``startup`` reaches the right current but settles in 2.06 to
-       2.19 us at three corners, so that row is open.
+       8.9 ps (8.58 ps at tt with the present branch). ``startup`` settles in
+       0.70 to 1.19 us.
    * - R8
      - A parasitic CpL on the LSB-half node adds CpL/Cu to every step at an
        MSB-half boundary.
