@@ -391,6 +391,14 @@ Kickback searches cut short after the warm-up
    up-shifters in place). The bench now adds the warm-up to its timing, and
    reads 0 codes of drift and under 0.03 fC per search again.
 
+Trim reach bench without a shunt
+   ``trim_reach`` first ran without the 1 TOhm shunt of the channel's decks,
+   and one of the ten mismatch samples at ss_cold lost its operating point at
+   ``iref``, with gmin and source stepping and the transient fallback all
+   failing. The old bias failed the same stepping on that sample and was only
+   saved by the fallback. The bench now sets ``rshunt=1e12``, which leaks about
+   2 pA from the pin, and the sample converges directly.
+
 Array and strobe driven past the up-shifters
    The kickback bench drove the array's bottom plates and the strobe enable
    through 1 kOhm at vdda, an ideal path between the logic and the blocks.
