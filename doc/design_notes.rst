@@ -151,8 +151,10 @@ Operating point lost with the gate switches
    the sink's gate switches and pull-downs left out it converged. Gmin pulls
    ``tm`` low, which turns the boost on, so the solver most likely passed
    through states with a gate switch and its pull-down partly on together,
-   shorting ``vbn`` or ``iref``. The timer now ends low, where gmin puts it,
-   and every bench that was run finds its operating point. Three inverters
+   shorting ``vbn`` or ``iref``. The timer now ends low, where gmin puts it.
+   The operating point stays fragile: ``window_charge`` at ss_cold and 3.0 V
+   lost it with a 2 um timer reset and found it with 4 um, a device that is
+   off at dc, as in the channel entry below. Every bench run since finds it. Three inverters
    square up its slow edge, because with one the bypass fell over 30 ns and
    ``vg_src`` was left 43 mV off at ff_cold. ``nbst`` is parked at vdda by a small
    pmos after the release, since without a dc level on it the window part of
