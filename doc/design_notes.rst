@@ -58,8 +58,11 @@ Zero window short of the charge law
    own drive, which falls at the moment the switch turns on. In the bench's
    first two windows at tt and 3.0 V, ``von`` now rises by at most 11 mV in
    the nanosecond after the opening edge instead of 57 mV, and the bench
-   reads -0.25 to +0.16 LSB over the four corners at 3.0 and 3.6 V. That was
-   the second attempt at the row.
+   reads -0.25 to +0.16 LSB over the four corners at 3.0 and 3.6 V on the
+   schematic. With the cell and the boost amplifier extracted from their
+   layouts it reads +0.17 to +0.31 LSB (``signoff sim`` of the bench at the
+   four corners and both supplies, before the start-up change to the bias).
+   That was the second attempt at the row.
 
 Operating point lost with the break-before-make drivers
    The break-before-make pairs lost the operating point of ``window_charge``
