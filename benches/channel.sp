@@ -7,10 +7,16 @@
 * converge, which it does not with the window's internal nodes floating in
 * reset. It leaks about 1 pA from the top plate, 0.1 LSB over a conversion.
 .option rshunt=1e12 method=gear reltol=1e-4 xtrtol=7
+* KLU saves about 13 % of a conversion's CPU. It loses the operating point at
+* ss_cold with trim code 0, which this deck never uses, and the deck cannot run
+* a second attempt with the co-simulation, so drop this line if it fails.
+.option klu
 
 .param code=16
 .param tper=31.25n t0=10n
-.param a0=2 a1=19 a2=36 a3=53
+* Each conversion is requested two periods after the last one is done, as in
+* the command benches.
+.param a0=2 a1=17 a2=33 a3=50
 * The logic runs the window's clock for two periods before it arms the window.
 .param warm=2
 

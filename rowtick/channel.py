@@ -70,8 +70,9 @@ ccm vcm 0 10p
 """
 
 
-def stimulus(requests, trim, vdda, vddd):
-    """Sources for a sequence of conversions; returns deck text and stop time."""
+def stimulus(requests, trim, vdda, vddd, tail=0):
+    """Sources for a sequence of conversions; returns deck text and stop time.
+    tail adds whole periods after the last expected done."""
     start, event, mode1, mode0 = [(0, 0)], [(0, 0)], [], []
     arm = FIRST_ARM
     for request in requests:
@@ -87,7 +88,7 @@ def stimulus(requests, trim, vdda, vddd):
             pulse_points(start, vddd, falling(arm) - 8e-9, falling(arm) + 8e-9)
         last_done = arm + DONE[request.mode]
         arm = last_done + GAP
-    stop = rising(last_done + 1)
+    stop = rising(last_done + 1 + tail)
 
     def held(changes):
         points, previous = [(0, changes[0][1])], changes[0][1]
@@ -129,9 +130,11 @@ csat saturated 0 10f
 
 # A shunt on every node lets the whole channel's operating point converge,
 # which it does not with the window's internal nodes floating in reset. 1 TOhm
-# leaks about 1 pA from the top plate, 0.1 LSB over a conversion. Where it still
-# fails, the run is repeated once with the next value.
-SHUNTS = ("1e12", "3e12")
+# leaks about 1 pA from the top plate, 0.1 LSB over a conversion. KLU saves
+# about 13 % of a conversion but loses the operating point in some cases where
+# the default solver finds it (ss_cold at trim code 0), so a run whose operating
+# point is lost is repeated with the next attempt.
+ATTEMPTS = (("1e12", "klu"), ("1e12", "sparse"), ("3e12", "sparse"))
 OPERATING_POINT_LOST = "transient op failed"
 
 # ngspice lowers the case of a model's strings, so the co-simulation image is
@@ -145,8 +148,9 @@ def link_image(workdir, root):
         link.symlink_to(Path(root) / IMAGE)
 
 
-def deck(requests, trim, vdda, vddd, header, netlist, root, name, shunt=SHUNTS[0]):
-    body, stop = stimulus(requests, trim, vdda, vddd)
+def deck(requests, trim, vdda, vddd, header, netlist, root, name, shunt=ATTEMPTS[0][0],
+         solver=ATTEMPTS[0][1], tail=0):
+    body, stop = stimulus(requests, trim, vdda, vddd, tail)
     top = "\n".join(Path(root, part).read_text() for part in ("analog/rowtick.spice", "rtl/sar_ctrl.spice"))
     top = top.replace(f"$ROOT/{IMAGE}", f"./{Path(IMAGE).name}")
     saved = " ".join(f"v({node})" for node in OUTPUTS)
@@ -154,7 +158,7 @@ def deck(requests, trim, vdda, vddd, header, netlist, root, name, shunt=SHUNTS[0
 .include {header}
 .include {netlist}
 {top}
-.option rshunt={shunt} method=gear reltol=1e-4 xtrtol=7
+.option rshunt={shunt} method=gear reltol=1e-4 xtrtol=7 {solver}
 {body}
 .tran 0.5n {stop * 1e9:.3f}n
 .control
@@ -167,17 +171,17 @@ quit
 """
 
 
-def run(requests, trim, vdda, vddd, name, workdir=None):
+def run(requests, trim, vdda, vddd, name, workdir=None, tail=0):
     """Simulate a sequence of conversions and return their results in order."""
     workdir = Path(workdir or os.environ["SIGNOFF_DIR"])
     root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
     link_image(workdir, root)
-    for attempt, shunt in enumerate(SHUNTS):
+    for attempt, (shunt, solver) in enumerate(ATTEMPTS):
         text = deck(requests, trim, vdda, vddd, os.environ["SIGNOFF_HEADER"],
-                    os.environ["SIGNOFF_NETLIST"], root, name, shunt)
+                    os.environ["SIGNOFF_NETLIST"], root, name, shunt, solver, tail)
         (workdir / f"{name}.sp").write_text(text)
         log, code = run_deck(workdir, name)
-        if OPERATING_POINT_LOST not in log.lower() or attempt == len(SHUNTS) - 1:
+        if OPERATING_POINT_LOST not in log.lower() or attempt == len(ATTEMPTS) - 1:
             break
     require_clean(log, code, name)
     time, waves = read_wrdata(workdir / f"{name}.txt", OUTPUTS)

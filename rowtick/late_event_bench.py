@@ -9,15 +9,16 @@ from .waves import SimulationError, report
 
 # An event that the same edge still closes reads below the zero code, and one
 # that comes too late for it is closed a period later. Trim code 0 gives the
-# least charge per ns, which puts the short windows' codes lowest. The closing
-# zero conversion lets a window closed a period late finish inside the run.
+# least charge per ns, which puts the short windows' codes lowest. One period
+# after the last expected done lets a window closed a period late finish inside
+# the run.
 DELAYS = (0.6e-9, 0.8e-9, 0.9e-9)
+LATE = 1
 
 
 def figures(vdda, vddd):
-    requests = ([channel.Request("zero")] + [channel.Request("measure", -delay) for delay in DELAYS]
-                + [channel.Request("zero")])
-    zero, *late, _ = channel.run(requests, LOWEST, vdda, vddd, "late_event")
+    requests = [channel.Request("zero")] + [channel.Request("measure", -delay) for delay in DELAYS]
+    zero, *late = channel.run(requests, LOWEST, vdda, vddd, "late_event", tail=LATE)
     out = {"zero_code": zero.code}
     for delay, result in zip(DELAYS, late):
         if result.saturated or result.no_event:

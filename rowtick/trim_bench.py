@@ -16,20 +16,24 @@ class Channel:
     def __init__(self, vdda, vddd, label):
         self.vdda, self.vddd, self.label = vdda, vddd, label
         self.interval = {}
+        self.simulations = 0
 
     def measure(self, code):
-        """Zero and full at a trim code, and a 15 ns conversion unless the code is 0,
-        which only the first step of the procedure uses."""
+        """Zero and full at a trim code. The first run at a code other than 0
+        adds the 15 ns conversion, because that code is usually the final one.
+        A neighbour step leaves it out, and interval_code converts it alone if
+        the neighbour wins."""
         requests = [channel.Request("zero"), channel.Request("full")]
-        if code:
+        if code and not self.interval:
             requests.append(channel.Request("measure", INTERVAL))
         results = channel.run(requests, code, self.vdda, self.vddd, f"{self.label}_code{code}")
+        self.simulations += 1
         zero, full = results[:2]
         for name, result in zip(("zero", "full", "15 ns"), results):
             if result.saturated or result.no_event:
                 raise SimulationError(f"the {name} conversion at code {code} failed "
                                       f"(saturated {result.saturated}, no_event {result.no_event})")
-        if code:
+        if len(results) == 3:
             self.interval[code] = results[2].code
         return Point(code, zero.code, full.code)
 
@@ -38,6 +42,7 @@ class Channel:
         if code not in self.interval:
             results = channel.run([channel.Request("measure", INTERVAL)], code,
                                   self.vdda, self.vddd, f"{self.label}_interval{code}")
+            self.simulations += 1
             if results[0].saturated or results[0].no_event:
                 raise SimulationError(f"the 15 ns conversion at code {code} failed")
             self.interval[code] = results[0].code
@@ -54,7 +59,7 @@ def figures(vdda, vddd):
         "trim_code": final.code,
         "span_codes": final.span,
         "interval_15ns_codes": round(scaled_interval(bench.interval_code(final.code), final.zero, final.span), 2),
-        "simulations": result.runs,
+        "simulations": bench.simulations,
     }
 
 

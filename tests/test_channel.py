@@ -45,3 +45,55 @@ def test_conversions_follow_each_other_by_their_own_length():
 def test_unknown_mode_fails():
     with pytest.raises(KeyError):
         channel.stimulus([Request("half")], 16, 3.3, 1.2)
+
+
+def test_tail_adds_whole_periods_after_the_last_done():
+    requests = [Request("zero")]
+    _, stop = channel.stimulus(requests, 0, 3.3, 1.2)
+    _, longer = channel.stimulus(requests, 0, 3.3, 1.2, tail=1)
+    assert stop == pytest.approx(rising(FIRST_ARM + DONE["zero"] + 1))
+    assert longer - stop == pytest.approx(channel.PERIOD)
+
+
+def fake_wrdata(path, code, vddd=1.2):
+    """One conversion reading code, done rising at 100 ns in a 200 ns record."""
+    rows = []
+    for t in (0.0, 99e-9, 101e-9, 200e-9):
+        done = vddd if t > 100e-9 else 0.0
+        bits = [vddd * ((code >> k) & 1) if t > 100e-9 else 0.0 for k in range(9, -1, -1)]
+        values = [done, 0.0, 0.0] + bits
+        rows.append(" ".join(f"{t:.6e} {v:.6e}" for v in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_lost_operating_point_falls_back_to_the_default_solver(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = []
+
+    def run_deck(workdir, name):
+        decks.append((workdir / f"{name}.sp").read_text())
+        if len(decks) == 1:
+            return "Error: Transient op failed, timestep too small\n", 0
+        fake_wrdata(workdir / f"{name}.txt", 56)
+        return "", 0
+    monkeypatch.setattr(channel, "run_deck", run_deck)
+    (result,) = channel.run([Request("zero")], 16, 3.3, 1.2, "fallback", workdir=tmp_path)
+    assert result.code == 56
+    assert len(decks) == 2
+    assert re.search(r"^\.option .* klu$", decks[0], re.M)
+    assert re.search(r"^\.option rshunt=1e12 .* sparse$", decks[1], re.M)
+
+
+def test_operating_point_lost_every_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    calls = []
+
+    def run_deck(workdir, name):
+        calls.append(name)
+        return "Error: Transient op failed, timestep too small\n", 0
+    monkeypatch.setattr(channel, "run_deck", run_deck)
+    with pytest.raises(channel.SimulationError):
+        channel.run([Request("zero")], 16, 3.3, 1.2, "lost", workdir=tmp_path)
+    assert len(calls) == len(channel.ATTEMPTS)
