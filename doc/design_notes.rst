@@ -335,3 +335,71 @@ Array and strobe driven past the up-shifters
    through 1 kOhm at vdda, an ideal path between the logic and the blocks.
    They now come from vddd bridges through the channel's ``level_up``
    shifters. The codes at tt are the same as before (59 and 493 at 3.3 V).
+
+Run time
+--------
+
+Conversion over its CPU aim
+   A conversion took about 112 s of CPU at tt against the 60 s aim. We ran
+   the channel deck at tt once with ngspice's statistics and its whole time
+   vector. It took 16975 timepoints and rejected 5223 more, with 74952 Newton
+   iterations, and 79 % of the analysis time went into evaluating the 466 MOS
+   devices, 13 % into factoring and 3 % into solving. A search period costs
+   about 300 timepoints and an idle one about 140, of which 60 sit at the 0.5
+   ns maximum step. In the first conversion (zero, trim code 16), 24 % of the
+   timepoints fall in the nanosecond after a rising edge, 33 % in the 1.4 ns
+   after a falling edge and 14 % at the maximum step. Taking, for each step,
+   the node with the largest second difference as the one that limits it, the
+   comparator limits 34 % of the steps, the window 23 %, the clock's
+   down-shifter 17 %, the array 10 % and the up-shifters 7 %. Within the
+   search the comparator limits half of the steps, spread over its strobe
+   edge, its 4 to 8 ns decision and its reset, and the weak tail that sets
+   that decision time is what keeps its offset off the code and the supply
+   (see Comparator).
+
+   Two changes did not pay. Clock edges without breakpoints (a raised-cosine
+   source with the same slope at half swing) gave 4667 timepoints against
+   4723 and 6 % more CPU, and moved the zero code from 56 to 55. A 1 ns
+   maximum step saved 7 % of the timepoints but only 5 % of the CPU, and a 2
+   ns one lost the tracking stage (see below). Neither step was kept, so no
+   accuracy option changed.
+
+   What was kept: the whole-channel decks use KLU, which gave the same zero
+   code with 13 % less CPU in the first conversion, and the channel deck
+   requests each conversion two periods after the last one is done, as the
+   command benches do, instead of three to four. The channel bench at tt then
+   read the same figures as before (zero 56, 15 ns 491, full 963, span 907,
+   0.9847 mW, early event flagged) in 563 s of CPU, against 626 s for the old
+   deck run beside it. At ss_cold it read 396 codes for the 15 ns interval
+   and flagged the early event, as in the clean-clone CI run. The late-event
+   bench no longer converts a zero interval after its last event only to let
+   a late window finish, and runs one extra period instead (5 to 4
+   conversions). At ff_cold it read the same codes as before (41, 23, 902 and
+   899) in 633 s against 807 s. The trim converts the 15 ns interval with the
+   first code it computes, which is usually the final one, and a neighbour
+   step converts zero and full only. At tt the neighbour step wins, so the
+   trim bench still converts 8 times, and it read the clean-clone CI run's
+   figures (zero 54, span 906 at code 14, 15 ns 432.12) in 1311 s. The supply
+   bench, 12 conversions at tt, read 435, 435 and 436 codes at 3.0, 3.3 and
+   3.6 V, 1 LSB of drift as in that run, in 1974 s. The kickback bench,
+   whose deck did not change, read 0 codes of drift at tt (59 and 493 at
+   3.3 V) in 340 s. The conversion is still above 60 s, and ``channel-cpu``
+   stays pending.
+
+Operating point lost with KLU
+   With KLU the whole channel's operating point failed at ss_cold with trim
+   code 0, at 3.0, 3.3 and 3.6 V, after gmin and source stepping, where the
+   default solver finds it. At trim codes 16 and 31 there, and at every
+   supply and at codes 0, 16 and 31 at the other three corners, it converged
+   (the first nanosecond of the channel deck). The command benches try KLU
+   first and repeat a run whose operating point is lost with the default
+   solver and then with the 3 TOhm shunt, at the cost of about 35 s for the
+   failed attempt. The channel deck has no second attempt. It converges with
+   KLU at all four corners at trim code 16, and ``.option klu`` is the line
+   to remove if a later netlist loses it.
+
+Larger steps lost the tracking stage
+   With a 2 ns maximum step the channel deck stopped at tt with timestep too
+   small at the tracking stage's source node (``xwin.tail``), on the first
+   clock edge that reached it after the window's reset was released. A 0.5 ns
+   step does not show it, and the decks keep 0.5 ns.

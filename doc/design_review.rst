@@ -189,8 +189,11 @@ them. These are the cases, with what has been done so far.
        minutes on 8 cores, with more benches still to come.
      - high
      - The window's clock is gated off while no window can open, and the
-       logic releases the window's reset two periods before arming. A
-       conversion now takes about 112 s of CPU at tt, so the 60 s aim is
+       logic releases the window's reset two periods before arming. The
+       whole-channel decks use KLU, the channel deck has the command benches'
+       two-period gaps, the late-event bench runs one conversion fewer and a
+       neighbour trim step converts no 15 ns interval unless it wins. A
+       conversion now takes about 100 s of CPU at tt, so the 60 s aim is
        still open.
      - README run-time table, ``channel-cpu`` in ``signoff/pending``.
    * - P2

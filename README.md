@@ -86,18 +86,32 @@ interval at ff_cold with mismatch in ten samples (design review R5).
 
 ## Run times
 
-| what | figure | run |
-|---|---|---|
-| one whole-channel conversion at tt, one thread | about 112 s of CPU | `signoff sim` of the channel bench at tt: 450 s of user time for its four conversions (575 s before the window's clock was gated) |
-| `supply` at one corner | about 30 min of CPU, 12 conversions | `signoff sim` of the supply bench at the four corners: 120 min of user time |
-| `bash .ci/run` on a fresh clone, 8 cores | 59 minutes (397 min of CPU), ending SIGNOFF OPEN | the clean-clone CI run of this version |
+User time of `signoff sim BENCH --corner CORNER -j 1` at one corner, with
+the number of whole-channel conversions each bench runs there.
 
-A conversion is held to 60 s of CPU by aim and misses it, which is listed
-in `signoff/pending`. With the window's clock gated, most timepoints now
-fall in the search periods, at the comparator's strobe and in the nanosecond
-after each falling edge, where the logic, level shifters and array switch.
-The CPU figures were taken with other simulations running on the machine,
-so they are approximate.
+| bench | conversions | CPU | corner |
+|---|---|---|---|
+| `channel` | 4 (zero, full, 15 ns, early event) | 563 s, against 626 s before KLU and the shorter gaps, the two run side by side | tt |
+| `trim` | 5, 7 or 8, from 5 or 8 (8 at tt, where the neighbour wins) | 1311 s, with no earlier figure | tt |
+| `supply` | 9, 11 or 12, from 9 or 12 (12 at tt) | 1974 s, against about 30 min before on a quieter machine | tt |
+| `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
+| `bash .ci/run` on a fresh clone, 8 cores | | 59 minutes (397 min of CPU) before these changes, not run again since | all |
+
+The trim and supply counts depend on the neighbour step: 5 when the first
+computed code is kept, 7 when the neighbour is tried and loses, and 8 when it
+wins and its 15 ns interval is converted on its own. The supply bench adds
+zero and 15 ns at 3.0 and 3.6 V.
+
+A conversion is held to 60 s of CPU by aim and still misses it, which is
+listed in `signoff/pending`. The old channel deck took 450 s on a quieter
+machine (112 s a conversion) and 626 s beside the new one, so a conversion
+now takes about 100 s on the quieter machine. Most of the time goes into
+evaluating the 466 MOS devices at each Newton iteration. In the search the
+comparator limits half of the time steps over its strobe, its 4 to 8 ns
+decision and its reset, and every clock edge costs about 40 timepoints in
+the clock's down-shifter and gates. The design notes (Run time) have the
+measurements. The CPU figures were taken with other simulations running
+on the machine, so they are approximate.
 
 ## Documents
 
