@@ -381,10 +381,10 @@ Conversion over its CPU aim
    trim bench still converts 8 times, and it read the clean-clone CI run's
    figures (zero 54, span 906 at code 14, 15 ns 432.12) in 1311 s. The supply
    bench, 12 conversions at tt, read 435, 435 and 436 codes at 3.0, 3.3 and
-   3.6 V, 1 LSB of drift as in that run, in 1974 s. The kickback bench,
-   whose deck did not change, read 0 codes of drift at tt (59 and 493 at
-   3.3 V) in 340 s. The conversion is still above 60 s, and ``channel-cpu``
-   stays pending.
+   3.6 V, 1 LSB of drift as in that run, in 1974 s. The kickback and offset
+   benches, whose decks did not change, read 0 codes of drift at tt (59 and
+   493 at 3.3 V) and -0.593 to 1.62 mV over the ten samples, as in that run.
+   The conversion is still above 60 s, and ``channel-cpu`` stays pending.
 
 Operating point lost with KLU
    With KLU the whole channel's operating point failed at ss_cold with trim
