@@ -9,33 +9,36 @@ xen_n en_b en vss vss sg13_hv_nmos w=0.5u l=0.45u
 * The pin sits two gate drops above vss, never near vdda, so a finite source
 * resistance on the pin costs a fixed share of iref and adds no supply term.
 xref_cas iref iref vbn vss sg13_hv_nmos w=20u l=1u       ; cascode diode, pin is the cascode gate level
-xref vbn vbn vss vss sg13_hv_nmos w=20u l=2u             ; gate area kept low, iref alone charges it at start-up
+xref vbn vbn vss vss sg13_hv_nmos w=35u l=4u             ; twice the length for matching, width for the level of a 20/2 um diode
 xref_off iref en_b vss vss sg13_hv_nmos w=2u l=0.45u     ; power-down clamp
 xref_offb vbn en_b vss vss sg13_hv_nmos w=1u l=0.45u
 
-* trim mirror, ratio 0.88 + code x 0.24/31
-xfix ntf vbn vss vss sg13_hv_nmos w=17.6u l=2u           ; 0.88 of the reference
-xfix_cas nsf iref ntf vss sg13_hv_nmos w=17.6u l=1u
+* trim mirror, ratio 2 x (0.88 + code x 0.24/31)
+* Every mirror device is 4 um long against 2 um in the other vbn copies, and
+* the widths are set so vbn stays where a 20/2 um diode puts it: the same W/L
+* at 4 um sits 13 mV lower and took about 14 % from the other copies.
+xfix ntf vbn vss vss sg13_hv_nmos w=61.6u l=4u          ; 1.76 of the reference
+xfix_cas nsf iref ntf vss sg13_hv_nmos w=35.2u l=1u
 xfix_sw nt en nsf vss sg13_hv_nmos w=4u l=0.45u
-xb4 nt4 vbn vss vss sg13_hv_nmos w=2.477u l=2u           ; 16 steps of 0.774 %
-xb4_cas ns4 iref nt4 vss sg13_hv_nmos w=2.477u l=1u
+xb4 nt4 vbn vss vss sg13_hv_nmos w=9.155u l=4u          ; 16 steps of 0.774 %, width set for code 16 at tt
+xb4_cas ns4 iref nt4 vss sg13_hv_nmos w=4.954u l=1u
 xb4_sw nt trim4 ns4 vss sg13_hv_nmos w=2u l=0.45u
-xb3 nt3 vbn vss vss sg13_hv_nmos w=1.239u l=2u           ; 8 steps
-xb3_cas ns3 iref nt3 vss sg13_hv_nmos w=1.239u l=1u
+xb3 nt3 vbn vss vss sg13_hv_nmos w=5.16u l=4u           ; 8 steps, lower bits 1.19 wide for the reach at code 31
+xb3_cas ns3 iref nt3 vss sg13_hv_nmos w=2.478u l=1u
 xb3_sw nt trim3 ns3 vss sg13_hv_nmos w=1u l=0.45u
-xb2 nt2 vbn vss vss sg13_hv_nmos w=0.619u l=2u           ; 4 steps
-xb2_cas ns2 iref nt2 vss sg13_hv_nmos w=0.619u l=1u
+xb2 nt2 vbn vss vss sg13_hv_nmos w=2.578u l=4u          ; 4 steps
+xb2_cas ns2 iref nt2 vss sg13_hv_nmos w=1.238u l=1u
 xb2_sw nt trim2 ns2 vss sg13_hv_nmos w=1u l=0.45u
-xb1 nt1 vbn vss vss sg13_hv_nmos w=0.619u l=4u           ; 2 steps, L doubled to keep W off the minimum
-xb1_cas ns1 iref nt1 vss sg13_hv_nmos w=0.619u l=2u
+xb1 nt1 vbn vss vss sg13_hv_nmos w=2.578u l=8u          ; 2 steps, L doubled to keep W off the minimum
+xb1_cas ns1 iref nt1 vss sg13_hv_nmos w=1.238u l=2u
 xb1_sw nt trim1 ns1 vss sg13_hv_nmos w=1u l=0.45u
-xb0 nt0 vbn vss vss sg13_hv_nmos w=0.619u l=8u           ; 1 step, L four times
-xb0_cas ns0 iref nt0 vss sg13_hv_nmos w=0.619u l=4u
+xb0 nt0 vbn vss vss sg13_hv_nmos w=2.578u l=16u         ; 1 step, L four times
+xb0_cas ns0 iref nt0 vss sg13_hv_nmos w=1.238u l=4u
 xb0_sw nt trim0 ns0 vss sg13_hv_nmos w=1u l=0.45u
 
-* wide-swing pmos reference, 1/15 of the cell source
-xsrc_ref vref_s nt vdda vdda sg13_hv_pmos w=28u l=2u ng=2       ; cell source is 15 of these
-xsrc_refc nt vcas_p vref_s vdda sg13_hv_pmos w=17u l=0.5u ng=2  ; cell cascode density
+* wide-swing pmos reference, 2/15 of the cell source
+xsrc_ref vref_s nt vdda vdda sg13_hv_pmos w=56u l=2u ng=4       ; cell source is 7.5 of these, 2 um as in the cell
+xsrc_refc nt vcas_p vref_s vdda sg13_hv_pmos w=34u l=0.5u ng=4  ; cell cascode density
 xsrc_off nt en vdda vdda sg13_hv_pmos w=1u l=0.4u               ; power-down pull-up
 
 * cascode level for the reference, about vdda - 1.1 V
@@ -52,23 +55,23 @@ xcnt nt vdda cap_cmim w=41u l=41u                         ; 2.5 pF, a pole near 
 xbyp nbst bypass_b vg_src vdda sg13_hv_pmos w=6u l=0.4u   ; about 1 kOhm, vg_src follows the boosted diode within 50 ns
 xbyp_d vg_src bypass vg_src vdda sg13_hv_pmos w=3u l=0.4u
 
-* start-up branch: nine more reference diodes on their own node, and a
-* sink that copies the trim mirror nine times over, so the boosted diode sits
+* start-up branch: 4.5 more reference diodes on their own node, and a
+* sink that copies the trim mirror 4.5 times over, so the boosted diode sits
 * at the density of the reference at every trim code. It is cut off at nbst,
 * which leaves nt and vg_src where they are. The sink gates are parted from
 * vbn and iref before they are pulled down, so neither pin is kicked.
-xsu_p nbst nbst vdda vdda sg13_hv_pmos w=252u l=2u ng=18  ; nine reference diodes at the same density
+xsu_p nbst nbst vdda vdda sg13_hv_pmos w=252u l=2u ng=18  ; 4.5 reference diodes at the same density
 xsu_sw nt bypass_b nbst vdda sg13_hv_pmos w=4u l=0.4u     ; carries only the difference of the two densities
-xsu_n nsuc gsu vss vss sg13_hv_nmos w=159.9u l=2u ng=8    ; 9.08 times the fixed branch, set by the start-up bench for the least settling time
-xsu_b4 nsb4 gsu vss vss sg13_hv_nmos w=22.5u l=2u ng=9    ; fingers as wide as the trim branch they copy
+xsu_n nsuc gsu vss vss sg13_hv_nmos w=279.7u l=4u ng=9    ; 4.54 times the fixed branch, set by the start-up bench for the least settling time
+xsu_b4 nsb4 gsu vss vss sg13_hv_nmos w=41.56u l=4u ng=9    ; fingers as wide as the trim branch they copy
 xsu_b4sw nsuc trim4 nsb4 vss sg13_hv_nmos w=4u l=0.45u
-xsu_b3 nsb3 gsu vss vss sg13_hv_nmos w=11.25u l=2u ng=9
+xsu_b3 nsb3 gsu vss vss sg13_hv_nmos w=23.43u l=4u ng=9
 xsu_b3sw nsuc trim3 nsb3 vss sg13_hv_nmos w=2u l=0.45u
-xsu_b2 nsb2 gsu vss vss sg13_hv_nmos w=5.623u l=2u ng=9
+xsu_b2 nsb2 gsu vss vss sg13_hv_nmos w=11.7u l=4u ng=9
 xsu_b2sw nsuc trim2 nsb2 vss sg13_hv_nmos w=1u l=0.45u
-xsu_b1 nsb1 gsu vss vss sg13_hv_nmos w=5.623u l=4u ng=9
+xsu_b1 nsb1 gsu vss vss sg13_hv_nmos w=11.7u l=8u ng=9
 xsu_b1sw nsuc trim1 nsb1 vss sg13_hv_nmos w=1u l=0.45u
-xsu_b0 nsb0 gsu vss vss sg13_hv_nmos w=5.623u l=8u ng=9
+xsu_b0 nsb0 gsu vss vss sg13_hv_nmos w=11.7u l=16u ng=9
 xsu_b0sw nsuc trim0 nsb0 vss sg13_hv_nmos w=1u l=0.45u
 xsu_nc nbst gsc nsuc vss sg13_hv_nmos w=90u l=0.5u ng=9   ; holds the sink drains near those of the trim mirror
 xsu_g vbn bypass gsu vss sg13_hv_nmos w=1u l=0.45u        ; minimum, for the least charge into vbn and iref

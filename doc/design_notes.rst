@@ -209,6 +209,66 @@ Operating point lost with the start-up branches
    gives ``nbst``, the sink gates and ``tm`` a dc level each (see Operating point
    lost with the gate switches).
 
+Cell current spread against the trim's reach
+   With ten mismatch samples the cell current varied by 2.5 % (one sigma) at
+   code 0 and 2.4 % at code 31 (``trim_reach``, tt, bias schematic with the
+   cell and amplifier extracted), which left the trim's end codes short by
+   up to 2.49 steps at ff_cold and 1.40 steps at ss_hot. Pelgrom's law with
+   the kit's coefficients (7 mV um for the nmos threshold, 4.5 mV um for the
+   pmos) and the overdrive of each device (gm/Id about 11 /V in the nmos
+   mirror and 7.7 /V in the pmos reference) puts almost all of it in the
+   nmos mirror, as the table shows. Scratch copies of the bias confirmed it:
+   the reference diode alone at 16 times its area took the spread at code 0
+   down to 1.5 %, the fixed branch alone to 1.75 %, and every nmos mirror
+   device at 7.5 times its area to 0.98 %. The simulated spread reads about
+   1.3 times the Pelgrom estimate in every variant, which ten samples allow.
+
+   ==================  ==========  ======  ===========  ==========
+   device              W/L (um)    area    sigma Vt     sigma I
+   ==================  ==========  ======  ===========  ==========
+   ``xref`` before     20/2        40      1.11 mV      1.24 %
+   ``xfix`` before     17.6/2      35      1.18 mV      1.34 %
+   ``xsrc_ref`` before 28/2        56      0.60 mV      0.47 %
+   ``xsrc`` (cell)     420/2       840     0.16 mV      0.12 %
+   trim bits, code 31  0.62-2.5/2  1-5     3.1-6.3 mV   0.54 %
+   ``xref`` now        35/4        140     0.59 mV      0.64 %
+   ``xfix`` now        61.6/4      246     0.45 mV      0.48 %
+   ``xsrc_ref`` now    56/2        112     0.43 mV      0.33 %
+   trim bits, code 31  2.6-9.2/4   10-41   1.1-2.2 mV   0.19 %
+   ==================  ==========  ======  ===========  ==========
+
+   The sums come to 1.9 % before and 0.9 % now. Scaling W and L together did
+   not keep the operating point: at 10 uA a 40/4 um diode sits 13 mV below
+   a 20/2 um one, and the reference at 80/8 um took 21 % from the cell. The
+   mirror is now 4 um long, with a 35/4 um reference that sits within 2.6 mV
+   of the old diode in the tt, ss and ff models from -40 to 105 C (0.4 mV at
+   tt and 27 C), so the other copies of ``vbn`` keep their currents within
+   about 3 %. The pmos reference is twice as wide at the cell's 2 um,
+   and the nmos branches carry twice the current into it, so both see twice
+   the area at the same density. The wider trim bits also lost the
+   narrow-width gain that the old 0.62 um bits had, and the range at code 31
+   fell by 2.6 %. Bit 4 was widened 1.056 times to put code 16 back where it
+   was, and bits 3 to 0 1.19 times to restore the old reach.
+
+   The start-up sink stays a copy of the trim mirror at 4 um, and the extra
+   pmos diodes, still 252 um, now count 4.5 references, so the sink is 4.54
+   times the mirror and its gate area grew 3.5 times. At 6 um the spread fell
+   to 0.83 %, but the mirror and sink gate area on ``vbn`` slowed ``startup``
+   to 2.29 us at tt, and 1.72 us with the old sink. At 4 um the spread is
+   1.17 % and ``startup`` read 1.09 us at tt (scratch runs, same netlists).
+
+   With the 4 um mirror every one of the ten samples holds at every corner.
+   The worst margins are 14.42, 2.53, 1.45 and 1.52 steps at tt, ss_hot,
+   ss_cold and ff_cold, against 10.81, -1.40, 0.29 and -2.49 before, and the
+   spread at tt is 1.2 % at code 0 and 1.1 % at code 31 (``trim_reach``, bias
+   schematic, cell and amplifier extracted). Three sigma is still about 4.7
+   steps, more than the 3.1 steps left at ss_hot and ff_cold without
+   mismatch, so a larger sample can still find a miss. ``startup`` reads
+   1080, 1216, 1001 and 1193 ns at tt, ss_hot, ss_cold and ff_cold, against
+   869, 1185, 785 and 696 ns before, and ``startup_current`` stays within
+   0.11 %. No mismatch run of ``startup`` has been made, and the trim's end
+   codes were not rerun there.
+
 Comparator
 ----------
 
