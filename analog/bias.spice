@@ -62,8 +62,8 @@ xbyp_d vg_src bypass vg_src vdda sg13_hv_pmos w=3u l=0.4u
 * vbn and iref before they are pulled down, so neither pin is kicked.
 xsu_p nbst nbst vdda vdda sg13_hv_pmos w=252u l=2u ng=18  ; 4.5 reference diodes at the same density
 xsu_sw nt bypass_b nbst vdda sg13_hv_pmos w=4u l=0.4u     ; carries only the difference of the two densities
-xsu_n nsuc gsu vss vss sg13_hv_nmos w=279.7u l=4u ng=9    ; 4.54 times the fixed branch, set by the start-up bench for the least settling time
-xsu_b4 nsb4 gsu vss vss sg13_hv_nmos w=41.56u l=4u ng=9    ; fingers as wide as the trim branch they copy
+xsu_n nsuc gsu vss vss sg13_hv_nmos w=279.7u l=4u ng=9    ; 4.54 times the fixed branch, the ratio the start-up bench set on the old mirror
+xsu_b4 nsb4 gsu vss vss sg13_hv_nmos w=41.56u l=4u ng=9    ; fingers half as wide as the branch they copy, 1.3 um at the least
 xsu_b4sw nsuc trim4 nsb4 vss sg13_hv_nmos w=4u l=0.45u
 xsu_b3 nsb3 gsu vss vss sg13_hv_nmos w=23.43u l=4u ng=9
 xsu_b3sw nsuc trim3 nsb3 vss sg13_hv_nmos w=2u l=0.45u

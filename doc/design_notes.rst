@@ -223,19 +223,19 @@ Cell current spread against the trim's reach
    device at 7.5 times its area to 0.98 %. The simulated spread reads about
    1.3 times the Pelgrom estimate in every variant, which ten samples allow.
 
-   ==================  ==========  ======  ===========  ==========
-   device              W/L (um)    area    sigma Vt     sigma I
-   ==================  ==========  ======  ===========  ==========
-   ``xref`` before     20/2        40      1.11 mV      1.24 %
-   ``xfix`` before     17.6/2      35      1.18 mV      1.34 %
-   ``xsrc_ref`` before 28/2        56      0.60 mV      0.47 %
-   ``xsrc`` (cell)     420/2       840     0.16 mV      0.12 %
-   trim bits, code 31  0.62-2.5/2  1-5     3.1-6.3 mV   0.54 %
-   ``xref`` now        35/4        140     0.59 mV      0.64 %
-   ``xfix`` now        61.6/4      246     0.45 mV      0.48 %
-   ``xsrc_ref`` now    56/2        112     0.43 mV      0.33 %
-   trim bits, code 31  2.6-9.2/4   10-41   1.1-2.2 mV   0.19 %
-   ==================  ==========  ======  ===========  ==========
+   ====================  ==========  ======  ===========  ==========
+   device                W/L (um)    area    sigma Vt     sigma I
+   ====================  ==========  ======  ===========  ==========
+   ``xref`` before       20/2        40      1.11 mV      1.24 %
+   ``xfix`` before       17.6/2      35      1.18 mV      1.34 %
+   ``xsrc_ref`` before   28/2        56      0.60 mV      0.47 %
+   ``xsrc`` (cell)       420/2       840     0.16 mV      0.12 %
+   trim bits, code 31    0.62-2.5/2  1-5     3.1-6.3 mV   0.54 %
+   ``xref`` now          35/4        140     0.59 mV      0.64 %
+   ``xfix`` now          61.6/4      246     0.45 mV      0.48 %
+   ``xsrc_ref`` now      56/2        112     0.43 mV      0.33 %
+   trim bits, code 31    2.6-9.2/4   10-41   1.1-2.2 mV   0.19 %
+   ====================  ==========  ======  ===========  ==========
 
    The sums come to 1.9 % before and 0.9 % now. Scaling W and L together did
    not keep the operating point: at 10 uA a 40/4 um diode sits 13 mV below
@@ -252,7 +252,9 @@ Cell current spread against the trim's reach
 
    The start-up sink stays a copy of the trim mirror at 4 um, and the extra
    pmos diodes, still 252 um, now count 4.5 references, so the sink is 4.54
-   times the mirror and its gate area grew 3.5 times. At 6 um the spread fell
+   times the mirror and its gate area grew 3.5 times. Its nine fingers are
+   now half as wide as the branches they copy (1.3 um at the least), and the
+   ratio was not set again on ``startup``. At 6 um the spread fell
    to 0.83 %, but the mirror and sink gate area on ``vbn`` slowed ``startup``
    to 2.29 us at tt, and 1.72 us with the old sink. At 4 um the spread is
    1.17 % and ``startup`` read 1.09 us at tt (scratch runs, same netlists).
@@ -267,7 +269,9 @@ Cell current spread against the trim's reach
    1080, 1216, 1001 and 1193 ns at tt, ss_hot, ss_cold and ff_cold, against
    869, 1185, 785 and 696 ns before, and ``startup_current`` stays within
    0.11 %. No mismatch run of ``startup`` has been made, and the trim's end
-   codes were not rerun there.
+   codes were not rerun there. ``ramp`` reads 0.073 and 0.299 mV at tt and
+   ss_cold (0.075 and 0.247 mV before), and ``boost`` 70.6 and 69.7 degrees
+   (69.9 and 69.3 before).
 
 Comparator
 ----------
