@@ -271,7 +271,11 @@ Cell current spread against the trim's reach
    0.11 %. No mismatch run of ``startup`` has been made, and the trim's end
    codes were not rerun there. ``ramp`` reads 0.073 and 0.299 mV at tt and
    ss_cold (0.075 and 0.247 mV before), and ``boost`` 70.6 and 69.7 degrees
-   (69.9 and 69.3 before).
+   (69.9 and 69.3 before). ``window_charge`` at tt reads 0.285 and 0.238 LSB
+   at 3.0 and 3.6 V, against 0.247 and 0.225 LSB before, and was not rerun
+   at the other corners. ``noise`` gave no figure at tt: its window deck
+   loses the operating point at ``iref`` with the old bias as with the new
+   one, so the 8.58 ps above is not confirmed for this bias.
 
 Comparator
 ----------
