@@ -221,7 +221,8 @@ Cell current spread against the trim's reach
    the reference diode alone at 16 times its area took the spread at code 0
    down to 1.5 %, the fixed branch alone to 1.75 %, and every nmos mirror
    device at 7.5 times its area to 0.98 %. The simulated spread reads about
-   1.3 times the Pelgrom estimate in every variant, which ten samples allow.
+   1.3 times the Pelgrom estimate in every variant. All of them use the same
+   ten seeds, so one high draw of the sample set would show in each.
 
    ====================  ==========  ======  ===========  ==========
    device                W/L (um)    area    sigma Vt     sigma I
