@@ -281,6 +281,26 @@ Cell current spread against the trim's reach
    loses the operating point at ``iref`` with the old bias as with the new
    one, so the 8.58 ps above is not confirmed for this bias.
 
+Trim step from code 15 to 16 backwards
+   With the wider trim bits the cell current fell by 0.76 uA from code 15 to
+   code 16 at tt, against steps of 1.1 to 1.4 uA elsewhere, because bit 4
+   had been set 11 % narrower than twice bit 3 to put code 16 back on the
+   trim law (an operating-point sweep of all 32 codes, bias schematic). Bit 4
+   is now sized for an even step, bit 3 and bit 2 are trimmed by 2 and 4 %
+   for theirs, and the fixed branch is 2 % narrower, so code 16 reads
+   149.43 uA as before. Every step is now 1.33 to 1.39 uA. ``trim_reach``
+   holds in every sample at every corner, with 1.83 steps at worst (ss_cold),
+   ``startup`` reads 991 to 1218 ns and ``startup_current`` -0.08 to 0.11 %.
+   The start-up sink follows the mirror.
+
+Noise bench lost its operating point with the new bias
+   The window deck of ``noise`` lost its operating point at ``iref`` at tt
+   with the start-up bias, with every stepping method. A 100 GOhm shunt
+   converged where 1 and 3 TOhm did not. The bench now repeats a deck whose
+   operating point is lost with 100 GOhm and then 3 TOhm, as the
+   whole-channel benches repeat theirs. The shunt leaks about 30 pA at the
+   supply, which the edges' slopes and noise in that deck do not see.
+
 Comparator
 ----------
 

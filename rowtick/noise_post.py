@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .channel import OPERATING_POINT_LOST
 from .measure import crossing
 from .waves import SimulationError, parse_figures, read_wrdata, report, require, require_clean, run_deck
 
@@ -23,6 +24,9 @@ from .waves import SimulationError, parse_figures, read_wrdata, report, require,
 # .noise and .dc solved the window's operating point again, a few seconds each,
 # and the operating point was lost at ss_cold.
 DECKS = ("noise", "noise_stages", "noise_window")
+
+# shunts on every node, the decks' own first
+SHUNTS = ("1e12", "1e11", "3e12")
 
 BOLTZMANN = 1.380649e-23
 WINDOW = 31.25e-9
@@ -153,11 +157,19 @@ def rppd_ratio(run_dir, kelvin):
 
 
 def simulate(run_dir, root, header, netlist):
-    """Run each deck of the bench in run_dir with the corner's models and cells."""
+    """Run each deck of the bench in run_dir with the corner's models and cells.
+
+    The window's operating point is as fragile here as in the whole channel,
+    so a deck that loses it is run again with the next shunt."""
     for name in DECKS:
         title, body = Path(root, "benches", f"{name}.sp").read_text().split("\n", 1)
-        (run_dir / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-        require_clean(*run_deck(run_dir, name), name)
+        text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+        for attempt, shunt in enumerate(SHUNTS):
+            (run_dir / f"{name}.sp").write_text(text.replace(f"rshunt={SHUNTS[0]}", f"rshunt={shunt}"))
+            log, code = run_deck(run_dir, name)
+            if OPERATING_POINT_LOST not in log.lower() or f"rshunt={SHUNTS[0]}" not in text:
+                break
+        require_clean(log, code, name)
 
 
 def printed(run_dir):

@@ -195,3 +195,34 @@ def test_channel_refuses_a_full_period_with_no_event(tmp_path):
     run = channel_dir(tmp_path, [45, 0, 477, 0], [(0, 0), (1, 0), (0, 0), (1, 0)])
     with pytest.raises(SimulationError, match="full conversion ended with no_event"):
         channel_post.figures(run, 1.2)
+
+
+def test_noise_deck_repeated_with_the_next_shunt(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    for name in noise_post.DECKS:
+        (root / "benches" / f"{name}.sp").write_text(f"* {name}\n.option rshunt=1e12\n.end\n")
+    runs = []
+
+    def fake_run(workdir, name):
+        text = (workdir / f"{name}.sp").read_text()
+        runs.append((name, text))
+        if name == "noise_window" and "rshunt=1e12" in text:
+            return "Error: Transient op failed, timestep too small", 1
+        return "", 0
+
+    monkeypatch.setattr(noise_post, "run_deck", fake_run)
+    noise_post.simulate(tmp_path, root, "header.spice", "cells.spice")
+    window = [text for name, text in runs if name == "noise_window"]
+    assert len(window) == 2 and "rshunt=1e11" in window[1]
+
+
+def test_noise_deck_that_never_converges_fails(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    for name in noise_post.DECKS:
+        (root / "benches" / f"{name}.sp").write_text(f"* {name}\n.option rshunt=1e12\n.end\n")
+    monkeypatch.setattr(noise_post, "run_deck",
+                        lambda workdir, name: ("Error: Transient op failed, timestep too small", 1))
+    with pytest.raises(SimulationError):
+        noise_post.simulate(tmp_path, root, "header.spice", "cells.spice")
