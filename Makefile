@@ -72,7 +72,7 @@ plots: setup all
 # the sign-off corners leave out, and the zero code with mismatch at ff_cold.
 # A bench that fails still leaves its row in doc/results.md, as a failure.
 CROSSINGS = ss_cold_fast_passives,ff_hot_low_supply,ff_cold_slow_passives
-CROSSING_BENCHES = ramp boost startup window offset kickback window_charge
+CROSSING_BENCHES = ramp boost startup window offset kickback window_charge trim_reach
 JOBS ?= 2
 VALUES ?= build/signoff/rowtick/spec/values.csv
 
