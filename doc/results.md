@@ -33,5 +33,15 @@ A blank cell is a corner the row does not cover or a run that gave no value.
 | late_event_code | >= 1 | code |  |  |  | 23 |  | schematic |
 | startup_current | >= -1 and <= 1 | % | -0.007426 | -0.1945 | 0.192 | 0.2194 |  | schematic |
 | kickback_drift | <= 1 | codes | 0 | 0 | 1 | 0 |  | schematic |
+| clock_high_minimum | <= 0 | codes |  |  |  |  |  | not measured |
+| clock_gate_low | <= 0.5 | V |  |  |  |  |  | not measured |
 | comparator_offset | >= -5 and <= 5 | mV |  |  |  |  | -0.593 to 1.62 over 10 runs (mismatch samples or supplies), worst tt sample 6 | schematic |
 | window_charge | <= 0.5 | LSB |  |  |  |  | 0.02609 to 0.5015 over 8 runs (mismatch samples or supplies), worst ss_cold vdd=3.0 | schematic |
+
+## Zero code with mismatch
+
+Figures from make mismatch-zero, run alone on commit ab5b254 with the charging cell and boost amplifier extracted from their layouts. The zero conversion at trim code 0 with mismatch in every device, one column a sample. A blank cell is a sample whose run failed.
+
+| row | limit | unit | ff_cold sample 1 | ff_cold sample 2 | ff_cold sample 3 | ff_cold sample 4 | ff_cold sample 5 | ff_cold sample 6 | ff_cold sample 7 | ff_cold sample 8 | ff_cold sample 9 | ff_cold sample 10 | other runs | netlist |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| zero_code_mismatch | >= 10 and <= 100 | codes | 49 | 50 | 48 | 50 | 49 | 50 | 50 | 50 | 49 | 49 |  | schematic |
