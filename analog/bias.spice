@@ -17,23 +17,23 @@ xref_offb vbn en_b vss vss sg13_hv_nmos w=1u l=0.45u
 * Every mirror device is 4 um long against 2 um in the other vbn copies, and
 * the widths are set so vbn stays where a 20/2 um diode puts it: the same W/L
 * at 4 um sits 13 mV lower and took about 14 % from the other copies.
-xfix ntf vbn vss vss sg13_hv_nmos w=60.39u l=4u         ; 1.76 of the reference, less 2 % for the code 16 current at tt
-xfix_cas nsf iref ntf vss sg13_hv_nmos w=34.51u l=1u
+xfix ntf vbn vss vss sg13_hv_nmos w=61.98u l=4u         ; 1.76 of the reference, width for the trim law's 0.88 at tt
+xfix_cas nsf iref ntf vss sg13_hv_nmos w=35.42u l=1u
 xfix_sw nt en nsf vss sg13_hv_nmos w=4u l=0.45u
-xb4 nt4 vbn vss vss sg13_hv_nmos w=10.34u l=4u          ; 16 steps, width set for an even step from code 15 to 16 at tt
-xb4_cas ns4 iref nt4 vss sg13_hv_nmos w=5.59u l=1u
+xb4 nt4 vbn vss vss sg13_hv_nmos w=8.727u l=4u          ; 16 steps, width for an even step from code 15 to 16 at tt
+xb4_cas ns4 iref nt4 vss sg13_hv_nmos w=4.718u l=1u
 xb4_sw nt trim4 ns4 vss sg13_hv_nmos w=2u l=0.45u
-xb3 nt3 vbn vss vss sg13_hv_nmos w=5.26u l=4u           ; 8 steps, lower bits 1.19 wide for the reach at code 31
-xb3_cas ns3 iref nt3 vss sg13_hv_nmos w=2.526u l=1u
+xb3 nt3 vbn vss vss sg13_hv_nmos w=4.439u l=4u           ; 8 steps
+xb3_cas ns3 iref nt3 vss sg13_hv_nmos w=2.132u l=1u
 xb3_sw nt trim3 ns3 vss sg13_hv_nmos w=1u l=0.45u
-xb2 nt2 vbn vss vss sg13_hv_nmos w=2.687u l=4u          ; 4 steps, 4 % over twice bit 1 for an even step from code 3 to 4
-xb2_cas ns2 iref nt2 vss sg13_hv_nmos w=1.29u l=1u
+xb2 nt2 vbn vss vss sg13_hv_nmos w=2.268u l=4u          ; 4 steps, 4 % over twice bit 1 for an even step from code 3 to 4
+xb2_cas ns2 iref nt2 vss sg13_hv_nmos w=1.089u l=1u
 xb2_sw nt trim2 ns2 vss sg13_hv_nmos w=1u l=0.45u
-xb1 nt1 vbn vss vss sg13_hv_nmos w=2.578u l=8u          ; 2 steps, L doubled to keep W off the minimum
-xb1_cas ns1 iref nt1 vss sg13_hv_nmos w=1.238u l=2u
+xb1 nt1 vbn vss vss sg13_hv_nmos w=2.176u l=8u          ; 2 steps, L doubled to keep W off the minimum
+xb1_cas ns1 iref nt1 vss sg13_hv_nmos w=1.045u l=2u
 xb1_sw nt trim1 ns1 vss sg13_hv_nmos w=1u l=0.45u
-xb0 nt0 vbn vss vss sg13_hv_nmos w=2.578u l=16u         ; 1 step, L four times
-xb0_cas ns0 iref nt0 vss sg13_hv_nmos w=1.238u l=4u
+xb0 nt0 vbn vss vss sg13_hv_nmos w=2.176u l=16u         ; 1 step, L four times
+xb0_cas ns0 iref nt0 vss sg13_hv_nmos w=1.045u l=4u
 xb0_sw nt trim0 ns0 vss sg13_hv_nmos w=1u l=0.45u
 
 * wide-swing pmos reference, 2/15 of the cell source
@@ -62,16 +62,16 @@ xbyp_d vg_src bypass vg_src vdda sg13_hv_pmos w=3u l=0.4u
 * vbn and iref before they are pulled down, so neither pin is kicked.
 xsu_p nbst nbst vdda vdda sg13_hv_pmos w=252u l=2u ng=18  ; 4.5 reference diodes at the same density
 xsu_sw nt bypass_b nbst vdda sg13_hv_pmos w=4u l=0.4u     ; carries only the difference of the two densities
-xsu_n nsuc gsu vss vss sg13_hv_nmos w=274.2u l=4u ng=9    ; 4.54 times the fixed branch, the ratio the start-up bench set on the old mirror
-xsu_b4 nsb4 gsu vss vss sg13_hv_nmos w=46.94u l=4u ng=9    ; fingers half as wide as the branch they copy, 1.3 um at the least
+xsu_n nsuc gsu vss vss sg13_hv_nmos w=281.4u l=4u ng=9    ; 4.54 times the fixed branch, the ratio the start-up bench set on the old mirror
+xsu_b4 nsb4 gsu vss vss sg13_hv_nmos w=39.62u l=4u ng=9    ; fingers half as wide as the branch they copy, 1.3 um at the least
 xsu_b4sw nsuc trim4 nsb4 vss sg13_hv_nmos w=4u l=0.45u
-xsu_b3 nsb3 gsu vss vss sg13_hv_nmos w=23.88u l=4u ng=9
+xsu_b3 nsb3 gsu vss vss sg13_hv_nmos w=20.15u l=4u ng=9
 xsu_b3sw nsuc trim3 nsb3 vss sg13_hv_nmos w=2u l=0.45u
-xsu_b2 nsb2 gsu vss vss sg13_hv_nmos w=12.2u l=4u ng=9
+xsu_b2 nsb2 gsu vss vss sg13_hv_nmos w=10.3u l=4u ng=9
 xsu_b2sw nsuc trim2 nsb2 vss sg13_hv_nmos w=1u l=0.45u
-xsu_b1 nsb1 gsu vss vss sg13_hv_nmos w=11.7u l=8u ng=9
+xsu_b1 nsb1 gsu vss vss sg13_hv_nmos w=9.875u l=8u ng=9
 xsu_b1sw nsuc trim1 nsb1 vss sg13_hv_nmos w=1u l=0.45u
-xsu_b0 nsb0 gsu vss vss sg13_hv_nmos w=11.7u l=16u ng=9
+xsu_b0 nsb0 gsu vss vss sg13_hv_nmos w=9.875u l=16u ng=9
 xsu_b0sw nsuc trim0 nsb0 vss sg13_hv_nmos w=1u l=0.45u
 xsu_nc nbst gsc nsuc vss sg13_hv_nmos w=90u l=0.5u ng=9   ; holds the sink drains near those of the trim mirror
 xsu_g vbn bypass gsu vss sg13_hv_nmos w=1u l=0.45u        ; minimum, for the least charge into vbn and iref

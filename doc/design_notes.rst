@@ -293,6 +293,20 @@ Trim step from code 15 to 16 backwards
    ``startup`` reads 991 to 1218 ns and ``startup_current`` -0.08 to 0.11 %.
    The start-up sink follows the mirror.
 
+   The clean-clone CI run of that version then missed ``span_trimmed`` at
+   tt, ss_hot and ss_cold (918, 934 and 931 codes at trim codes 17, 30 and
+   30, against 892 to 908). The trim procedure computes its code from the
+   trim law, ratio 0.88 + code x 0.24/31, and the wider bits and the
+   narrower fixed branch had moved the mirror to 0.854 and 1.137 of code 16
+   at codes 0 and 31, against the law's 0.877 and 1.116. The fixed branch is
+   now 2.6 % wider and every bit 16 % narrower, which gives 0.877 and 1.115
+   in the same sweep, steps of 1.11 to 1.19 uA, and 149.29 uA at code 16.
+   ``startup`` then reads 1019 to 1257 ns over the four corners. With the
+   law's narrower reach ``trim_reach`` misses again, in 5 of 40 runs (worst
+   -1.14 steps at ss_cold sample 1, -0.02 at ss_hot and 0.82 at ff_cold), so
+   the row is open after two attempts. This change came after that CI run
+   and has not been through one.
+
 Noise bench lost its operating point with the new bias
    The window deck of ``noise`` lost its operating point at ``iref`` at tt
    with the start-up bias, with every stepping method. A 100 GOhm shunt
