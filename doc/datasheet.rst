@@ -64,9 +64,9 @@ mode closes one period later, so full minus zero is the span. The clock
 reaches the start latch through the same multiplexer as the event, so the
 offset of a zero conversion is the offset of a measurement.
 
-For example, the channel bench at tt (schematic, trim code 16, the
-clean-clone CI run) reads 491 for an event 15.000 ns before a clock edge, 56
-for zero and 963 for full.
+For example, the channel bench at tt (trim code 16, cell and amplifier
+extracted, the clean-clone CI run of commit 0ccbd38) reads 500 for an event
+15.000 ns before a clock edge, 63 for zero and 973 for full.
 
 The code goes as the interval plus an offset near 40 codes, made of 10 codes
 from the placement of VCM and about 30 codes of the stop path's 1.2 ns excess
@@ -78,15 +78,15 @@ An event that arrives just after a clock edge, inside the stop path's
 excess, is closed by that same edge and reads below the zero code. One that
 comes later is closed by the next edge and reads near the zero code plus a
 full period. The ``late_event`` bench shows this at ff_cold, where the zero
-code is lowest (schematic, trim code 0):
+code is lowest (trim code 0, cell and amplifier extracted, the same CI run):
 
 =====================================  ======
 case                                   code
 =====================================  ======
-zero interval                          41
-event 0.6 ns after the edge            23
-event 0.8 ns after the edge            902
-event 0.9 ns after the edge            899
+zero interval                          49
+event 0.6 ns after the edge            32
+event 0.8 ns after the edge            889
+event 0.9 ns after the edge            886
 =====================================  ======
 
 The codes fall by about 30 for each ns of delay, and a window that the same
@@ -171,7 +171,8 @@ boost phase margin (``boost``, degrees)   71.0   73.5    70.1     68.5
 
 With both blocks extracted in the channel's configuration, the block
 benches at tt read as follows, beside the schematic
-(``signoff/rowtick.toml``, tt, 3.3 V unless given):
+(``signoff/rowtick.toml``, tt, 3.3 V unless given, ``signoff sim`` runs made
+before the start-up and trim changes to the bias):
 
 ==============================================  ==========  =========
 row                                             schematic   extracted
