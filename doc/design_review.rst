@@ -259,7 +259,9 @@ with no part in them, who worked cases by reading and hand calculation.
        with a 13 ns clock high at 3.0 V.
      - ``kickback`` (``clock_high_minimum``, no code may change) at every
        corner. At ss_hot the zero and 15 ns codes read 63 and 458 with both
-       clocks.
+       clocks. At ss_cold the zero code read 62 against 61, with its charge
+       at a code edge, and read 62 with both clocks once the charge was
+       moved 0.3 LSB off the edge. The row is open (see ``signoff/pending``).
    * - W3
      - An event that lands in the stop latch's setup window can leave
        ``closed`` metastable, and the clock gate, which reads ``closed``,
