@@ -304,8 +304,12 @@ Trim step from code 15 to 16 backwards
    ``startup`` then reads 1019 to 1257 ns over the four corners. With the
    law's narrower reach ``trim_reach`` misses again, in 5 of 40 runs (worst
    -1.14 steps at ss_cold sample 1, -0.02 at ss_hot and 0.82 at ff_cold), so
-   the row is open after two attempts. This change came after that CI run
-   and has not been through one.
+   the row is open after two attempts. The trim bench then trimmed the span
+   to 901, 897, 901 and 899 codes at tt, ss_hot, ss_cold and ff_cold (trim
+   codes 15, 27, 28 and 2), with 15 ns at 431.48 to 432.52 codes
+   (``signoff sim`` of the bench at the four corners, cell and amplifier
+   extracted). This change came after that CI run and has not been through
+   one.
 
 Noise bench lost its operating point with the new bias
    The window deck of ``noise`` lost its operating point at ``iref`` at tt

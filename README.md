@@ -56,7 +56,7 @@ The margin is taken at the worst corner.
 | early event gives no_event (project's row) | 1 at every corner | | channel | met |
 | charging power, tt (at most 1.6 mW) | 1.02 mW | 0.58 mW | channel | met |
 | zero code before trim (10 to 100) | 49 to 71 | 29 codes | trim | met |
-| span after trim (892 to 908) | 898 to 934 | -26 codes | trim | missed at tt, ss_hot and ss_cold; the trim mirror was put back on its law after this run (design notes) |
+| span after trim (892 to 908) | 898 to 934 | -26 codes | trim | missed at tt, ss_hot and ss_cold; after this run the trim mirror was put back on its law, and the trim bench then read 897 to 901 (design notes) |
 | 15 ns after trim, tt (430 to 434) | 432.35 | 1.65 codes | trim | met |
 | 15 ns after trim, corners (428 to 436) | 431.69 to 432.35 | 3.65 codes | trim | met |
 | supply drift (at most 2 LSB) | 1, 0, 0, 0 LSB | 1 LSB | supply | met |
