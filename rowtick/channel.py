@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .measure import conversions
-from .waves import SimulationError, read_wrdata, require_clean, run_deck
+from .waves import SimulationError, read_wrdata, require_clean, run_attempts
 
 PERIOD = 31.25e-9
 FIRST_EDGE = 10e-9
@@ -135,7 +135,6 @@ csat saturated 0 10f
 # the default solver finds it (ss_cold at trim code 0), so a run whose operating
 # point is lost is repeated with the next attempt.
 ATTEMPTS = (("1e12", "klu"), ("1e12", "sparse"), ("3e12", "sparse"))
-OPERATING_POINT_LOST = "transient op failed"
 
 # ngspice lowers the case of a model's strings, so the co-simulation image is
 # reached through a link in the run's own folder rather than by its full path.
@@ -176,14 +175,10 @@ def run(requests, trim, vdda, vddd, name, workdir=None, tail=0):
     workdir = Path(workdir or os.environ["SIGNOFF_DIR"])
     root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
     link_image(workdir, root)
-    for attempt, (shunt, solver) in enumerate(ATTEMPTS):
-        text = deck(requests, trim, vdda, vddd, os.environ["SIGNOFF_HEADER"],
-                    os.environ["SIGNOFF_NETLIST"], root, name, shunt, solver, tail)
-        (workdir / f"{name}.sp").write_text(text)
-        log, code = run_deck(workdir, name)
-        if OPERATING_POINT_LOST not in log.lower() or attempt == len(ATTEMPTS) - 1:
-            break
-    require_clean(log, code, name)
+    texts = (deck(requests, trim, vdda, vddd, os.environ["SIGNOFF_HEADER"],
+                  os.environ["SIGNOFF_NETLIST"], root, name, shunt, solver, tail)
+             for shunt, solver in ATTEMPTS)
+    require_clean(*run_attempts(workdir, name, texts), name)
     time, waves = read_wrdata(workdir / f"{name}.txt", OUTPUTS)
     found = conversions(time, waves["done"], waves["no_event"], waves["saturated"],
                         [waves[bit] for bit in CODE_BITS], vddd / 2)

@@ -16,9 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import OPERATING_POINT_LOST
 from .measure import crossing
-from .waves import SimulationError, parse_figures, read_wrdata, report, require, require_clean, run_deck
+from .waves import SimulationError, parse_figures, read_wrdata, report, require, require_clean, run_attempts
 
 # Each deck holds only the blocks of its own analyses. In one deck, every
 # .noise and .dc solved the window's operating point again, a few seconds each,
@@ -164,12 +163,9 @@ def simulate(run_dir, root, header, netlist):
     for name in DECKS:
         title, body = Path(root, "benches", f"{name}.sp").read_text().split("\n", 1)
         text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-        for attempt, shunt in enumerate(SHUNTS):
-            (run_dir / f"{name}.sp").write_text(text.replace(f"rshunt={SHUNTS[0]}", f"rshunt={shunt}"))
-            log, code = run_deck(run_dir, name)
-            if OPERATING_POINT_LOST not in log.lower() or f"rshunt={SHUNTS[0]}" not in text:
-                break
-        require_clean(log, code, name)
+        shunt = f"rshunt={SHUNTS[0]}"
+        texts = [text.replace(shunt, f"rshunt={other}") for other in SHUNTS] if shunt in text else [text]
+        require_clean(*run_attempts(run_dir, name, texts), name)
 
 
 def printed(run_dir):

@@ -78,6 +78,21 @@ def run_deck(workdir, name):
     return log, result.returncode
 
 
+# ngspice's words when a deck's operating point is lost
+OPERATING_POINT_LOST = "transient op failed"
+
+
+def run_attempts(workdir, name, texts):
+    """Write and run each deck text as NAME.sp in turn, until one keeps its
+    operating point or none is left; return the last log and exit code."""
+    for text in texts:
+        Path(workdir, f"{name}.sp").write_text(text)
+        log, code = run_deck(workdir, name)
+        if OPERATING_POINT_LOST not in log.lower():
+            break
+    return log, code
+
+
 def require_clean(log, code, name):
     """Raise unless ngspice exited cleanly and its log reports no failure."""
     if code != 0:

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from rowtick import channel
+from rowtick import channel, waves
 from rowtick.channel import DONE, FIRST_ARM, GAP, WARM, Request, falling, rising
 
 
@@ -77,7 +77,7 @@ def test_lost_operating_point_falls_back_to_the_default_solver(tmp_path, monkeyp
             return "Error: Transient op failed, timestep too small\n", 0
         fake_wrdata(workdir / f"{name}.txt", 56)
         return "", 0
-    monkeypatch.setattr(channel, "run_deck", run_deck)
+    monkeypatch.setattr(waves, "run_deck", run_deck)
     (result,) = channel.run([Request("zero")], 16, 3.3, 1.2, "fallback", workdir=tmp_path)
     assert result.code == 56
     assert len(decks) == 2
@@ -93,7 +93,7 @@ def test_operating_point_lost_every_time_fails(tmp_path, monkeypatch):
     def run_deck(workdir, name):
         calls.append(name)
         return "Error: Transient op failed, timestep too small\n", 0
-    monkeypatch.setattr(channel, "run_deck", run_deck)
+    monkeypatch.setattr(waves, "run_deck", run_deck)
     with pytest.raises(channel.SimulationError):
         channel.run([Request("zero")], 16, 3.3, 1.2, "lost", workdir=tmp_path)
     assert len(calls) == len(channel.ATTEMPTS)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rowtick import boost_post, channel_post, noise_post, startup_post
+from rowtick import boost_post, channel_post, noise_post, startup_post, waves
 from rowtick.channel import OUTPUTS
 from rowtick.waves import SimulationError
 
@@ -211,7 +211,7 @@ def test_noise_deck_repeated_with_the_next_shunt(tmp_path, monkeypatch):
             return "Error: Transient op failed, timestep too small", 1
         return "", 0
 
-    monkeypatch.setattr(noise_post, "run_deck", fake_run)
+    monkeypatch.setattr(waves, "run_deck", fake_run)
     noise_post.simulate(tmp_path, root, "header.spice", "cells.spice")
     window = [text for name, text in runs if name == "noise_window"]
     assert len(window) == 2 and "rshunt=1e11" in window[1]
@@ -222,7 +222,7 @@ def test_noise_deck_that_never_converges_fails(tmp_path, monkeypatch):
     (root / "benches").mkdir(parents=True)
     for name in noise_post.DECKS:
         (root / "benches" / f"{name}.sp").write_text(f"* {name}\n.option rshunt=1e12\n.end\n")
-    monkeypatch.setattr(noise_post, "run_deck",
+    monkeypatch.setattr(waves, "run_deck",
                         lambda workdir, name: ("Error: Transient op failed, timestep too small", 1))
     with pytest.raises(SimulationError):
         noise_post.simulate(tmp_path, root, "header.spice", "cells.spice")
