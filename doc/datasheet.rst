@@ -94,6 +94,17 @@ edge barely closes still carries the 10 codes of the VCM placement, so we
 expect no such event to reach code 0 or set ``saturated``. The bench holds
 its lowest code to at least 1 (``late_event_code``).
 
+The comparator decides within the clock high, and the logic takes each
+decision at the falling edge. With a 13 ns high at 3.0 V the slowest decision
+reaches the logic 1.0 ns before that edge at ss_hot and 4.7 ns before it at
+ss_cold (``kickback``, schematic, ``signoff sim`` of the bench). The
+comparator's reset kicks VCM by about 8 mV, and VCM recovers through its
+source during the clock low, so the threshold depends on the clock's duty. A
+sweep of the zero charge at ff_cold and 3.0 V found the code edge half an LSB
+lower with a 13 ns high than at 49 % duty. The zero code must therefore be
+taken with the clock of the measurements, which the trim procedure and the
+zero conversion do.
+
 Start-up
 --------
 

@@ -366,6 +366,26 @@ Net charge under gear integration
    a trapezoid sum of gear's currents does not telescope. The bench now
    integrates with trap, whose currents sum exactly to the change of charge.
 
+Threshold that follows the clock's duty
+   With the clock high for 13 ns at 3.0 V the zero code at ss_cold read 62
+   against 61 at 49 % duty (``kickback``, clean-clone CI run), so we first
+   suspected a decision cut short. It is not one. In a scratch run of the
+   bench's deck at ff_cold and 3.0 V, eight zero charges an eighth of an LSB
+   apart put the code edge between the seventh and eighth at 49 % duty and
+   between the third and fourth with the 13 ns high, half an LSB lower, while
+   the net charge of each search moved by about 0.1 fC. Every strobe there
+   decided 3.8 to 5.5 ns after its edge. The comparator's reset lifts the
+   pair's drains and kicks VCM by about 8 mV through their overlap, and VCM
+   recovers through its 1 kOhm, 10 pF source during the clock low, while the
+   top plate keeps its share until the next strobe gives it back. At the
+   strobe VCM stood 2.5 mV above its source at 49 % duty and 1.3 mV with the
+   13 ns high. The shift is the same for every decision, so it moves the
+   zero and 15 ns codes alike, but a charge at a code edge changes code for
+   any shift, which the ``clock_high_minimum`` row cannot tell apart. The
+   bench now also prints the time left between the slowest decision and the
+   falling edge that takes it (``decision_slack``): 1.00 ns at ss_hot and
+   4.65 ns at ss_cold. The code row stays open.
+
 Level shifters
 --------------
 

@@ -257,11 +257,12 @@ with no part in them, who worked cases by reading and hand calculation.
      - The datasheet asks for a clock high for at least 13 ns. The benches
        run at 49 % duty, and ``kickback`` converts its two charges once more
        with a 13 ns clock high at 3.0 V.
-     - ``kickback`` (``clock_high_minimum``, no code may change) at every
-       corner. At ss_hot the zero and 15 ns codes read 63 and 458 with both
-       clocks. At ss_cold the zero code read 62 against 61, with its charge
-       at a code edge, and read 62 with both clocks once the charge was
-       moved 0.3 LSB off the edge. The row is open (see ``signoff/pending``).
+     - ``kickback`` at every corner: ``decision_slack`` (the slowest
+       decision at least 1 ns before the falling edge, 1.00 ns at ss_hot)
+       and ``clock_high_minimum`` (no code may change). The second is open
+       at ss_cold, where the zero charge sits at a code edge and the
+       threshold moves with the clock's duty (design notes, Threshold that
+       follows the clock's duty).
    * - W3
      - An event that lands in the stop latch's setup window can leave
        ``closed`` metastable, and the clock gate, which reads ``closed``,

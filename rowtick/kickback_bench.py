@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .channel import EDGE, FIRST_EDGE, IMAGE, PERIOD, WARM, falling, link_image, pwl, rising, supplies
-from .measure import conversions
+from .measure import conversions, crossing
 from .waves import SimulationError, read_wrdata, report, require_clean, run_deck
 
 SUPPLIES = (3.0, 3.3, 3.6)
@@ -30,6 +30,8 @@ MAX_STEP = 1e-9
 
 CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 SAVED = ["i(vsense)", "done", "saturated"] + CODE_BITS
+# the comparator's strobe, its output latch's set inputs, and what the logic samples
+DECISION = ["v(xcmp.strobe)", "v(xcmp.setp)", "v(xcmp.setn)", "comp_l", "clk_l"]
 
 
 def integral(time, values, start, stop):
@@ -119,9 +121,9 @@ alow [d_done d_saturated d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
     return text, stop
 
 
-def deck(vdda, vddd, header, netlist, name, max_step=MAX_STEP, high=PERIOD / 2):
+def deck(vdda, vddd, header, netlist, name, max_step=MAX_STEP, high=PERIOD / 2, saved=SAVED):
     body, stop = stimulus(vdda, vddd, high)
-    saved = " ".join(SAVED)
+    saved = " ".join(saved)
     return f"""* Rowtick comparator kickback run {name}
 .include {header}
 .include {netlist}
@@ -146,11 +148,13 @@ def simulate(vdda, vddd, workdir, root, high=PERIOD / 2):
     name = f"kickback_{vdda:.1f}".replace(".", "v")
     if high != PERIOD / 2:
         name += f"_high_{high * 1e9:g}ns".replace(".", "v")
+    saved = SAVED if high == PERIOD / 2 else SAVED + DECISION
     link_image(workdir, root)
-    text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name, high=high)
+    text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name,
+                high=high, saved=saved)
     (workdir / f"{name}.sp").write_text(text)
     require_clean(*run_deck(workdir, name), name)
-    return read_wrdata(workdir / f"{name}.txt", SAVED)
+    return read_wrdata(workdir / f"{name}.txt", saved)
 
 
 def searches(time, waves, vddd):
@@ -167,6 +171,49 @@ def searches(time, waves, vddd):
         # current into the comparator through vsense, so charge taken from the top plate
         out[label] = (result.code, integral(time, waves["i(vsense)"], begin, end))
     return out
+
+
+def decision_slack(time, waves, vdda, vddd):
+    """Time from each strobe's decision to the falling clock edge that the
+    logic takes it on, the smallest over every strobe of the searches, and
+    the output path's delay that it includes.
+
+    A decision is made when the latch's set input (setp or setn) rises
+    through half of vdda. The result then reaches the logic through the
+    output latch and the down-shifter, whose delay is the longest seen on
+    the strobes that changed the output. A strobe with no decision before
+    the next one counts from that next strobe, so it reads far below zero.
+    """
+    strobe, logic_clock, output = waves["v(xcmp.strobe)"], waves["clk_l"], waves["comp_l"]
+    latch_set = np.maximum(waves["v(xcmp.setp)"], waves["v(xcmp.setn)"])
+    edges = []
+    t = None
+    while (t := crossing(time, strobe, vdda / 2, start=t)) is not None:
+        edges.append(t)
+        t += 1e-9
+    if len(edges) != STROBES * len(WINDOWS):
+        raise SimulationError(f"{len(edges)} strobes, {STROBES * len(WINDOWS)} expected")
+
+    decided, taken, path = [], [], []
+    for k, t_strobe in enumerate(edges):
+        t_next = edges[k + 1] if k + 1 < len(edges) else time[-1]
+        t_set = crossing(time, latch_set, vdda / 2, start=t_strobe)
+        if t_set is None or t_set > t_next:
+            t_set = t_next
+        t_take = crossing(time, logic_clock, vddd / 2, start=t_strobe, rising=False)
+        if t_take is None:
+            raise SimulationError(f"no falling clock edge after the strobe at {t_strobe:.4g} s")
+        before = np.interp(t_strobe, time, output) > vddd / 2
+        t_out = crossing(time, output, vddd / 2, start=t_set, rising=not before)
+        if t_out is not None and t_out < t_next:
+            path.append(t_out - t_set)
+        decided.append(t_set)
+        taken.append(t_take)
+    if not path:
+        raise SimulationError("the comparator's output never changed, so its path delay is unknown")
+    delay = max(path)
+    slack = min(t_take - t_set - delay for t_set, t_take in zip(decided, taken))
+    return slack, delay
 
 
 def figures(vddd, workdir, root):
@@ -194,7 +241,12 @@ def figures(vddd, workdir, root):
     short = searches(time, waves, vddd)
     for label, (code, _) in short.items():
         out[f"{label}_code_short_high"] = code
+    # The codes can still move by one: the clock low is longer, so VCM
+    # recovers further from the comparator's reset kick (design notes).
     out["short_high_code_change"] = max(abs(code - low[label][0]) for label, (code, _) in short.items())
+    slack, delay = decision_slack(time, waves, SUPPLIES[0], vddd)
+    out["short_high_decision_slack_ns"] = slack * 1e9
+    out["output_path_ns"] = delay * 1e9
     return out
 
 

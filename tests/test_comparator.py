@@ -49,3 +49,51 @@ def test_offset_post_refuses_an_open_bisection(tmp_path, log, message):
 def test_offset_post_needs_its_log(tmp_path):
     with pytest.raises(OSError):
         offset_post.figures(tmp_path)
+
+
+def decision_record(decisions, path=1e-9, high=13e-9):
+    """Twenty strobes with their latch set at the given delays, the output
+    toggling on every other strobe a path delay after its set."""
+    time = np.arange(0, 21 * 31.25e-9, 0.01e-9)
+    strobe, latch_set, clock = (np.zeros_like(time) for _ in range(3))
+    output = np.zeros_like(time)
+    level = 0.0
+    for k, delay in enumerate(decisions):
+        t0 = 10e-9 + k * 31.25e-9
+        strobe[(time >= t0) & (time < t0 + high)] = 3.0
+        clock[(time >= t0) & (time < t0 + high)] = 1.2
+        if delay is not None:
+            latch_set[(time >= t0 + delay) & (time < t0 + high + 0.5e-9)] = 3.0
+            if k % 2 == 0:
+                level = 1.2 - level
+                output[time >= t0 + delay + path] = level
+                output[(time < t0 + delay + path) & (time >= t0)] = 1.2 - level
+    waves = {"v(xcmp.strobe)": strobe, "v(xcmp.setp)": latch_set, "v(xcmp.setn)": np.zeros_like(time),
+             "comp_l": output, "clk_l": clock}
+    return time, waves
+
+
+def test_decision_slack_takes_the_latest_decision():
+    delays = [5e-9] * 20
+    delays[6] = 9e-9
+    time, waves = decision_record(delays)
+    slack, path = kickback_bench.decision_slack(time, waves, 3.0, 1.2)
+    assert path == pytest.approx(1e-9, abs=0.02e-9)
+    assert slack == pytest.approx(13e-9 - 9e-9 - 1e-9, abs=0.03e-9)
+    # the same record in the other order
+    time, waves = decision_record(delays[::-1])
+    assert kickback_bench.decision_slack(time, waves, 3.0, 1.2)[0] == pytest.approx(3e-9, abs=0.03e-9)
+
+
+def test_a_strobe_with_no_decision_reads_far_below_zero():
+    delays = [5e-9] * 20
+    delays[3] = None
+    time, waves = decision_record(delays)
+    assert kickback_bench.decision_slack(time, waves, 3.0, 1.2)[0] < -10e-9
+
+
+def test_decision_slack_needs_every_strobe():
+    time, waves = decision_record([5e-9] * 19 + [5e-9])
+    waves["v(xcmp.strobe)"][time > 15 * 31.25e-9] = 0
+    with pytest.raises(SimulationError, match="strobes"):
+        kickback_bench.decision_slack(time, waves, 3.0, 1.2)
