@@ -647,3 +647,51 @@ Larger steps lost the tracking stage
    small at the tracking stage's source node (``xwin.tail``), on the first
    clock edge that reached it after the window's reset was released. A 0.5 ns
    step does not show it, and the decks keep 0.5 ns.
+
+Looser tolerance moved the window charge
+   The third attempt at the conversion's CPU aim was a looser ``reltol`` in
+   the whole-channel decks, which thins the time steps everywhere at once.
+   We ran scratch copies of the channel deck with ``reltol`` at 2e-4 and 5e-4
+   against 1e-4, gear kept, at tt and ss_cold, with the cell and the
+   amplifier extracted as in every channel bench. Each copy had a 0 V source in
+   series with the cell's output, and its current was integrated in the deck
+   by a current-controlled source into 1 pF, which left the time steps of the
+   1e-4 run exactly as they were. A window's charge runs from the release of
+   ``top_rst`` to 2 ns before the first rising clock edge after the window
+   closes. A looser tolerance was to be kept only if every code held and
+   every window charge moved by less than 0.05 LSB (0.26 fC).
+
+   =======  =======  ==========  =======  ==============  ========================
+   corner   reltol   timepoints  CPU (s)  codes           charge moved, zero, full
+                                          (zero, full,    and 15 ns (LSB)
+                                          15 ns)
+   =======  =======  ==========  =======  ==============  ========================
+   tt       1e-4     21613       638      63, 972, 499    (38.65, 931.98, 467.48)
+   tt       2e-4     17116       536      63, 972, 499    +0.026, +0.057, +0.002
+   tt       5e-4     12661       421      63, 972, 499    +0.007, -0.045, -0.058
+   ss_cold  5e-5     27823       859      72, 898, 468    -0.029, +0.033, +0.034
+   ss_cold  1e-4     21987       681      72, 898, 468    (46.23, 938.02, 474.29)
+   ss_cold  2e-4     17310       538      72, 898, 468    +0.079, +0.008, +0.022
+   ss_cold  5e-4     12577       390      72, 898, 468    +0.031, +0.069, -0.029
+   =======  =======  ==========  =======  ==============  ========================
+
+   The rows at 1e-4 give the charges themselves (LSB of 5.2 fC). The CPU is
+   for the four conversions of one run, with two runs side by side on a
+   shared machine. Every code held, and every run flagged the early
+   event. But 2e-4 moved the full window's charge by 0.057 LSB at tt and the
+   zero window's by 0.079 LSB at ss_cold, and 5e-4 moved the 15 ns window by
+   0.058 LSB at tt and the full one by 0.069 LSB at ss_cold, so the decks keep
+   1e-4. The moves do not shrink steadily as the tolerance tightens, and 5e-5
+   moved the charges by up to 0.034 LSB from 1e-4, so part of each move is
+   the reference's own error. Integrating the saved current after the run
+   with the trapezoidal rule showed moves of up to 0.2 LSB that the in-deck
+   integral did not, because the saved record is too sparse over the switch
+   edges, so only the in-deck figures are used.
+
+   The channel bench at tt (``signoff sim`` on one core) took 704 s for the
+   deck as kept and 576 s for the same deck at 2e-4 run beside it, 176 and
+   144 s a conversion, with the same figures (zero 63, 15 ns 499, full 972,
+   span 909, 1.017 and 1.018 mW, early event flagged). Even 5e-4 saves only
+   about 40 %, which would leave a conversion at about 65 s on the quieter
+   machine of the first measurement, so no tolerance reaches the aim on its
+   own, and ``channel-cpu`` stays pending.

@@ -118,9 +118,12 @@ now takes about 100 s on the quieter machine. Most of the time goes into
 evaluating the 466 MOS devices at each Newton iteration. In the search the
 comparator limits half of the time steps over its strobe, its 4 to 8 ns
 decision and its reset, and every clock edge costs about 40 timepoints in
-the clock's down-shifter and gates. The design notes (Run time) have the
-measurements. The CPU figures were taken with other simulations running
-on the machine, so they are approximate.
+the clock's down-shifter and gates. A looser `reltol` (2e-4 or 5e-4) held
+every code at tt and ss_cold for 16 to 43 % less CPU, but moved a window's
+charge by up to 0.079 LSB against the 0.05 LSB we allow, so the decks keep
+1e-4. The design notes (Run time) have the measurements. The CPU figures
+were taken with other simulations running on the machine, so they are
+approximate.
 
 ## Documents
 
