@@ -88,7 +88,7 @@ Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
 the sign-off corners leave out, and `make mismatch-zero` converts a zero
 interval at ff_cold with mismatch in ten samples (design review R5).
-Both ran on commit ab5b254 with the cell and amplifier extracted. The
+The crossings ran on commit eae0d20 and the mismatch run on commit ab5b254, both with the cell and amplifier extracted. The
 mismatch run read zero codes of 48 to 50. The crossings met every row
 except the short clock high at fast devices, -40 C and slow passives, where
 the 15 ns charge sits at a code edge (see `signoff/pending`).

@@ -35,28 +35,30 @@ A blank cell is a corner the row does not cover or a run that gave no value.
 | trim_reach | >= 1 | steps |  |  |  |  | 15.19 to 18.41 over 10 runs (mismatch samples or supplies), worst tt sample 4 | schematic |
 | kickback_drift | <= 1 | codes | 0 | 0 | 1 | 0 |  | schematic |
 | clock_high_minimum | <= 0 | codes | 0 | 0 | 1 (unmet) | 0 |  | schematic |
+| decision_slack | >= 1 | ns |  |  |  |  |  | not measured |
 | clock_gate_low | <= 0.5 | V | 0.002503 | 0.001747 | 0.002516 | 0.002925 |  | schematic |
 | comparator_offset | >= -5 and <= 5 | mV |  |  |  |  | -0.593 to 1.62 over 10 runs (mismatch samples or supplies), worst tt sample 6 | schematic |
 | window_charge | <= 0.5 | LSB |  |  |  |  | 0.1377 to 0.2607 over 8 runs (mismatch samples or supplies), worst ss_hot vdd=3.6 | schematic |
 
 ## Crossings of the ranges
 
-Figures from make crossings, run on commit ab5b254 beside the zero-code mismatch run, with the charging cell and boost amplifier extracted from their layouts. Each block's short bench at the crossings that the sign-off corners do not reach. A blank cell is a run that failed or gave no value, which counts as a failure.
+Figures from make crossings, run on commit eae0d20 with the charging cell and boost amplifier extracted from their layouts. Each block's short bench at the crossings that the sign-off corners do not reach. A blank cell is a run that failed or gave no value, which counts as a failure.
 
 | row | limit | unit | ff_cold_slow_passives | ff_cold_slow_passives vdd=3.0 | ff_cold_slow_passives vdd=3.6 | ff_hot_low_supply | ff_hot_low_supply vdd=3.0 | ff_hot_low_supply vdd=3.6 | ss_cold_fast_passives | ss_cold_fast_passives vdd=3.0 | ss_cold_fast_passives vdd=3.6 | other runs | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ramp_nonlinearity | <= 1.56 | mV | 0.02763 |  |  | 0.3528 |  |  | 0.1149 |  |  |  | schematic |
-| boost_stability | >= 60 | deg | 69.41 |  |  | 75.49 |  |  | 67.76 |  |  |  | schematic |
-| startup | <= 2000 | ns | 1056 |  |  | 1036 |  |  | 1334 |  |  |  | schematic |
+| ramp_nonlinearity | <= 1.56 | mV | 0.02495 |  |  | 0.3451 |  |  | 0.1186 |  |  |  | schematic |
+| boost_stability | >= 60 | deg | 69.35 |  |  | 75.25 |  |  | 67.63 |  |  |  | schematic |
+| startup | <= 2000 | ns | 1086 |  |  | 1052 |  |  | 1238 |  |  |  | schematic |
 | window_legs | >= -10 and <= 10 | ps |  |  |  |  |  |  |  |  |  |  | not measured |
 | window_held_event | <= 0 | count | 0 |  |  | 0 |  |  | 0 |  |  |  | schematic |
-| startup_current | >= -1 and <= 1 | % | -0.01757 |  |  | 0.1434 |  |  | -0.07634 |  |  |  | schematic |
+| startup_current | >= -1 and <= 1 | % | -0.1228 |  |  | 0.0586 |  |  | -0.1851 |  |  |  | schematic |
 | trim_reach | >= 1 | steps |  |  |  |  |  |  |  |  |  |  | not measured |
 | kickback_drift | <= 1 | codes | 1 |  |  | 0 |  |  | 0 |  |  |  | schematic |
 | clock_high_minimum | <= 0 | codes | 1 (unmet) |  |  | 0 |  |  | 0 |  |  |  | schematic |
-| clock_gate_low | <= 0.5 | V | 0.002979 |  |  | 0.001962 |  |  | 0.002516 |  |  |  | schematic |
+| decision_slack | >= 1 | ns | 6.55 |  |  | 3.49 |  |  | 4.822 |  |  |  | schematic |
+| clock_gate_low | <= 0.5 | V | 0.002925 |  |  | 0.001963 |  |  | 0.002516 |  |  |  | schematic |
 | comparator_offset | >= -5 and <= 5 | mV |  |  |  |  |  |  |  |  |  |  | not measured |
-| window_charge | <= 0.5 | LSB |  | 0.1294 | 0.1726 |  | 0.03375 | 0.0408 |  | 0.2018 | 0.2139 |  | schematic |
+| window_charge | <= 0.5 | LSB |  | 0.1547 | 0.155 |  | 0.001145 | 0.06007 |  | 0.1809 | 0.2456 |  | schematic |
 
 ## Zero code with mismatch
 
