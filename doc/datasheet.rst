@@ -65,8 +65,8 @@ reaches the start latch through the same multiplexer as the event, so the
 offset of a zero conversion is the offset of a measurement.
 
 For example, the channel bench at tt (trim code 16, cell and amplifier
-extracted, the clean-clone CI run of commit 0ccbd38) reads 500 for an event
-15.000 ns before a clock edge, 63 for zero and 973 for full.
+extracted, the clean-clone CI run of commit f89c123) reads 499 for an event
+15.000 ns before a clock edge, 63 for zero and 972 for full.
 
 The code goes as the interval plus an offset near 40 codes, made of 10 codes
 from the placement of VCM and about 30 codes of the stop path's 1.2 ns excess
@@ -83,10 +83,10 @@ code is lowest (trim code 0, cell and amplifier extracted, the same CI run):
 =====================================  ======
 case                                   code
 =====================================  ======
-zero interval                          49
+zero interval                          50
 event 0.6 ns after the edge            32
-event 0.8 ns after the edge            889
-event 0.9 ns after the edge            886
+event 0.8 ns after the edge            911
+event 0.9 ns after the edge            908
 =====================================  ======
 
 The codes fall by about 30 for each ns of delay, and a window that the same
@@ -96,8 +96,8 @@ its lowest code to at least 1 (``late_event_code``).
 
 The comparator decides within the clock high, and the logic takes each
 decision at the falling edge. With a 13 ns high at 3.0 V the slowest decision
-reaches the logic 1.0 ns before that edge at ss_hot and 4.7 ns before it at
-ss_cold (``kickback``, schematic, ``signoff sim`` of the bench). The
+reaches the logic 4.1, 1.0, 4.7 and 6.7 ns before that edge at tt, ss_hot,
+ss_cold and ff_cold (``kickback``, schematic, the same CI run). The
 comparator's reset kicks VCM by about 8 mV, and VCM recovers through its
 source during the clock low, so the threshold depends on the clock's duty. A
 sweep of the zero charge at ff_cold and 3.0 V found the code edge half an LSB
@@ -111,9 +111,9 @@ Start-up
 When ``en`` rises, the bias comes up and a start-up branch charges the cell's
 gate filter, and a timer started by the bias lets go of it about 0.7 to
 0.8 us later. ``en`` must be low for at least 10 ns before it rises, which
-resets the timer. The ``startup`` bench (schematic, trim code 16) has the
-cell current within 0.1 % of its final value 0.70 to 1.19 us after ``en``
-rises, over the four corners and 3.0 to 3.6 V.
+resets the timer. The ``startup`` bench (trim code 16, cell and amplifier
+extracted, the same CI run) has the cell current within 0.1 % of its final
+value 1.02 to 1.26 us after ``en`` rises at the four corners.
 
 Trim
 ----

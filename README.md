@@ -42,7 +42,7 @@ production trim of the cell current.
 ## Results
 
 The figures below come from the clean-clone CI run (`bash .ci/run`) of
-commit 0ccbd38, at the specification's corners (tt, ss_hot, ss_cold,
+commit f89c123, at the specification's corners (tt, ss_hot, ss_cold,
 ff_cold). Every bench of `signoff/rowtick.toml` simulated the charging cell
 and the boost amplifier extracted from their layouts and the other blocks as
 schematics. The full table, corner by corner, is `doc/results.md`, and the
@@ -51,34 +51,35 @@ The margin is taken at the worst corner.
 
 | row (limit) | figure over tt, ss_hot, ss_cold, ff_cold | margin | bench | status |
 |---|---|---|---|---|
-| span at trim code 16, tt (873 to 927 codes) | 910 | 17 codes | channel | met |
-| 15 ns, unscaled, trim code 16 (384 to 497 codes) | 397 to 484 | 13 codes | channel | met |
+| span at trim code 16, tt (873 to 927 codes) | 909 | 18 codes | channel | met |
+| 15 ns, unscaled, trim code 16 (384 to 497 codes) | 436, 396, 396, 484 | 12 codes | channel | met |
 | early event gives no_event (project's row) | 1 at every corner | | channel | met |
 | charging power, tt (at most 1.6 mW) | 1.02 mW | 0.58 mW | channel | met |
-| zero code before trim (10 to 100) | 49 to 71 | 29 codes | trim | met |
-| span after trim (892 to 908) | 898 to 934 | -26 codes | trim | missed at tt, ss_hot and ss_cold; after this run the trim mirror was put back on its law, and the trim bench then read 897 to 901 (design notes) |
-| 15 ns after trim, tt (430 to 434) | 432.35 | 1.65 codes | trim | met |
-| 15 ns after trim, corners (428 to 436) | 431.69 to 432.35 | 3.65 codes | trim | met |
-| supply drift (at most 2 LSB) | 1, 0, 0, 0 LSB | 1 LSB | supply | met |
+| zero code before trim (10 to 100) | 61, 71, 71, 50 | 29 codes | trim | met |
+| span after trim (892 to 908) | 901, 897, 901, 899 | 5 codes | trim | met |
+| 15 ns after trim, tt (430 to 434) | 432.52 | 1.48 codes | trim | met |
+| 15 ns after trim, corners (428 to 436) | 432.52, 432.44, 431.52, 431.48 | 3.48 codes | trim | met |
+| supply drift (at most 2 LSB) | 1, 1, 0, 0 LSB | 1 LSB | supply | met |
 | ramp nonlinearity (at most 1.56 mV) | 0.06 to 0.55 mV | 1.0 mV | ramp | met |
-| boost phase margin (at least 60 degrees) | 67.6 to 73.2 | 7.6 degrees | boost | met |
-| start-up (at most 2000 ns) | 991 to 1218 ns | 782 ns | startup | met |
-| start-up current against the trim law (project's row, 1 %) | -0.08 to 0.11 % | 0.89 % | startup | met |
-| zero-window charge against the charge law (project's row, 0.5 LSB, at 3.0 and 3.6 V) | 0.14 to 0.26 LSB | 0.24 LSB | window_charge | met |
+| boost phase margin (at least 60 degrees) | 67.5 to 73.1 | 7.5 degrees | boost | met |
+| start-up (at most 2000 ns) | 1091, 1257, 1019, 1113 ns | 743 ns | startup | met |
+| start-up current against the trim law (project's row, 1 %) | -0.19 to 0.03 % | 0.81 % | startup | met |
+| zero-window charge against the charge law (project's row, 0.5 LSB, at 3.0 and 3.6 V) | 0.12 to 0.30 LSB | 0.20 LSB | window_charge | met |
 | comparator drift from fixed charges (project's row, 1 code) | 0, 0, 1, 0 | 0 codes | kickback | met |
-| codes with a 13 ns clock high (project's row, no change) | 0, 0, 1, 0 | -1 code | kickback | open, ss_cold |
+| slowest decision before the falling edge, 13 ns clock high at 3.0 V (project's row, 1 ns) | 4.10, 1.00, 4.65, 6.68 ns | 0.003 ns | kickback | met |
+| codes with a 13 ns clock high (project's row, no change) | 0, 0, 1, 0 | -1 code | kickback | open at ss_cold, where the threshold's shift with the clock's duty moves a charge at a code edge (see `signoff/pending`) |
 | window clock gate changes with the clock low (project's row, 0.5 V) | 1.7 to 2.9 mV | 0.50 V | window | met |
 | comparator offset, 10 mismatch samples at tt (project's row, 5 mV) | -0.59 to 1.62 mV | 3.4 mV | offset | met |
-| measure leg against zero leg, 10 mismatch samples at tt (project's row, 10 ps) | -2.84 to 3.83 ps | 6.2 ps | window | met |
-| trim reach, 10 mismatch samples at tt (project's row, 1 step) | 15.2 to 18.4 steps | 14.2 steps | trim_reach | met at tt; open at the other corners after the change that followed (see `signoff/pending`) |
+| measure leg against zero leg, 10 mismatch samples at tt (project's row, 10 ps) | -2.65 to 3.54 ps | 6.5 ps | window | met |
+| trim reach, 10 mismatch samples at each corner (project's row, 1 step) | worst 12.50, -0.02, -1.14, 0.82 steps | -2.14 steps | trim_reach | open, 5 of 40 samples miss at ss_hot, ss_cold and ff_cold (see `signoff/pending`) |
 | event high at arming opens no window (project's row) | 0 at every corner | | window | met |
 | late event inside the excess, ff_cold (project's row, code 1 or more) | 32 | 31 codes | late_event | met |
-| time noise, stretch (10 ps) | 7.12 to 7.65 ps, an estimate from .noise | 2.35 ps | noise | met |
+| time noise, stretch (10 ps) | 7.13 to 7.65 ps, an estimate from .noise | 2.35 ps | noise | met |
 | logic bench and reset test (0 failures, 0 unknown outputs) | 0 and 0 | | logic | met |
 | model agreement, DNL, logic flow | not built yet | | | open |
 
-The verdict of that run is SIGNOFF FAIL for `signoff/rowtick.toml`, on the
-trimmed span and the short clock high, and SIGNOFF PASS for
+That run ended SIGNOFF OPEN for `signoff/rowtick.toml`, with only the rows
+listed in `signoff/pending` failing, and SIGNOFF PASS for
 `signoff/charge_cell.toml` and `signoff/boost_amp.toml`, whose drawn blocks
 are DRC-clean and LVS-matched, meet their rows extracted at every corner,
 and catch the planted layout fault. The error model, the linearity run and
@@ -88,10 +89,11 @@ Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
 the sign-off corners leave out, and `make mismatch-zero` converts a zero
 interval at ff_cold with mismatch in ten samples (design review R5).
-The crossings ran on commit eae0d20 and the mismatch run on commit ab5b254, both with the cell and amplifier extracted. The
-mismatch run read zero codes of 48 to 50. The crossings met every row
-except the short clock high at fast devices, -40 C and slow passives, where
-the 15 ns charge sits at a code edge (see `signoff/pending`).
+The crossings ran on commit eae0d20 and the mismatch run on commit ab5b254,
+both with the cell and amplifier extracted. The mismatch run read zero codes
+of 48 to 50. The crossings met every row except the short clock high at fast
+devices, -40 C and slow passives, where the 15 ns charge sits at a code edge
+(see `signoff/pending`).
 
 ## Run times
 
@@ -104,7 +106,7 @@ the number of whole-channel conversions each bench runs there.
 | `trim` | 5, 7 or 8, from 5 or 8 (8 at tt, where the neighbour wins) | 1311 s, with no earlier figure | tt |
 | `supply` | 9, 11 or 12, from 9 or 12 (12 at tt) | 1974 s, against about 30 min before on a quieter machine | tt |
 | `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
-| `bash .ci/run` on a fresh clone, 8 cores | | 65 minutes for commit 0ccbd38, with the drawn blocks extracted, the trim reach and short-clock runs added (59 minutes before) | all |
+| `bash .ci/run` on a fresh clone, 8 cores | | 54 minutes for commit f89c123, with the trim reach's samples at every corner (65 minutes for commit 0ccbd38) | all |
 
 The trim and supply counts depend on the neighbour step: 5 when the first
 computed code is kept, 7 when the neighbour is tried and loses, and 8 when it

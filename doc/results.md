@@ -4,41 +4,41 @@ Written by doc/results.py from the values that each run left, kept in doc/result
 
 ## Sign-off corners
 
-Figures from the clean-clone CI run (bash .ci/run, 8 cores, about 65 minutes) of commit 0ccbd38, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF FAIL on span_trimmed and clock_high_minimum.
+Figures from the clean-clone CI run (bash .ci/run, 8 cores, about 54 minutes) of commit f89c123, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing.
 A blank cell is a corner the row does not cover or a run that gave no value.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | other runs | netlist |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | >= 873 and <= 927 | codes | 910 |  |  |  |  | schematic |
-| function_corners | >= 384 and <= 497 | codes | 437 | 397 | 397 | 484 |  | schematic |
-| charge_power | <= 1.6 | mW | 1.019 |  |  |  |  | schematic |
-| zero_code | >= 10 and <= 100 | codes | 61 | 71 | 70 | 49 |  | schematic |
-| span_trimmed | >= 892 and <= 908 | codes | 918 (unmet) | 934 (unmet) | 931 (unmet) | 898 |  | schematic |
-| interval_15ns_typical | >= 430 and <= 434 | codes | 432.4 |  |  |  |  | schematic |
-| interval_15ns_corners | >= 428 and <= 436 | codes | 432.4 | 431.7 | 432.1 | 432 |  | schematic |
-| supply_sensitivity | <= 2 | LSB | 1 | 0 | 0 | 0 |  | schematic |
-| ramp_nonlinearity | <= 1.56 | mV | 0.07526 | 0.5527 | 0.2992 | 0.05893 |  | schematic |
-| boost_stability | >= 60 | deg | 70.58 | 73.24 | 69.68 | 67.59 |  | schematic |
-| startup | <= 2000 | ns | 1065 | 1189 | 990.8 | 1218 |  | schematic |
+| function_typical | >= 873 and <= 927 | codes | 909 |  |  |  |  | schematic |
+| function_corners | >= 384 and <= 497 | codes | 436 | 396 | 396 | 484 |  | schematic |
+| charge_power | <= 1.6 | mW | 1.017 |  |  |  |  | schematic |
+| zero_code | >= 10 and <= 100 | codes | 61 | 71 | 71 | 50 |  | schematic |
+| span_trimmed | >= 892 and <= 908 | codes | 901 | 897 | 901 | 899 |  | schematic |
+| interval_15ns_typical | >= 430 and <= 434 | codes | 432.5 |  |  |  |  | schematic |
+| interval_15ns_corners | >= 428 and <= 436 | codes | 432.5 | 432.4 | 431.5 | 431.5 |  | schematic |
+| supply_sensitivity | <= 2 | LSB | 1 | 1 | 0 | 0 |  | schematic |
+| ramp_nonlinearity | <= 1.56 | mV | 0.06143 | 0.5506 | 0.297 | 0.05964 |  | schematic |
+| boost_stability | >= 60 | deg | 70.46 | 73.1 | 69.62 | 67.46 |  | schematic |
+| startup | <= 2000 | ns | 1091 | 1257 | 1019 | 1113 |  | schematic |
 | model_agreement | <= 3 | LSB |  |  |  |  |  | not measured |
-| time_noise_stretch (stretch) | <= 10 | ps | 7.577 | 7.461 | 7.122 | 7.649 |  | schematic |
+| time_noise_stretch (stretch) | <= 10 | ps | 7.582 | 7.466 | 7.127 | 7.654 |  | schematic |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | configured |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | configured |
 | flow_setup | >= 0 | ns |  |  |  |  |  | not measured |
 | flow_hold | >= 0 | ns |  |  |  |  |  | not measured |
 | flow_routing | <= 0 | count |  |  |  |  |  | not measured |
 | early_event | >= 1 | flag | 1 | 1 | 1 | 1 |  | schematic |
-| window_legs | >= -10 and <= 10 | ps |  |  |  |  | -2.838 to 3.834 over 10 runs (mismatch samples or supplies), worst tt sample 7 | schematic |
+| window_legs | >= -10 and <= 10 | ps |  |  |  |  | -2.653 to 3.537 over 10 runs (mismatch samples or supplies), worst tt sample 7 | schematic |
 | window_held_event | <= 0 | count | 0 | 0 | 0 | 0 |  | schematic |
 | late_event_code | >= 1 | code |  |  |  | 32 |  | schematic |
-| startup_current | >= -1 and <= 1 | % | 0.03447 | 0.114 | -0.07635 | -0.01756 |  | schematic |
-| trim_reach | >= 1 | steps |  |  |  |  | 15.19 to 18.41 over 10 runs (mismatch samples or supplies), worst tt sample 4 | schematic |
+| startup_current | >= -1 and <= 1 | % | -0.0632 | 0.02639 | -0.1851 | -0.1228 |  | schematic |
+| trim_reach | >= 1 | steps |  |  |  |  | -1.142 to 15.27 over 40 runs (mismatch samples or supplies), worst ss_cold sample 1 | schematic |
 | kickback_drift | <= 1 | codes | 0 | 0 | 1 | 0 |  | schematic |
 | clock_high_minimum | <= 0 | codes | 0 | 0 | 1 (unmet) | 0 |  | schematic |
-| decision_slack | >= 1 | ns |  |  |  |  |  | not measured |
-| clock_gate_low | <= 0.5 | V | 0.002503 | 0.001747 | 0.002516 | 0.002925 |  | schematic |
+| decision_slack | >= 1 | ns | 4.104 | 1.003 | 4.655 | 6.683 |  | schematic |
+| clock_gate_low | <= 0.5 | V | 0.002503 | 0.001749 | 0.002516 | 0.002925 |  | schematic |
 | comparator_offset | >= -5 and <= 5 | mV |  |  |  |  | -0.593 to 1.62 over 10 runs (mismatch samples or supplies), worst tt sample 6 | schematic |
-| window_charge | <= 0.5 | LSB |  |  |  |  | 0.1377 to 0.2607 over 8 runs (mismatch samples or supplies), worst ss_hot vdd=3.6 | schematic |
+| window_charge | <= 0.5 | LSB |  |  |  |  | 0.1248 to 0.3048 over 8 runs (mismatch samples or supplies), worst ss_hot vdd=3.6 | schematic |
 
 ## Crossings of the ranges
 
