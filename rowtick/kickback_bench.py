@@ -146,9 +146,10 @@ quit
 
 def simulate(vdda, vddd, workdir, root, high=PERIOD / 2):
     name = f"kickback_{vdda:.1f}".replace(".", "v")
+    saved = SAVED
     if high != PERIOD / 2:
         name += f"_high_{high * 1e9:g}ns".replace(".", "v")
-    saved = SAVED if high == PERIOD / 2 else SAVED + DECISION
+        saved = SAVED + DECISION
     link_image(workdir, root)
     text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name,
                 high=high, saved=saved)
