@@ -384,7 +384,8 @@ Threshold that follows the clock's duty
    any shift, which the ``clock_high_minimum`` row cannot tell apart. The
    bench now also prints the time left between the slowest decision and the
    falling edge that takes it (``decision_slack``): 1.00 ns at ss_hot and
-   4.65 ns at ss_cold. The code row stays open.
+   4.65 ns at ss_cold (schematic, clean-clone CI run of f89c123). The code
+   row stays open.
 
 Level shifters
 --------------
