@@ -1,0 +1,44 @@
+* Rowtick model: top-plate charge from reset to past vcm, with the comparator attached
+.option method=gear reltol=1e-4
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrp vrefp_s 0 2.29
+rrp vrefp_s vrefp 10
+crp vrefp 0 100p
+vrn vrefn_s 0 0.45
+rrn vrefn_s vrefn 10
+crn vrefn 0 100p
+vcm vcm_s 0 1.224
+rcm vcm_s vcm 1k
+ccm vcm 0 10p
+
+* Clock low with the comparator enabled: its strobe is off, as in the window
+* and just before every strobe of a search.
+vclk clk 0 0
+ven cmp_en 0 {vdd}
+vrst rst_s 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
+rrst rst_s top_rst 50
+
+* bottom plates at mid-scale, as in reset
+vmsb b9 0 {vdd}
+xdac top lsb b9 0 0 0 0 0 0 0 0 0 top_rst vrefp vrefn vdda 0 cdac
+xcmp top vcm clk cmp_en comp vdda 0 comparator
+xdn comp comp_l vddd vdda 0 level_down
+ccomp comp_l 0 10f
+cw_top top 0 50f
+cw_lsb lsb 0 8f
+cw_vcm vcm 0 20f
+cw_clk clk 0 40f
+
+* 150 uA into the plate from 15 ns, sensed
+iq 0 feed pwl(0 0 15n 0 15.2n 150u 50n 150u)
+vsense feed top 0
+
+.tran 0.02n 40n
+.control
+run
+wrdata array_charge i(vsense) v(top)
+quit
+.endc
+.end

@@ -1,0 +1,236 @@
+"""Error model of the channel, with its parameters taken from block runs.
+
+A window of interval T puts a charge Q(T) on the top plate: the zero window's
+own charge, then the cell's current along the ramp for T,
+
+    dQ/dt = I(code, V) * C(V) / (C(V) + Cout(V)),    V = V(Q),
+
+where I(code, V) is the cell's current into a plate held at V, C(V) the top
+plate's capacitance with the comparator attached, and Cout(V) the cell's own
+output capacitance, which takes its share of the current as the plate ramps.
+The SAR search then moves charge Wk onto the plate for each bit k at VREFP,
+starting from mid-scale, and keeps a bit where the plate stays below the
+comparator's threshold. The threshold is the charge Qcm that takes the plate
+from reset to VCM, plus the offset times C(VCM). The code is the complement of
+the register, so with binary weights of one step q
+
+    code = floor((Q + (511 q - Qcm) - Voff C(VCM)) / q) + 1, within 0 and 1023.
+
+Time noise adds the cell's, the reset's kT/C, the comparator's and the
+window's in power.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .trim import TARGET, Point, ratio, trim
+from .waves import SimulationError
+
+PERIOD = 31.25e-9
+BITS = 10
+MID_SCALE = 1 << (BITS - 1)
+FULL_SCALE = (1 << BITS) - 1
+
+# points of the charge grid on which the window law is integrated
+LAW_POINTS = 4000
+
+
+def _rising(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise SimulationError(f"{name}: not a finite record of three points or more")
+    if np.any(np.diff(values) <= 0):
+        raise SimulationError(f"{name}: does not rise throughout")
+    return values
+
+
+@dataclass
+class Cell:
+    """Cell current into a plate held at each level, at the trim codes run."""
+    levels: np.ndarray
+    currents: dict
+    output_capacitance: np.ndarray
+
+    def __post_init__(self):
+        self.levels = _rising(self.levels, "cell levels")
+        if len(self.currents) < 2:
+            raise SimulationError("the cell was run at fewer than two trim codes")
+        for code, current in self.currents.items():
+            current = np.asarray(current, dtype=float)
+            if current.shape != self.levels.shape or np.any(current <= 0):
+                raise SimulationError(f"cell current at trim code {code}: missing or not positive")
+            self.currents[code] = current
+        self.output_capacitance = np.asarray(self.output_capacitance, dtype=float)
+        if self.output_capacitance.shape != self.levels.shape or np.any(self.output_capacitance < 0):
+            raise SimulationError("cell output capacitance: missing or negative")
+
+    def current(self, code, level):
+        """Current at any trim code, linear in the trim ratio between the codes run."""
+        codes = sorted(self.currents)
+        upper = next((k for k in codes[1:] if k >= code), codes[-1])
+        lower = codes[codes.index(upper) - 1]
+        share = (ratio(code) - ratio(lower)) / (ratio(upper) - ratio(lower))
+        at_lower = np.interp(level, self.levels, self.currents[lower])
+        at_upper = np.interp(level, self.levels, self.currents[upper])
+        return at_lower + share * (at_upper - at_lower)
+
+    def capacitance(self, level):
+        return np.interp(level, self.levels, self.output_capacitance)
+
+
+@dataclass
+class Array:
+    """Top plate's charge against its level from reset, with the comparator
+    attached, and the charge each bit moves from VREFN to VREFP."""
+    levels: np.ndarray
+    charges: np.ndarray
+    weights: np.ndarray
+    vcm: float
+
+    def __post_init__(self):
+        self.levels = _rising(self.levels, "array levels")
+        self.charges = _rising(self.charges, "array charges")
+        if self.levels.shape != self.charges.shape:
+            raise SimulationError("array levels and charges differ in length")
+        self.weights = np.asarray(self.weights, dtype=float)
+        if self.weights.shape != (BITS,) or np.any(self.weights <= 0):
+            raise SimulationError("array weights: not ten positive charges")
+        if not self.levels[0] < self.vcm < self.levels[-1]:
+            raise SimulationError(f"the charge run does not reach vcm ({self.vcm} V)")
+
+    def charge_at(self, level):
+        return np.interp(level, self.levels, self.charges)
+
+    def level_at(self, charge):
+        return np.interp(charge, self.charges, self.levels)
+
+    def capacitance(self, level):
+        return np.interp(level, self.levels, np.gradient(self.charges, self.levels))
+
+    @property
+    def step(self):
+        """Charge of one code, the full scale over 1023."""
+        return float(self.weights.sum()) / FULL_SCALE
+
+    @property
+    def threshold(self):
+        return float(self.charge_at(self.vcm))
+
+    def dac(self, register):
+        """Charge of a register's bits at VREFP, bit 9 first in weights."""
+        register = np.asarray(register)
+        total = np.zeros(register.shape)
+        for position, weight in enumerate(self.weights):
+            total = total + weight * ((register >> (BITS - 1 - position)) & 1)
+        return total
+
+    def convert(self, charge, offset=0.0):
+        """Codes of the search for window charges, with the comparator's offset in V."""
+        charge = np.atleast_1d(np.asarray(charge, dtype=float))
+        threshold = self.threshold + offset * float(self.capacitance(self.vcm))
+        start = float(self.dac(MID_SCALE))
+        register = np.full(charge.shape, MID_SCALE, dtype=np.int64)
+        for bit in range(BITS - 1, -1, -1):
+            above = charge + self.dac(register) - start > threshold
+            register = np.where(above, register & ~(1 << bit), register)
+            if bit:
+                register = register | (1 << (bit - 1))
+        return (~register) & FULL_SCALE
+
+    def placement_codes(self):
+        """Codes that VCM's place adds to a zero charge."""
+        return (float(self.weights.sum() - self.weights[0]) - self.threshold) / self.step
+
+    def lsb_half_error(self):
+        """Weight of the lsb half against 31/32 of one msb unit, in codes;
+        zero when the bridge carries Cu + CpL/31."""
+        unit = self.weights[BITS - 6]
+        return (float(self.weights[BITS - 5:].sum()) - 31 * unit / 32) / self.step
+
+
+@dataclass
+class Window:
+    """A zero window's charge into the array and its width, at one trim code."""
+    code: int
+    zero_charge: float
+    zero_width: float
+
+    def __post_init__(self):
+        if not self.zero_charge > 0 or not 0 < self.zero_width < PERIOD:
+            raise SimulationError("zero window: no charge, or a width outside one period")
+
+
+@dataclass
+class Noise:
+    """Time noise of each part, in seconds rms."""
+    cell: float
+    reset: float
+    comparator: float
+    window: float
+
+    @property
+    def total(self):
+        return math.sqrt(self.cell ** 2 + self.reset ** 2 + self.comparator ** 2 + self.window ** 2)
+
+
+@dataclass
+class Channel:
+    """The whole law. Without a window, a zero interval puts no charge on the
+    plate, which shifts every code of a period by the zero window's charge
+    and leaves their widths as they are."""
+    cell: Cell
+    array: Array
+    window: Window = None
+    offset: float = 0.0
+    noise: Noise = None
+    _laws: dict = field(default_factory=dict, repr=False)
+
+    def law(self, code):
+        """Interval against window charge at a trim code, on a fine charge grid."""
+        if code not in self._laws:
+            start = 0.0
+            if self.window is not None:
+                reset = self.array.levels[0]
+                scale = self.cell.current(code, reset) / self.cell.current(self.window.code, reset)
+                start = self.window.zero_charge * scale
+            stop = float(self.array.charges[-1])
+            if not start < stop:
+                raise SimulationError("the zero window's charge is beyond the charge run")
+            charge = np.linspace(start, stop, LAW_POINTS)
+            level = self.array.level_at(charge)
+            plate = self.array.capacitance(level)
+            rate = self.cell.current(code, level) * plate / (plate + self.cell.capacitance(level))
+            inverse = 1.0 / rate
+            interval = np.concatenate(([0.0], np.cumsum(0.5 * (inverse[1:] + inverse[:-1]) * np.diff(charge))))
+            self._laws[code] = (interval, charge)
+        return self._laws[code]
+
+    def charge(self, interval, code):
+        times, charges = self.law(code)
+        interval = np.asarray(interval, dtype=float)
+        if np.any(interval < 0) or np.any(interval > times[-1]):
+            raise SimulationError(f"an interval is outside the charge run's reach ({times[-1]:.4g} s)")
+        return np.interp(interval, times, charges)
+
+    def interval(self, charge, code):
+        times, charges = self.law(code)
+        return np.interp(charge, charges, times)
+
+    def code(self, interval, code):
+        return self.array.convert(self.charge(interval, code), self.offset)
+
+    def point(self, code):
+        zero, full = self.code([0.0, PERIOD], code)
+        return Point(code, int(zero), int(full))
+
+    def trim(self, target=TARGET):
+        """The production procedure run on the model."""
+        return trim(self.point, target)
+
+    def noise_codes(self, code):
+        """Time noise in codes of the span at a trim code."""
+        if self.noise is None:
+            raise SimulationError("the model has no noise parts")
+        return self.noise.total * self.point(code).span / PERIOD

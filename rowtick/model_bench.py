@@ -1,0 +1,176 @@
+"""Model bench: the error model fitted from block runs, against one transistor conversion."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import channel, noise_post
+from .measure import crossing
+from .model import BITS, PERIOD, Array, Cell, Channel, Noise, Window
+from .waves import SimulationError, parse_figures, read_wrdata, report, require, require_clean, run_attempts
+from .window_charge_post import integral, windows
+
+ROOT = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
+TRIM_CODES = (0, 16, 31)
+WINDOW_CODE = 16
+VCM = 1.224
+
+# the cell deck's ramp: 0.35 V to 2.45 V from 10 ns to 52 ns
+RAMP = (10e-9, 52e-9)
+# the array deck's current starts at 15 ns
+CHARGE_START = 14.9e-9
+# the weights deck steps bit 9 at 5 ns and each lower bit 10 ns later
+WEIGHT_STEPS = [5e-9 + 10e-9 * k for k in range(BITS)]
+# zero window's charge from 5 ns before it opens to 40 ns after it closes
+BEFORE, AFTER = 5e-9, 40e-9
+
+SHUNTS = ("1e12", "1e11", "3e12")
+
+
+def simulate(run_dir, name):
+    """Run one of the model's block decks with the corner's models and cells.
+    A deck with a shunt that loses its operating point is run again with the next."""
+    title, body = Path(ROOT, "benches", f"{name}.sp").read_text().split("\n", 1)
+    text = f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}"
+    shunt = f"rshunt={SHUNTS[0]}"
+    texts = [text.replace(shunt, f"rshunt={other}") for other in SHUNTS] if shunt in text else [text]
+    log, code = run_attempts(run_dir, name, texts)
+    require_clean(log, code, name)
+    return log
+
+
+def cell(run_dir):
+    simulate(run_dir, "model_cell")
+    currents = {}
+    for code in TRIM_CODES:
+        levels, waves = read_wrdata(run_dir / f"cell_dc_{code}", ["current"])
+        currents[code] = waves["current"]
+    time, ramp = read_wrdata(run_dir / "cell_ramp", ["current", "level"])
+    keep = (time > RAMP[0] + 1e-9) & (time < RAMP[1] - 1e-9)
+    if np.count_nonzero(keep) < 10:
+        raise SimulationError("the cell's ramp record is too short")
+    ramp_levels, ramp_current = ramp["level"][keep], ramp["current"][keep]
+    slope = np.polyfit(time[keep], ramp_levels, 1)[0]
+    if slope <= 0:
+        raise SimulationError("the cell's ramp does not rise")
+    inside = np.clip(levels, ramp_levels[0], ramp_levels[-1])
+    lost = np.interp(inside, levels, currents[WINDOW_CODE]) - np.interp(inside, ramp_levels, ramp_current)
+    return Cell(levels, currents, np.maximum(lost / slope, 0.0))
+
+
+def array(run_dir):
+    simulate(run_dir, "model_array")
+    time, waves = read_wrdata(run_dir / "array_charge", ["current", "level"])
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (waves["current"][1:] + waves["current"][:-1]) * np.diff(time))))
+    keep = time >= CHARGE_START
+    grid = np.linspace(charge[keep][0], charge[keep][-1], 400)
+    levels = np.interp(grid, charge[keep], waves["level"][keep])
+
+    simulate(run_dir, "model_weights")
+    time, held = read_wrdata(run_dir / "array_weights", ["current"])
+    weights = [integral(time, held["current"], step - 0.5e-9, step + 9.5e-9) for step in WEIGHT_STEPS]
+    return Array(levels, grid, np.array(weights), VCM)
+
+
+def window(run_dir):
+    simulate(run_dir, "model_window")
+    time, waves = read_wrdata(run_dir / "model_window", ["current", "charge", "level"])
+    edges = windows(time, waves["charge"])
+    if len(edges) != 1:
+        raise SimulationError(f"{len(edges)} windows in the zero-window run, expected one")
+    opening, closing = edges[0]
+    if closing + AFTER > time[-1]:
+        raise SimulationError("the zero-window record ends too early")
+    return Window(WINDOW_CODE, integral(time, waves["current"], opening - BEFORE, closing + AFTER), closing - opening)
+
+
+def offset(run_dir):
+    log = simulate(run_dir, "offset")
+    figures = parse_figures(log)
+    if require(figures, "bracketed") != 1:
+        raise SimulationError("the offset search never bracketed the trip point")
+    return require(figures, "plate_offset_mv") * 1e-3
+
+
+def noise(run_dir, temperature, supply):
+    noise_post.simulate(run_dir, ROOT, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    parts = noise_post.figures(run_dir, temperature, supply)
+    return Noise(*(parts[f"{name}_noise_ps"] * 1e-12 for name in ("cell", "reset", "comparator", "window")))
+
+
+def fit(run_dir, temperature=None, supply=None, with_offset=True, with_noise=True):
+    """The model at the corner the environment names, from its block runs."""
+    run_dir = Path(run_dir)
+    model = Channel(cell(run_dir), array(run_dir), window(run_dir))
+    if with_offset:
+        model.offset = offset(run_dir)
+    if with_noise:
+        model.noise = noise(run_dir, temperature, supply)
+    return model
+
+
+def parameters(model):
+    """The fitted parameters, for the table."""
+    array, cell = model.array, model.cell
+    out = {f"cell_current_code{code}_ua": float(cell.current(code, VCM)) * 1e6 for code in TRIM_CODES}
+    out.update({
+        "cell_output_ff": float(cell.capacitance(VCM)) * 1e15,
+        "top_capacitance_reset_pf": float(array.capacitance(array.levels[1])) * 1e12,
+        "top_capacitance_vcm_pf": float(array.capacitance(VCM)) * 1e12,
+        "vcm_charge_codes": array.threshold / array.step,
+        "step_fc": array.step * 1e15,
+        "placement_codes": array.placement_codes(),
+        "lsb_half_error_codes": array.lsb_half_error(),
+        "zero_window_fc": model.window.zero_charge * 1e15,
+        "zero_window_ns": model.window.zero_width * 1e9,
+        "offset_mv": model.offset * 1e3,
+    })
+    if model.noise is not None:
+        out.update({
+            "time_noise_ps": model.noise.total * 1e12,
+            "noise_cell_ps": model.noise.cell * 1e12,
+            "noise_reset_ps": model.noise.reset * 1e12,
+            "noise_comparator_ps": model.noise.comparator * 1e12,
+            "noise_window_ps": model.noise.window * 1e12,
+        })
+    return out
+
+
+def transistors(vdda, vddd, code=0):
+    zero, full = channel.run([channel.Request("zero"), channel.Request("full")], code, vdda, vddd,
+                             f"model_code{code}")
+    for name, result in (("zero", zero), ("full", full)):
+        if result.saturated or result.no_event:
+            raise SimulationError(f"the transistors' {name} conversion at trim code {code} failed")
+    return zero.code, full.code
+
+
+def figures(run_dir, temperature, vdda, vddd):
+    model = fit(run_dir, temperature, vdda)
+    predicted = model.point(0)
+    zero, full = transistors(vdda, vddd)
+    out = {
+        "full_code_error_lsb": abs(predicted.full - full),
+        "full_code_error_signed_lsb": predicted.full - full,
+        "model_full_code": predicted.full,
+        "transistor_full_code": full,
+        "model_zero_code": predicted.zero,
+        "transistor_zero_code": zero,
+        "model_span_codes": predicted.span,
+        "transistor_span_codes": full - zero,
+        "model_trim_code": model.trim().final.code,
+        "model_noise_codes": model.noise_codes(model.trim().final.code),
+    }
+    out.update(parameters(model))
+    return out
+
+
+def main():
+    return report("model", lambda: figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]),
+                                           float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
