@@ -1,4 +1,4 @@
-* Rowtick model: top-plate charge from reset to past vcm, with the comparator attached
+* Rowtick model: top-plate charge from reset to past the ramp's end, with the comparator attached
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
@@ -31,11 +31,13 @@ cw_lsb lsb 0 8f
 cw_vcm vcm 0 20f
 cw_clk clk 0 40f
 
-* 150 uA into the plate from 15 ns, sensed
-iq 0 feed pwl(0 0 15n 0 15.2n 150u 50n 150u)
+* The plate is charged in steps of 100 fC, 1 ns of 100 uA every 4 ns, and
+* read at the end of each pause. Under a steady current the bottom plates lag
+* their drivers by tens of mV, which read as about 20 codes less charge to VCM.
+iq 0 feed pulse(0 100u 15n 0.1n 0.1n 0.9n 4n 66)
 vsense feed top 0
 
-.tran 0.02n 40n
+.tran 0.05n 280n
 .control
 run
 wrdata array_charge i(vsense) v(top)

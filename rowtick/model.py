@@ -8,13 +8,19 @@ own charge, then the cell's current along the ramp for T,
 where I(code, V) is the cell's current into a plate held at V, C(V) the top
 plate's capacitance with the comparator attached, and Cout(V) the cell's own
 output capacitance, which takes its share of the current as the plate ramps.
+Once the window closes, the switched-off cell's drain hangs on the plate as
+Coff(V), so the search sees the window's charge less what Coff takes from the
+window's end level Vend to VCM,
+
+    Qnet = Q - Qoff(VCM) + Qoff(Vend).
+
 The SAR search then moves charge Wk onto the plate for each bit k at VREFP,
 starting from mid-scale, and keeps a bit where the plate stays below the
 comparator's threshold. The threshold is the charge Qcm that takes the plate
 from reset to VCM, plus the offset times C(VCM). The code is the complement of
 the register, so with binary weights of one step q
 
-    code = floor((Q + (511 q - Qcm) - Voff C(VCM)) / q) + 1, within 0 and 1023.
+    code = floor((Qnet + (511 q - Qcm) - Voff C(VCM)) / q) + 1, within 0 and 1023.
 
 Time noise adds the cell's, the reset's kT/C, the comparator's and the
 window's in power.
@@ -48,10 +54,12 @@ def _rising(values, name):
 
 @dataclass
 class Cell:
-    """Cell current into a plate held at each level, at the trim codes run."""
+    """Cell current into a plate held at each level, at the trim codes run,
+    its output capacitance switched on and its drain's switched off."""
     levels: np.ndarray
     currents: dict
     output_capacitance: np.ndarray
+    off_capacitance: np.ndarray = None
 
     def __post_init__(self):
         self.levels = _rising(self.levels, "cell levels")
@@ -65,6 +73,13 @@ class Cell:
         self.output_capacitance = np.asarray(self.output_capacitance, dtype=float)
         if self.output_capacitance.shape != self.levels.shape or np.any(self.output_capacitance < 0):
             raise SimulationError("cell output capacitance: missing or negative")
+        if self.off_capacitance is None:
+            self.off_capacitance = np.zeros(self.levels.shape)
+        self.off_capacitance = np.asarray(self.off_capacitance, dtype=float)
+        if self.off_capacitance.shape != self.levels.shape or np.any(self.off_capacitance < 0):
+            raise SimulationError("switched-off cell capacitance: missing or negative")
+        steps = 0.5 * (self.off_capacitance[1:] + self.off_capacitance[:-1]) * np.diff(self.levels)
+        self._off_charge = np.concatenate(([0.0], np.cumsum(steps)))
 
     def current(self, code, level):
         """Current at any trim code, linear in the trim ratio between the codes run."""
@@ -78,6 +93,10 @@ class Cell:
 
     def capacitance(self, level):
         return np.interp(level, self.levels, self.output_capacitance)
+
+    def off_charge(self, level):
+        """Charge the switched-off cell holds against its lowest level."""
+        return np.interp(level, self.levels, self._off_charge)
 
 
 @dataclass
@@ -218,8 +237,14 @@ class Channel:
         times, charges = self.law(code)
         return np.interp(charge, charges, times)
 
+    def net(self, charge):
+        """A window's charge as the search sees it, with the switched-off
+        cell's drain taken from the window's end level to VCM."""
+        end = self.array.level_at(charge)
+        return charge - self.cell.off_charge(self.array.vcm) + self.cell.off_charge(end)
+
     def code(self, interval, code):
-        return self.array.convert(self.charge(interval, code), self.offset)
+        return self.array.convert(self.net(self.charge(interval, code)), self.offset)
 
     def point(self, code):
         zero, full = self.code([0.0, PERIOD], code)

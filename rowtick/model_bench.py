@@ -19,8 +19,8 @@ VCM = 1.224
 
 # the cell deck's ramp: 0.35 V to 2.45 V from 10 ns to 52 ns
 RAMP = (10e-9, 52e-9)
-# the array deck's current starts at 15 ns
-CHARGE_START = 14.9e-9
+# the array deck's steps of charge: one every 4 ns from 15 ns, read just before the next
+CHARGE_STEPS = [15e-9 + 4e-9 * k - 0.05e-9 for k in range(67)]
 # the weights deck steps bit 9 at 5 ns and each lower bit 10 ns later
 WEIGHT_STEPS = [5e-9 + 10e-9 * k for k in range(BITS)]
 # zero window's charge from 5 ns before it opens to 40 ns after it closes
@@ -57,21 +57,30 @@ def cell(run_dir):
         raise SimulationError("the cell's ramp does not rise")
     inside = np.clip(levels, ramp_levels[0], ramp_levels[-1])
     lost = np.interp(inside, levels, currents[WINDOW_CODE]) - np.interp(inside, ramp_levels, ramp_current)
-    return Cell(levels, currents, np.maximum(lost / slope, 0.0))
+
+    time, off = read_wrdata(run_dir / "cell_off", ["current", "level"])
+    keep = (time > RAMP[0] + 1e-9) & (time < RAMP[1] - 1e-9)
+    if np.count_nonzero(keep) < 10:
+        raise SimulationError("the switched-off cell's ramp record is too short")
+    off_levels = off["level"][keep]
+    off_slope = np.polyfit(time[keep], off_levels, 1)[0]
+    drawn = -np.interp(np.clip(levels, off_levels[0], off_levels[-1]), off_levels, off["current"][keep])
+    return Cell(levels, currents, np.maximum(lost / slope, 0.0), np.maximum(drawn / off_slope, 0.0))
 
 
 def array(run_dir):
     simulate(run_dir, "model_array")
     time, waves = read_wrdata(run_dir / "array_charge", ["current", "level"])
+    if time[-1] < CHARGE_STEPS[-1]:
+        raise SimulationError("the array's charge record ends before its last step")
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (waves["current"][1:] + waves["current"][:-1]) * np.diff(time))))
-    keep = time >= CHARGE_START
-    grid = np.linspace(charge[keep][0], charge[keep][-1], 400)
-    levels = np.interp(grid, charge[keep], waves["level"][keep])
+    levels = np.interp(CHARGE_STEPS, time, waves["level"])
+    charges = np.interp(CHARGE_STEPS, time, charge)
 
     simulate(run_dir, "model_weights")
     time, held = read_wrdata(run_dir / "array_weights", ["current"])
     weights = [integral(time, held["current"], step - 0.5e-9, step + 9.5e-9) for step in WEIGHT_STEPS]
-    return Array(levels, grid, np.array(weights), VCM)
+    return Array(levels, charges, np.array(weights), VCM)
 
 
 def window(run_dir):
@@ -117,7 +126,8 @@ def parameters(model):
     out = {f"cell_current_code{code}_ua": float(cell.current(code, VCM)) * 1e6 for code in TRIM_CODES}
     out.update({
         "cell_output_ff": float(cell.capacitance(VCM)) * 1e15,
-        "top_capacitance_reset_pf": float(array.capacitance(array.levels[1])) * 1e12,
+        "cell_off_ff": float(np.interp(VCM, cell.levels, cell.off_capacitance)) * 1e15,
+        "top_capacitance_reset_pf": float(array.capacitance(array.levels[0])) * 1e12,
         "top_capacitance_vcm_pf": float(array.capacitance(VCM)) * 1e12,
         "vcm_charge_codes": array.threshold / array.step,
         "step_fc": array.step * 1e15,

@@ -3,7 +3,9 @@
 import os
 import sys
 
-from . import channel
+from pathlib import Path
+
+from . import channel, model_bench
 from .trim import Point, scaled_interval, trim
 from .waves import SimulationError, report
 
@@ -50,10 +52,14 @@ class Channel:
 
 
 def figures(vdda, vddd):
+    # The model's own trim goes first, from block runs alone, so that a
+    # disagreement with the procedure on transistors shows in the same table.
+    model = model_bench.fit(Path(os.environ["SIGNOFF_DIR"]), with_offset=False, with_noise=False)
     bench = Channel(vdda, vddd, "trim")
     result = trim(bench.measure)
     final = result.final
     return {
+        "model_trim_code": model.trim().final.code,
         "zero_code": result.zero_before,
         "span_before_codes": result.span_before,
         "trim_code": final.code,

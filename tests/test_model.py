@@ -147,3 +147,15 @@ def test_without_a_window_codes_start_at_zero_charge():
     model = channel()
     model.window = None
     assert model.code(15e-9, 16)[0] == expected(150e-6 * 15e-9)
+
+
+def test_switched_off_cell_takes_its_charge_up_to_vcm():
+    plain = channel(zero_charge=200e-15)
+    loaded = channel(zero_charge=200e-15)
+    cell = loaded.cell
+    loaded.cell = Cell(cell.levels, cell.currents, cell.output_capacitance, np.full(cell.levels.shape, 0.16e-12))
+    zero = 200e-15
+    end = plain.array.level_at(zero)
+    taken = 0.16e-12 * (plain.array.vcm - end)
+    assert loaded.code(0.0, 16)[0] == expected(zero - taken)
+    assert loaded.code(0.0, 16)[0] < plain.code(0.0, 16)[0] - 15

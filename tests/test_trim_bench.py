@@ -1,8 +1,16 @@
 import pytest
 
-from rowtick import channel, late_event_bench, trim_bench
+from rowtick import channel, late_event_bench, model_bench, trim_bench
 from rowtick.measure import Conversion
 from rowtick.waves import SimulationError
+from test_model import channel as model_channel
+
+
+@pytest.fixture(autouse=True)
+def model_without_runs(monkeypatch, tmp_path):
+    """The model's block runs replaced by a model of known parameters."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model_bench, "fit", lambda *args, **kwargs: model_channel(current=142e-6))
 
 
 def fake_run(codes, log):
@@ -79,3 +87,19 @@ def test_late_event_with_no_event_fails(monkeypatch):
         Conversion(0.0, 25, False, False), Conversion(0.0, 30, False, False)])
     with pytest.raises(SimulationError):
         late_event_bench.figures(3.6, 1.32)
+
+
+def test_model_trim_code_is_printed_beside_the_procedure(monkeypatch):
+    monkeypatch.setattr(channel, "run", fake_run({0: 800, 14: 895, 15: 902}, []))
+    result = trim_bench.figures(3.3, 1.2)
+    assert result["model_trim_code"] == model_channel(current=142e-6).trim().final.code
+    assert result["trim_code"] == 15
+
+
+def test_failed_model_run_fails_the_trim(monkeypatch):
+    def broken(*args, **kwargs):
+        raise SimulationError("no cell record")
+    monkeypatch.setattr(model_bench, "fit", broken)
+    monkeypatch.setattr(channel, "run", fake_run({0: 800, 14: 895, 15: 902}, []))
+    with pytest.raises(SimulationError):
+        trim_bench.figures(3.3, 1.2)
