@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup cosim layout layout-images test unit rtl-test signoff channel plots crossings mismatch-zero results clean
+.PHONY: all setup cosim layout layout-images test unit rtl-test signoff channel model-law plots crossings mismatch-zero results clean
 
 all: cosim layout
 
@@ -20,9 +20,9 @@ build/sar_ctrl_cosim: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 
-build/tb_sar_ctrl: tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+build/tb_sar_ctrl: tests/rtl/tb_sar_ctrl.sv tests/rtl/model_law.svh rtl/sar_ctrl.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+	iverilog -g2012 -I tests/rtl -o $@ tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 
 # drawn blocks, from the kit's PCells in batch KLayout
 DRAWN = charge_cell boost_amp
@@ -60,6 +60,12 @@ signoff: all
 # one whole-channel run at a corner, while designing
 channel: setup all
 	signoff sim signoff/rowtick.toml channel --corner $(CORNER)
+
+# the RTL testbench's code law, written from the model bench's run at tt
+MODEL_RUN = build/signoff/rowtick.sim.model/spec/model/tt
+model-law: setup all
+	signoff sim signoff/rowtick.toml model --corner tt
+	$(PYTHON) -m rowtick.model_law $(MODEL_RUN) "the model bench's run at tt (cell and boost amplifier extracted, other blocks schematic)" > tests/rtl/model_law.svh
 
 # datasheet plots, from the ramp and boost benches at typical
 plots: setup all

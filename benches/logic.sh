@@ -5,7 +5,7 @@
 # anything else is a broken run.
 set -u
 image="$SIGNOFF_DIR/tb_sar_ctrl"
-iverilog -g2012 -o "$image" tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv || exit 1
+iverilog -g2012 -I tests/rtl -o "$image" tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv || exit 1
 vvp -n "$image" > "$SIGNOFF_DIR/logic.log" 2>&1
 grep -E '^(failures|unknown_outputs) = [0-9]+$' "$SIGNOFF_DIR/logic.log" > "$SIGNOFF_DIR/counts.txt"
 [ "$(wc -l < "$SIGNOFF_DIR/counts.txt")" -eq 2 ] || { cat "$SIGNOFF_DIR/logic.log" >&2; exit 1; }

@@ -41,8 +41,9 @@ def simulate(run_dir, name):
     return log
 
 
-def cell(run_dir):
-    simulate(run_dir, "model_cell")
+def cell(run_dir, run=True):
+    if run:
+        simulate(run_dir, "model_cell")
     currents = {}
     for code in TRIM_CODES:
         levels, waves = read_wrdata(run_dir / f"cell_dc_{code}", ["current"])
@@ -68,8 +69,9 @@ def cell(run_dir):
     return Cell(levels, currents, np.maximum(lost / slope, 0.0), np.maximum(drawn / off_slope, 0.0))
 
 
-def array(run_dir):
-    simulate(run_dir, "model_array")
+def array(run_dir, run=True):
+    if run:
+        simulate(run_dir, "model_array")
     time, waves = read_wrdata(run_dir / "array_charge", ["current", "level"])
     if time[-1] < CHARGE_STEPS[-1]:
         raise SimulationError("the array's charge record ends before its last step")
@@ -77,14 +79,16 @@ def array(run_dir):
     levels = np.interp(CHARGE_STEPS, time, waves["level"])
     charges = np.interp(CHARGE_STEPS, time, charge)
 
-    simulate(run_dir, "model_weights")
+    if run:
+        simulate(run_dir, "model_weights")
     time, held = read_wrdata(run_dir / "array_weights", ["current"])
     weights = [integral(time, held["current"], step - 0.5e-9, step + 9.5e-9) for step in WEIGHT_STEPS]
     return Array(levels, charges, np.array(weights), VCM)
 
 
-def window(run_dir):
-    simulate(run_dir, "model_window")
+def window(run_dir, run=True):
+    if run:
+        simulate(run_dir, "model_window")
     time, waves = read_wrdata(run_dir / "model_window", ["current", "charge", "level"])
     edges = windows(time, waves["charge"])
     if len(edges) != 1:
@@ -95,28 +99,30 @@ def window(run_dir):
     return Window(WINDOW_CODE, integral(time, waves["current"], opening - BEFORE, closing + AFTER), closing - opening)
 
 
-def offset(run_dir):
-    log = simulate(run_dir, "offset")
+def offset(run_dir, run=True):
+    log = simulate(run_dir, "offset") if run else (Path(run_dir) / "offset.log").read_text()
     figures = parse_figures(log)
     if require(figures, "bracketed") != 1:
         raise SimulationError("the offset search never bracketed the trip point")
     return require(figures, "plate_offset_mv") * 1e-3
 
 
-def noise(run_dir, temperature, supply):
-    noise_post.simulate(run_dir, ROOT, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+def noise(run_dir, temperature, supply, run=True):
+    if run:
+        noise_post.simulate(run_dir, ROOT, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     parts = noise_post.figures(run_dir, temperature, supply)
     return Noise(*(parts[f"{name}_noise_ps"] * 1e-12 for name in ("cell", "reset", "comparator", "window")))
 
 
-def fit(run_dir, temperature=None, supply=None, with_offset=True, with_noise=True):
-    """The model at the corner the environment names, from its block runs."""
+def fit(run_dir, temperature=None, supply=None, with_offset=True, with_noise=True, run=True):
+    """The model at the corner the environment names, from its block runs;
+    with run=False, from the outputs that an earlier run left in run_dir."""
     run_dir = Path(run_dir)
-    model = Channel(cell(run_dir), array(run_dir), window(run_dir))
+    model = Channel(cell(run_dir, run), array(run_dir, run), window(run_dir, run))
     if with_offset:
-        model.offset = offset(run_dir)
+        model.offset = offset(run_dir, run)
     if with_noise:
-        model.noise = noise(run_dir, temperature, supply)
+        model.noise = noise(run_dir, temperature, supply, run)
     return model
 
 

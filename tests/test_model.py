@@ -159,3 +159,17 @@ def test_switched_off_cell_takes_its_charge_up_to_vcm():
     taken = 0.16e-12 * (plain.array.vcm - end)
     assert loaded.code(0.0, 16)[0] == expected(zero - taken)
     assert loaded.code(0.0, 16)[0] < plain.code(0.0, 16)[0] - 15
+
+
+def test_code_law_for_the_testbench_matches_the_search():
+    from rowtick import model_law
+    text = model_law.text(channel(zero_charge=200e-15), "a model of known parameters")
+    assert "real model_weights [10] = '{512.000000, 256.000000" in text
+    codes = next(line for line in text.splitlines() if line.startswith("int model_check_codes"))
+    assert "0, " in codes and codes.rstrip("};").endswith("1023")
+
+
+def test_code_law_needs_a_run(tmp_path):
+    from rowtick import model_law
+    with pytest.raises(SimulationError):
+        model_law.main(["model_law", str(tmp_path), "empty"])

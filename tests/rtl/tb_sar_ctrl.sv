@@ -3,8 +3,9 @@
 
 module tb_sar_ctrl;
 
+    `include "model_law.svh"
+
     localparam real PERIOD = 31.25;
-    localparam real LSB = PERIOD / 900.0;
     localparam real STOP_EXCESS = 1.2;
     localparam int WARM_EDGES = 2;
     localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
@@ -27,8 +28,8 @@ module tb_sar_ctrl;
     // window and comparator
     logic opened, closed, clk_late;
     logic comp = 1'b0;
-    int   charge = 0;
-    int   charge_wanted = 0;
+    real  charge = 0.0;
+    real  charge_wanted = 0.0;
     real  window_wanted = 0.0;
     real  t_open = 0.0;
     real  window = 0.0;
@@ -82,21 +83,22 @@ module tb_sar_ctrl;
 
     always @(posedge opened) t_open = $realtime;
 
+    // The window's charge follows the model's law from its width. The
+    // difference from the intended window is rounded to whole codes, so a
+    // window that lands a picosecond off cannot flip the expected code.
     always @(posedge closed) begin
         window = $realtime - t_open;
-        // rounded against the intended window, so a window that lands on half an
-        // LSB cannot flip the expected code
-        charge = charge_wanted + lsb_count(window - window_wanted);
+        charge = charge_wanted + $rtoi(law_charge(window) - law_charge(window_wanted) + 0.5);
     end
 
-    // The comparator says 1 when Q + 9.5 exceeds 1023 minus the register, so the
-    // search ends near code Q + 10.
+    // The comparator says 1 when the charge with the register's plates at
+    // VREFP lifts the top plate past VCM, with the model's bit weights.
     always @(posedge clk) begin
         if (cmp_en === 1'b1) begin
             strobes = strobes + 1;
             if (closed !== 1'b1 || win_rst !== 1'b0)
                 fail("comparator strobed while the window is not closed");
-            comp <= (2 * charge + 19 > 2 * (1023 - int'(bot)));
+            comp <= (charge + model_dac(bot) - MODEL_START > MODEL_THRESHOLD);
         end
     end
 
@@ -147,14 +149,33 @@ module tb_sar_ctrl;
         done_before = done;
     end
 
-    function automatic int lsb_count(input real duration);
-        return $rtoi(duration / LSB + 0.5);
+    function automatic real model_dac(input logic [9:0] register);
+        real total = 0.0;
+        for (int bit_index = 0; bit_index < 10; bit_index++)
+            if (register[9 - bit_index]) total += model_weights[bit_index];
+        return total;
     endfunction
 
-    function automatic int expected_code(input int q);
-        if (q + 10 < 0) return 0;
-        if (q + 10 > 1023) return 1023;
-        return q + 10;
+    // the model's search, as the transistors run it from mid-scale
+    function automatic int expected_code(input real q);
+        logic [9:0] register = MID_SCALE;
+        logic [9:0] result;
+        for (int bit_index = 9; bit_index >= 0; bit_index--) begin
+            if (q + model_dac(register) - MODEL_START > MODEL_THRESHOLD) register[bit_index] = 1'b0;
+            if (bit_index > 0) register[bit_index - 1] = 1'b1;
+        end
+        result = ~register;
+        return int'(result);
+    endfunction
+
+    // net window charge against the window's width, linear between the model's points
+    function automatic real law_charge(input real width);
+        if (width <= model_law_ns[0]) return model_law_charges[0];
+        for (int index = 1; index < MODEL_LAW_POINTS; index++)
+            if (width <= model_law_ns[index])
+                return model_law_charges[index - 1] + (model_law_charges[index] - model_law_charges[index - 1])
+                       * (width - model_law_ns[index - 1]) / (model_law_ns[index] - model_law_ns[index - 1]);
+        return model_law_charges[MODEL_LAW_POINTS - 1];
     endfunction
 
     task automatic fail(input string message);
@@ -188,7 +209,7 @@ module tb_sar_ctrl;
         if (bot !== MID_SCALE) fail($sformatf("bot is %b in idle", bot));
     endtask
 
-    task automatic expect_result(input int q);
+    task automatic expect_result(input real q);
         int wanted;
         wanted = expected_code(q);
         conversions = conversions + 1;
@@ -247,7 +268,7 @@ module tb_sar_ctrl;
         expect_bit("stop_en", stop_en, !conversion_mode[1]);
     endtask
 
-    task automatic clocked_conversion(input logic [1:0] conversion_mode, input int q);
+    task automatic clocked_conversion(input logic [1:0] conversion_mode, input real q);
         real  duration;
         int   edges;
         logic [9:0] result;
@@ -275,7 +296,7 @@ module tb_sar_ctrl;
     endfunction
 
     // The event comes `listen` periods after r0, `phase` ns after a rising edge.
-    task automatic measure_conversion(input int q, input int listen, input real phase);
+    task automatic measure_conversion(input real q, input int listen, input real phase);
         int edges;
         charge_wanted = q;
         window_wanted = measure_window(phase);
@@ -310,12 +331,27 @@ module tb_sar_ctrl;
         wait_done(edges);
     endtask
 
-    int q_sweep[24] = '{-40, -11, -10, -9, 0, 1, 9, 10, 100, 255, 422, 490, 501, 502,
-                      511, 512, 513, 700, 900, 1000, 1012, 1013, 1014, 1100};
+    // charges around the model's ends of range, its mid-scale and its codes
+    // of an interval, filled in once the ends are found
+    real q_sweep[24];
+    real low_end, high_end;
 
     initial begin
         int edges;
         logic [9:0] previous;
+
+        // the search here against the model's own, charge by charge
+        for (int index = 0; index < MODEL_CHECKS; index++)
+            expect_int($sformatf("model code of %0.2f", model_check_charges[index]),
+                       expected_code(model_check_charges[index]), model_check_codes[index]);
+        low_end = -200.0;
+        while (expected_code(low_end + 1.0) == 0 && low_end < 1200.0) low_end += 1.0;
+        high_end = low_end;
+        while (expected_code(high_end) != 1023 && high_end < 1200.0) high_end += 1.0;
+        q_sweep = '{low_end - 30.0, low_end - 1.0, low_end, low_end + 1.0, 0.0, 1.0, 9.0, 10.0,
+                    100.0, 255.0, 422.0, 490.0, MODEL_THRESHOLD - MODEL_START + 511.0,
+                    MODEL_THRESHOLD - MODEL_START + 512.0, 511.0, 512.0, 513.0, 700.0, 900.0,
+                    high_end - 30.0, high_end - 1.0, high_end, high_end + 1.0, high_end + 90.0};
 
         // reset, with unknown inputs while it is held
         start = 1'bx;
@@ -350,6 +386,10 @@ module tb_sar_ctrl;
         foreach (q_sweep[index])
             measure_conversion(q_sweep[index], index % 6, 1.0 + 29.0 * ((index * 7) % 24) / 23.0);
         measure_conversion(432, 40, 15.0);
+
+        // measure mode, the interval to code law of the model alone
+        for (int index = 0; index < 12; index++)
+            measure_conversion(law_charge(measure_window(1.0 + 2.5 * index)), index % 3, 1.0 + 2.5 * index);
 
         // events inside the stop-path excess, closed by the edge just before them
         measure_conversion(20, 0, 0.05);
