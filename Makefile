@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup cosim layout layout-images test unit rtl-test signoff channel plots crossings mismatch-zero results clean
+.PHONY: all setup cosim layout layout-images test unit rtl-test signoff channel plots crossings mismatch-zero results flow gates clean
 
 all: cosim layout
 
@@ -83,6 +83,33 @@ crossings: setup all
 mismatch-zero: setup all
 	-signoff sim signoff/mismatch/rowtick.toml zero --corner ff_cold --samples 10 -j $(JOBS) --out build/mismatch
 	$(PYTHON) doc/results.py record mismatch "make mismatch-zero" build/mismatch/spec/values.csv zero
+
+# outside CI: the logic through the stock OpenROAD flow into build/flow, and
+# the RTL testbench on its synthesised and final netlists with the kit's cell
+# models. A failed testbench is still recorded in doc/results.md.
+FLOW_WORK = build/flow
+FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/sar_ctrl/base
+FLOW_NETLISTS = 1_2_yosys 6_final
+CELL_MODELS = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: rtl/sar_ctrl.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl flow/run.sh
+	flow/run.sh $(FLOW_WORK)
+
+build/gates/sg13g2_stdcell.v: flow/cell_models.py
+	$(PYTHON) flow/cell_models.py $(CELL_MODELS)/sg13g2_stdcell.v $@
+
+gates: $(FLOW_RESULTS)/6_final.v build/gates/sg13g2_stdcell.v
+	@status=0; for netlist in $(FLOW_NETLISTS); do \
+		iverilog -g2012 -o build/gates/tb_$$netlist tests/rtl/tb_sar_ctrl.sv $(FLOW_RESULTS)/$$netlist.v \
+			build/gates/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v || exit 1; \
+		vvp -n build/gates/tb_$$netlist > build/gates/$$netlist.log 2>&1 || status=1; \
+		tail -n 3 build/gates/$$netlist.log; \
+	done; \
+	$(PYTHON) doc/results.py gates "make gates on commit $$(git rev-parse --short HEAD)" \
+		$(FLOW_NETLISTS:%=build/gates/%.log) || exit 1; \
+	exit $$status
 
 # doc/results.md from the last clean-clone CI run's values
 results:

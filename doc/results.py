@@ -2,6 +2,7 @@
 
 Usage:
     python3 doc/results.py record RUN LABEL VALUES_CSV [BENCH ...]   keep a run's values as doc/results/RUN.csv
+    python3 doc/results.py gates LABEL TESTBENCH_LOG ...             keep the counts of `make gates`
     python3 doc/results.py                               write doc/results.md from the kept runs
 
 RUN is ci (a whole `signoff run` of signoff/rowtick.toml), crossings
@@ -55,6 +56,49 @@ def record(run, label, source, *benches):
         raise SystemExit(f"{source}: not a values file of signoff")
     KEPT.mkdir(exist_ok=True)
     (KEPT / f"{run}.csv").write_text(f"# {label}\n# {' '.join(benches)}\n{text}")
+
+
+GATE_COUNTS = ("conversions checked", "failures", "unknown_outputs")
+NETLISTS = {"1_2_yosys": "synthesised, before placement", "6_final": "routed, with the clock tree and repair buffers"}
+CELL_MODELS = "the kit's sg13g2_stdcell.v and sg13g2_udp.v, without their specify blocks (zero delay)"
+
+
+def record_gates(label, *logs):
+    """Keep the testbench's counts for each netlist. A log without all three
+    counts is a run that broke, and nothing is kept."""
+    rows = []
+    for log in logs:
+        text = Path(log).read_text()
+        counts = {}
+        for name in GATE_COUNTS:
+            found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+            if len(found) != 1:
+                raise SystemExit(f"{log}: no single '{name}' line, so the testbench did not finish")
+            counts[name] = int(found[0])
+        rows.append([Path(log).stem] + [counts[name] for name in GATE_COUNTS])
+    out = io.StringIO()
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(["netlist", "conversions", "failures", "unknown_outputs"])
+    writer.writerows(rows)
+    KEPT.mkdir(exist_ok=True)
+    (KEPT / "gates.csv").write_text(f"# {label}\n{out.getvalue()}")
+
+
+def gate_lines():
+    path = KEPT / "gates.csv"
+    if not path.is_file():
+        return []
+    label, body = path.read_text().split("\n", 1)
+    lines = ["## RTL testbench on the flow's netlists", "",
+             f"The self-checking RTL testbench run in Icarus on the flow's netlists, from {label[2:]}, "
+             f"with {CELL_MODELS}.", "",
+             "| netlist | stage | conversions checked | failures | unknown outputs |",
+             "|---|---|---|---|---|"]
+    for entry in csv.DictReader(io.StringIO(body)):
+        stage = NETLISTS.get(entry["netlist"], "")
+        lines.append(f"| {entry['netlist']}.v | {stage} | {entry['conversions']} | "
+                     f"{entry['failures']} | {entry['unknown_outputs']} |")
+    return lines + [""]
 
 
 def load(run):
@@ -124,6 +168,8 @@ def write():
         lines += [f"## {title}", "", f"Figures from {label}. {note}", ""]
         lines += table(columns, names, specs, values, netlists) + [""]
 
+    lines += gate_lines()
+
     head = ["# Results", "",
             "Written by doc/results.py from the values that each run left, kept in doc/results/.", ""]
     Path("doc/results.md").write_text("\n".join(head + lines))
@@ -134,6 +180,10 @@ def main(argv):
         if len(argv) < 4:
             raise SystemExit(__doc__)
         record(*argv[1:])
+    elif argv and argv[0] == "gates":
+        if len(argv) < 3:
+            raise SystemExit(__doc__)
+        record_gates(*argv[1:])
     elif argv:
         raise SystemExit(__doc__)
     write()
