@@ -9,10 +9,11 @@ all: cosim layout
 # Python packages, and a check that the machine's EDA tools and kit are there
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog vvp klayout signoff; do \
+	@for tool in ngspice iverilog vvp klayout openroad yosys signoff; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
+	@test -f "$${FLOW_HOME:-}/Makefile" || { echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 
 cosim: build/sar_ctrl_cosim
 

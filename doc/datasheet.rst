@@ -124,6 +124,70 @@ computes the code that brings the span to 900, converts again at that code,
 and tries the neighbouring code when the span is off by more than half a
 step. It is product code in ``rowtick/trim.py``.
 
+Logic implementation
+--------------------
+
+The control logic is built from its RTL by the kit's stock
+OpenROAD-flow-scripts on the sg13g2 standard cells (``make flow``, or the
+``flow`` bench). The flow synthesises it with Yosys, places it in a
+100 x 100 um core inside a 150 x 150 um die with the platform's power ring,
+builds the clock tree, routes it and extracts it. It times the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a 5 %
+derate on every delay and 0.1 ns of clock uncertainty, and repairs hold
+with 0.1 ns of margin. The flow stops at the routed database and its final
+report, because its own LVS step fails as installed.
+
+All figures below come from ``signoff sim`` of the ``flow`` bench on commit
+94308a4, and from the final report of that run.
+
+=============================================  =====  ==========
+cells                                          count  area (um2)
+=============================================  =====  ==========
+flip-flops with reset (sg13g2_dfrbpq_1)        47     2302
+logic gates                                    159    1484
+inverters                                      30     163
+clock tree buffers and inverters               57     392
+buffers and delay cells added by the flow      82     775
+total, 52 % of the core                        375    5117
+=============================================  =====  ==========
+
+Every register takes the falling edge, so each flip-flop is clocked through
+its own inverter at the end of the tree.
+
+The constraints count every port's budget from the clock edge that uses it.
+``comp`` and ``closed`` must reach their registers by the falling edge, and
+both are given until 1.0 ns before it, which is when the comparator's slowest
+decision arrives with a 13 ns clock high at 3.0 V and ss_hot
+(``decision_slack``). The outputs leave at the falling edge, and the logic
+gets the first 3 ns of the clock low for them.
+
+==========  ==================  =================  ================
+corner      setup slack (ns)    hold slack (ns)    worst setup path
+==========  ==================  =================  ================
+slow        0.234               0.373              ``closed`` to ``done``
+fast        0.642               0.095              ``closed`` to ``done``
+==========  ==================  =================  ================
+
+The path from ``comp`` into the bottom-plate register leaves 0.29 ns at the
+slow corner, so the logic's own input path uses about 0.7 ns of the
+nanosecond that ``decision_slack`` keeps for the clock's edges and the
+comparator's mismatch. The outputs reach their pins 1.2 ns after the falling
+edge at the slow corner (slack 1.69 ns). The whole-channel benches
+co-simulate the logic with about 0.3 ns from the falling edge to its
+outputs, so the routed logic switches the plates about 0.9 ns later than
+they do, with about 14 ns of a 50 % clock's low still left to settle.
+
+The router used Metal2 to Metal5 for 8254 um of wire and 2090 vias, and
+left 0 violations after its fourth iteration, with no antenna violations.
+The flow's power estimate, from its default switching activity and not a
+simulated workload, is 0.20 mW at the slow corner and 0.30 mW at the fast
+one. Note that the ``charge_power`` row does not include the logic's own
+power, because its benches co-simulate the logic.
+
+The RTL testbench, unchanged, passes on the synthesised and on the routed
+netlist in Icarus with the kit's cell models (Results, RTL testbench on the
+flow's netlists).
+
 Layout
 ------
 

@@ -576,6 +576,21 @@ Array and strobe driven past the up-shifters
    They now come from vddd bridges through the channel's ``level_up``
    shifters. The codes at tt are the same as before (59 and 493 at 3.3 V).
 
+Logic flow
+----------
+
+Clock waveform lost after global routing
+   The first constraints gave the clock its shortest high of 13 ns as a
+   waveform, so that ``comp`` and ``closed`` were timed to the falling edge
+   of the shortest high. The flow's global routing step writes a reference
+   SDC and then defines the clock again from its period alone, so routing
+   and the final report timed a 50 % clock. The outputs, still budgeted
+   from a falling edge at 13 ns, read -0.90 ns at ``bot[9]`` (first run of
+   the flow, slow library corner). The constraints now keep the clock at
+   50 % and count every budget from the edge that uses it, with the 13 ns
+   high in the numbers, and the worst setup slack is 0.23 ns at the slow
+   corner (``flow``).
+
 Layout
 ------
 

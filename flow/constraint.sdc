@@ -35,8 +35,8 @@ set_input_delay -max [expr {$clk_fall - 5.2}] -clock clk [get_ports {start mode[
 set_input_delay -min 7.6 -clock clk [get_ports {start mode[*] rst_n}]
 
 # Outputs leave at the falling edge and are used at the next rising edge.
-# The logic gets the first 3 ns after the falling edge, so the blocks keep
-# at least 10 ns even with a clock high of 18.25 ns.
+# The logic gets the first 3 ns after the falling edge, and the blocks keep
+# the rest of the low, 12.6 ns at 50 % duty.
 set logic_share 3.0
 set rest_of_low [expr {$clk_period - $clk_fall - $logic_share}]
 

@@ -76,14 +76,17 @@ The margin is taken at the worst corner.
 | late event inside the excess, ff_cold (project's row, code 1 or more) | 32 | 31 codes | late_event | met |
 | time noise, stretch (10 ps) | 7.13 to 7.65 ps, an estimate from .noise | 2.35 ps | noise | met |
 | logic bench and reset test (0 failures, 0 unknown outputs) | 0 and 0 | | logic | met |
-| model agreement, DNL, logic flow | not built yet | | | open |
+| model agreement, DNL | not built yet | | | open |
+| logic flow: setup and hold slack (at least 0 ns), route violations (0) | not in that run; 0.23 ns, 0.09 ns and 0 in `signoff sim` of the bench on commit 94308a4 | 0.09 ns | flow | met in that run |
 
 That run ended SIGNOFF OPEN for `signoff/rowtick.toml`, with only the rows
 listed in `signoff/pending` failing, and SIGNOFF PASS for
 `signoff/charge_cell.toml` and `signoff/boost_amp.toml`, whose drawn blocks
 are DRC-clean and LVS-matched, meet their rows extracted at every corner,
-and catch the planted layout fault. The error model, the linearity run and
-the logic's OpenROAD flow are not built yet.
+and catch the planted layout fault. The error model and the linearity run
+are not built yet. The logic's OpenROAD flow was built after that run, and
+its rows so far come from `signoff sim` of the `flow` bench alone (datasheet,
+Logic implementation).
 
 Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
@@ -142,13 +145,16 @@ The project needs these tools on the machine: `ngspice` (45, with the kit's
 OSDI models), Icarus Verilog (`iverilog`, `vvp`), KLayout (0.30, run in
 batch with `klayout -zz` and the kit's PCells), the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the
-sign-off command. Only SIGNOFF PASS, the last line of `signoff run`, is
-signed off. `make layout` draws the charging cell and the boost amplifier
-into `build/layout/` with `layout/draw.py`, and every target that simulates
-runs it first (`make layout-images` redraws their pictures in `doc/`).
+sign-off command. The logic goes through the kit's stock
+OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2), which run
+Yosys with its built-in `read_slang`, OpenROAD and KLayout. Only SIGNOFF
+PASS, the last line of `signoff run`, is signed off. `make layout` draws
+the charging cell and the boost amplifier into `build/layout/` with
+`layout/draw.py`, and every target that simulates runs it first (`make
+layout-images` redraws their pictures in `doc/`).
 
 Two commands do all the set-up on a fresh machine and run the work, and
-three more keep the records that CI does not make:
+the others keep the records that CI does not make:
 
 | command | what it does |
 |---|---|
@@ -156,6 +162,8 @@ three more keep the records that CI does not make:
 | `make test` | the same set-up, then the unit tests of the measurement and trim code, the RTL testbench in Icarus, and `signoff run` on each configuration in `signoff/` |
 | `make crossings` | each block's short bench at the crossings of the ranges, recorded in `doc/results/crossings.csv` |
 | `make mismatch-zero` | the zero conversion at ff_cold in ten mismatch samples, recorded in `doc/results/mismatch.csv` |
+| `make flow` | the logic through the OpenROAD flow into `build/flow/` (about 4 minutes on 2 cores), as the `flow` bench runs it |
+| `make gates` | the RTL testbench in Icarus on the flow's synthesised and routed netlists, recorded in `doc/results/gates.csv` |
 | `make results RUN="..." VALUES=...` | keeps a whole run's values as `doc/results/ci.csv` and writes `doc/results.md` |
 
 `make test` is the test command, and CI runs it through `.ci/run`, which

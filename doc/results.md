@@ -67,3 +67,12 @@ Figures from make mismatch-zero, run alone on commit ab5b254 with the charging c
 | row | limit | unit | ff_cold sample 1 | ff_cold sample 2 | ff_cold sample 3 | ff_cold sample 4 | ff_cold sample 5 | ff_cold sample 6 | ff_cold sample 7 | ff_cold sample 8 | ff_cold sample 9 | ff_cold sample 10 | other runs | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | zero_code_mismatch | >= 10 and <= 100 | codes | 49 | 50 | 48 | 50 | 49 | 50 | 50 | 50 | 49 | 49 |  | schematic |
+
+## RTL testbench on the flow's netlists
+
+The self-checking RTL testbench run in Icarus on the flow's netlists, from make gates on commit 94308a4, with the kit's sg13g2_stdcell.v and sg13g2_udp.v, without their specify blocks (zero delay).
+
+| netlist | stage | conversions checked | failures | unknown outputs |
+|---|---|---|---|---|
+| 1_2_yosys.v | synthesised, before placement | 87 | 0 | 0 |
+| 6_final.v | routed, with the clock tree and repair buffers | 87 | 0 | 0 |
