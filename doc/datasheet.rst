@@ -23,24 +23,24 @@ clock                         32 MHz at VDDA levels, high for at least 13 ns
 Ports
 -----
 
-======================  =========  ======  =======================================================
-port                    direction  level   function
-======================  =========  ======  =======================================================
-vdda, vddd, vss         supply             analog and logic supplies
-iref                    input      current reference current for the cell and the bias
-vrefp, vrefn, vcm       input      analog  array references and comparator threshold
-clk                     input      VDDA    reference clock
-event                   input      VDDA    event, rising edge
-en                      input      VDDD    powers the bias and the cell up
-rst_n                   input      VDDD    logic reset, active low
-start                   input      VDDD    starts a conversion; held high while listening in measure mode
-mode[1:0]               input      VDDD    0 measure, 1 zero, 2 full
-trim[4:0]               input      VDDD    cell current trim, static
-code[9:0]               output     VDDD    result
-done                    output     VDDD    result valid
-no_event                output     VDDD    measure mode ended with no event
-saturated               output     VDDD    the search ended at 0 or 1023, the conversion failed
-======================  =========  ======  =======================================================
+======================  =========  =======  =======================================================
+port                    direction  level    function
+======================  =========  =======  =======================================================
+vdda, vddd, vss         supply              analog and logic supplies
+iref                    input      current  reference current for the cell and the bias
+vrefp, vrefn, vcm       input      analog   array references and comparator threshold
+clk                     input      VDDA     reference clock
+event                   input      VDDA     event, rising edge
+en                      input      VDDD     powers the bias and the cell up
+rst_n                   input      VDDD     logic reset, active low
+start                   input      VDDD     starts a conversion; held high while listening in measure mode
+mode[1:0]               input      VDDD     0 measure, 1 zero, 2 full
+trim[4:0]               input      VDDD     cell current trim, static
+code[9:0]               output     VDDD     result
+done                    output     VDDD     result valid
+no_event                output     VDDD     measure mode ended with no event
+saturated               output     VDDD     the search ended at 0 or 1023, the conversion failed
+======================  =========  =======  =======================================================
 
 Operation
 ---------
@@ -151,8 +151,8 @@ buffers and delay cells added by the flow      82     775
 total, 52 % of the core                        375    5117
 =============================================  =====  ==========
 
-Every register takes the falling edge, so each flip-flop is clocked through
-its own inverter at the end of the tree.
+Every register takes the falling edge, so the flip-flops are clocked through
+48 inverters at the ends of the tree.
 
 The constraints count every port's budget from the clock edge that uses it.
 ``comp`` and ``closed`` must reach their registers by the falling edge, and
@@ -161,15 +161,16 @@ decision arrives with a 13 ns clock high at 3.0 V and ss_hot
 (``decision_slack``). The outputs leave at the falling edge, and the logic
 gets the first 3 ns of the clock low for them.
 
-==========  ==================  =================  ================
+==========  ==================  =================  ======================
 corner      setup slack (ns)    hold slack (ns)    worst setup path
-==========  ==================  =================  ================
+==========  ==================  =================  ======================
 slow        0.234               0.373              ``closed`` to ``done``
 fast        0.642               0.095              ``closed`` to ``done``
-==========  ==================  =================  ================
+==========  ==================  =================  ======================
 
 The path from ``comp`` into the bottom-plate register leaves 0.29 ns at the
-slow corner, so the logic's own input path uses about 0.7 ns of the
+slow corner, so the logic's own input path and the clock uncertainty use
+about 0.7 ns of the
 nanosecond that ``decision_slack`` keeps for the clock's edges and the
 comparator's mismatch. The outputs reach their pins 1.2 ns after the falling
 edge at the slow corner (slack 1.69 ns). The whole-channel benches
