@@ -1,6 +1,6 @@
-* Rowtick model: one zero window from reset at trim code 16, charge sensed into the top plate
+* Rowtick model: a zero window from reset at trim codes 0 and 31, charge sensed into the top plate
 .option method=gear reltol=1e-4 rshunt=1e12
-.param code=16
+.param code=0
 .param tper=31.25n t0=10n
 .param b0=1
 
@@ -79,11 +79,18 @@ cw_vcm vcm 0 20f
 cw_clk clk 0 40f
 cw_event event 0 20f
 
-.tran 2n {te(b0+5)+5n}
+* The stop path's stage is starved from the cell's mirror, so the zero window
+* grows as the trim lowers the current, and its charge cannot be scaled from
+* one code.
 .control
 save i(vsense) v(charge) v(top)
-run
-wrdata model_window i(vsense) v(charge) v(top)
+foreach trim 0 31
+  alterparam code = $trim
+  reset
+  tran 2n 202.5n
+  wrdata model_window_$trim i(vsense) v(charge) v(top)
+  destroy all
+end
 quit
 .endc
 .end

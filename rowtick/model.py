@@ -171,14 +171,32 @@ class Array:
 
 @dataclass
 class Window:
-    """A zero window's charge into the array and its width, at one trim code."""
-    code: int
-    zero_charge: float
-    zero_width: float
+    """A zero window's charge into the array and its width, at the trim codes
+    run. The stop path's excess follows the cell's current, so both are taken
+    linear in the trim ratio between codes, not scaled with the current."""
+    charges: dict
+    widths: dict
 
     def __post_init__(self):
-        if not self.zero_charge > 0 or not 0 < self.zero_width < PERIOD:
-            raise SimulationError("zero window: no charge, or a width outside one period")
+        if len(self.charges) < 2 or set(self.charges) != set(self.widths):
+            raise SimulationError("zero window: run at fewer than two trim codes")
+        for code in self.charges:
+            if not self.charges[code] > 0 or not 0 < self.widths[code] < PERIOD:
+                raise SimulationError(f"zero window at trim code {code}: no charge, or a width outside one period")
+
+    @staticmethod
+    def _between(table, code):
+        codes = sorted(table)
+        upper = next((k for k in codes[1:] if k >= code), codes[-1])
+        lower = codes[codes.index(upper) - 1]
+        share = (ratio(code) - ratio(lower)) / (ratio(upper) - ratio(lower))
+        return table[lower] + share * (table[upper] - table[lower])
+
+    def charge(self, code):
+        return self._between(self.charges, code)
+
+    def width(self, code):
+        return self._between(self.widths, code)
 
 
 @dataclass
@@ -209,11 +227,7 @@ class Channel:
     def law(self, code):
         """Interval against window charge at a trim code, on a fine charge grid."""
         if code not in self._laws:
-            start = 0.0
-            if self.window is not None:
-                reset = self.array.levels[0]
-                scale = self.cell.current(code, reset) / self.cell.current(self.window.code, reset)
-                start = self.window.zero_charge * scale
+            start = 0.0 if self.window is None else self.window.charge(code)
             stop = float(self.array.charges[-1])
             if not start < stop:
                 raise SimulationError("the zero window's charge is beyond the charge run")

@@ -14,10 +14,11 @@ from .window_charge_post import integral, windows
 
 ROOT = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
 TRIM_CODES = (0, 16, 31)
-WINDOW_CODE = 16
+WINDOW_CODES = (0, 31)
 VCM = 1.224
 
-# the cell deck's ramp: 0.35 V to 2.45 V from 10 ns to 52 ns
+# the cell deck's ramp: 0.35 V to 2.45 V from 10 ns to 52 ns, at trim code 16
+RAMP_CODE = 16
 RAMP = (10e-9, 52e-9)
 # the array deck's steps of charge: one every 4 ns from 15 ns, read just before the next
 CHARGE_STEPS = [15e-9 + 4e-9 * k - 0.05e-9 for k in range(67)]
@@ -57,7 +58,7 @@ def cell(run_dir, run=True):
     if slope <= 0:
         raise SimulationError("the cell's ramp does not rise")
     inside = np.clip(levels, ramp_levels[0], ramp_levels[-1])
-    lost = np.interp(inside, levels, currents[WINDOW_CODE]) - np.interp(inside, ramp_levels, ramp_current)
+    lost = np.interp(inside, levels, currents[RAMP_CODE]) - np.interp(inside, ramp_levels, ramp_current)
 
     time, off = read_wrdata(run_dir / "cell_off", ["current", "level"])
     keep = (time > RAMP[0] + 1e-9) & (time < RAMP[1] - 1e-9)
@@ -89,14 +90,18 @@ def array(run_dir, run=True):
 def window(run_dir, run=True):
     if run:
         simulate(run_dir, "model_window")
-    time, waves = read_wrdata(run_dir / "model_window", ["current", "charge", "level"])
-    edges = windows(time, waves["charge"])
-    if len(edges) != 1:
-        raise SimulationError(f"{len(edges)} windows in the zero-window run, expected one")
-    opening, closing = edges[0]
-    if closing + AFTER > time[-1]:
-        raise SimulationError("the zero-window record ends too early")
-    return Window(WINDOW_CODE, integral(time, waves["current"], opening - BEFORE, closing + AFTER), closing - opening)
+    charges, widths = {}, {}
+    for code in WINDOW_CODES:
+        time, waves = read_wrdata(run_dir / f"model_window_{code}", ["current", "charge", "level"])
+        edges = windows(time, waves["charge"])
+        if len(edges) != 1:
+            raise SimulationError(f"{len(edges)} windows in the zero-window run at trim code {code}, expected one")
+        opening, closing = edges[0]
+        if closing + AFTER > time[-1]:
+            raise SimulationError("the zero-window record ends too early")
+        charges[code] = integral(time, waves["current"], opening - BEFORE, closing + AFTER)
+        widths[code] = closing - opening
+    return Window(charges, widths)
 
 
 def offset(run_dir, run=True):
@@ -139,8 +144,10 @@ def parameters(model):
         "step_fc": array.step * 1e15,
         "placement_codes": array.placement_codes(),
         "lsb_half_error_codes": array.lsb_half_error(),
-        "zero_window_fc": model.window.zero_charge * 1e15,
-        "zero_window_ns": model.window.zero_width * 1e9,
+        "zero_window_code0_fc": model.window.charge(0) * 1e15,
+        "zero_window_code0_ns": model.window.width(0) * 1e9,
+        "zero_window_code31_fc": model.window.charge(31) * 1e15,
+        "zero_window_code31_ns": model.window.width(31) * 1e9,
         "offset_mv": model.offset * 1e3,
     })
     if model.noise is not None:

@@ -30,7 +30,7 @@ def law(model, code=TRIM_CODE):
     """Net charge in codes against the window's whole width in ns. Widths
     below the zero window's continue its slope down to no charge."""
     step = model.array.step
-    zero = model.window.zero_width
+    zero = model.window.width(code)
     interval = LAW_WINDOWS * 1e-9 - zero
     inside = interval >= 0
     charges = np.empty_like(LAW_WINDOWS)
@@ -57,7 +57,7 @@ def text(model, label):
         f"localparam real MODEL_THRESHOLD = {threshold:.6f};",
         f"localparam int MODEL_TRIM_CODE = {TRIM_CODE};",
         f"localparam real MODEL_PERIOD_NS = {PERIOD * 1e9:.4f};",
-        f"localparam real MODEL_ZERO_NS = {model.window.zero_width * 1e9:.6f};",
+        f"localparam real MODEL_ZERO_NS = {model.window.width(TRIM_CODE) * 1e9:.6f};",
         f"localparam int MODEL_LAW_POINTS = {len(LAW_WINDOWS)};",
         f"real model_law_ns [{len(LAW_WINDOWS)}] = '{{{reals(LAW_WINDOWS)}}};",
         f"real model_law_charges [{len(LAW_WINDOWS)}] = '{{{reals(charges)}}};",

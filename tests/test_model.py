@@ -25,8 +25,14 @@ def flat_cell(current=150e-6, output=0.0):
     return Cell(levels, currents, np.full(levels.shape, output))
 
 
+def scaled_window(zero_charge):
+    """A zero window whose charge goes with the current, zero_charge at code 16."""
+    charges = {code: zero_charge * ratio(code) / ratio(16) for code in (0, 31)}
+    return Window(charges, {0: 1.2e-9, 31: 1.2e-9})
+
+
 def channel(step=STEP, plate=PLATE, current=150e-6, zero_charge=40e-15, output=0.0):
-    return Channel(flat_cell(current, output), linear_array(step, plate), Window(16, zero_charge, 1.2e-9))
+    return Channel(flat_cell(current, output), linear_array(step, plate), scaled_window(zero_charge))
 
 
 def expected(charge, step=STEP):
@@ -173,3 +179,15 @@ def test_code_law_needs_a_run(tmp_path):
     from rowtick import model_law
     with pytest.raises(SimulationError):
         model_law.main(["model_law", str(tmp_path), "empty"])
+
+
+def test_a_tracking_window_keeps_its_charge_across_the_trim():
+    model = channel()
+    model.window = Window({0: 200e-15, 31: 200e-15}, {0: 1.4e-9, 31: 1.1e-9})
+    assert model.code(0.0, 0)[0] == model.code(0.0, 31)[0] == expected(200e-15)
+    assert model.window.width(16) == pytest.approx(1.4e-9 - 0.3e-9 * (ratio(16) - ratio(0)) / (ratio(31) - ratio(0)))
+
+
+def test_window_run_at_one_code_fails():
+    with pytest.raises(SimulationError):
+        Window({16: 200e-15}, {16: 1.2e-9})
