@@ -68,12 +68,12 @@ model-law: setup all
 	signoff sim signoff/rowtick.toml model --corner tt
 	$(PYTHON) -m rowtick.model_law $(MODEL_RUN) "the model bench's run at tt (cell and boost amplifier extracted, other blocks schematic)" > tests/rtl/model_law.svh
 
-# datasheet plots, from the ramp and boost benches at typical
-plots: setup all
+# datasheet plots, from what the benches left in one signoff run folder
+PLOT_RUN ?= build/signoff/rowtick
+PLOT_LABEL ?= $(PLOT_RUN)
+plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim signoff/rowtick.toml ramp --corner tt
-	signoff sim signoff/rowtick.toml boost --corner tt
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(PLOT_RUN) "$(PLOT_LABEL)"
 
 # outside CI: each block's short bench at the crossings of the ranges that
 # the sign-off corners leave out, and the zero code with mismatch at ff_cold.

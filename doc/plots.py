@@ -1,7 +1,12 @@
-"""Draws the datasheet's plots from the ramp and boost benches at typical.
+"""Draws the datasheet's plots from the benches' own output in one signoff run.
 
-Run through `make plots`, which simulates both benches first. The PNG files
-in doc/ are written by this script.
+Usage: python3 doc/plots.py [RUN [LABEL]]
+
+RUN is the folder that `signoff run signoff/rowtick.toml` writes
+(build/signoff/rowtick by default), and LABEL names that run in the plots'
+titles. The PNG files in doc/ are written by this script, from the figures
+and records that the ramp, boost, channel, supply, model and linearity
+benches left there.
 """
 
 import sys
@@ -14,15 +19,34 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rowtick import model_bench  # noqa: E402
 from rowtick.measure import crossing  # noqa: E402
-from rowtick.waves import read_wrdata  # noqa: E402
+from rowtick.model import PERIOD  # noqa: E402
+from rowtick.waves import parse_figures, read_wrdata  # noqa: E402
 
-RUNS = Path("build/signoff")
 OUT = Path("doc")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+SIZE = (6, 3.6)
+DPI = 90
 
 
-def ramp():
-    time, waves = read_wrdata(RUNS / "rowtick.sim.ramp/spec/ramp/tt/ramp_out.txt", ["top", "nx"])
+def figures(run, bench, corner):
+    """Figures a bench printed at a corner: a command's log or a deck's post-processing."""
+    folder = run / "spec" / bench / corner
+    for name in ("command.log", "post.log"):
+        if (folder / name).is_file():
+            return parse_figures((folder / name).read_text())
+    raise SystemExit(f"{folder}: no figures; run the {bench} bench first")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=DPI)
+    plt.close(figure)
+
+
+def ramp(run, label):
+    time, waves = read_wrdata(run / "spec/ramp/tt/ramp_out.txt", ["top", "nx"])
     top = waves["top"]
     start, stop = crossing(time, top, 0.6), crossing(time, top, 2.2)
     grid = np.linspace(start, stop, 2000)
@@ -33,31 +57,94 @@ def ramp():
     upper.plot(time * 1e9, waves["nx"], label="cascode drain")
     upper.set_ylabel("V")
     upper.legend(loc="center right")
-    upper.set_title("Ramp at trim code 31, tt (schematic, ramp bench)")
+    upper.set_title(f"Ramp at trim code 31, tt, cell extracted ({label})", fontsize=9)
     lower.plot(grid * 1e9, (ramp - fit) * 1e3)
     lower.set_ylabel("deviation from line, mV")
     lower.set_xlabel("time, ns")
-    figure.tight_layout()
-    figure.savefig(OUT / "ramp_tt.png", dpi=90)
+    save(figure, "ramp_tt.png")
 
 
-def boost():
+def boost(run, label):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for state in ("on", "off"):
-        frequency, waves = read_wrdata(RUNS / f"rowtick.sim.boost/spec/boost/tt/boost_{state}.txt", ["re", "im"])
+        frequency, waves = read_wrdata(run / f"spec/boost/tt/boost_{state}.txt", ["re", "im"])
         loop = waves["re"] + 1j * waves["im"]
         gain.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=f"switch {state}")
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))))
     gain.axhline(0, color="grey", linewidth=0.5)
     gain.set_ylabel("loop gain, dB")
     gain.legend()
-    gain.set_title("Gain-boost loop, tt (schematic, boost bench)")
+    gain.set_title(f"Gain-boost loop, tt, amplifier extracted ({label})", fontsize=9)
     phase.set_ylabel("phase, deg")
     phase.set_xlabel("frequency, Hz")
-    figure.tight_layout()
-    figure.savefig(OUT / "boost_tt.png", dpi=90)
+    save(figure, "boost_tt.png")
+
+
+def transfer(run, label):
+    """The model's code against interval at trim codes 0 and 16, tt, with the
+    transistors' conversions of the channel and model benches."""
+    model = model_bench.fit(run / "spec/model/tt", with_noise=False, run=False)
+    interval = np.linspace(0.0, PERIOD, 400)
+    channel = figures(run, "channel", "tt")
+    own = figures(run, "model", "tt")
+    figure, (codes, error) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    points = {16: [(0.0, channel["zero_code"]), (15e-9, channel["measure_15ns_code"]),
+                   (PERIOD, channel["full_code"])],
+              0: [(0.0, own["transistor_zero_code"]), (PERIOD, own["transistor_full_code"])]}
+    for code, marker in ((0, "s"), (16, "o")):
+        line, = codes.plot(interval * 1e9, model.code(interval, code), label=f"model, trim code {code}")
+        times, read = zip(*points[code])
+        codes.plot(np.array(times) * 1e9, read, marker, color=line.get_color(),
+                   label=f"transistors, trim code {code}")
+        error.plot(np.array(times) * 1e9, np.array(read) - model.code(np.array(times), code), marker,
+                   color=line.get_color())
+    codes.set_ylabel("code")
+    codes.legend(fontsize=8)
+    codes.set_title(f"Transfer curve at tt ({label})", fontsize=9)
+    error.axhline(0, color="grey", linewidth=0.5)
+    error.set_ylabel("transistors\nless model")
+    error.set_xlabel("interval, ns")
+    save(figure, "transfer_tt.png")
+
+
+def supply(run, label):
+    figure, axes = plt.subplots(figsize=SIZE)
+    volts = (3.0, 3.3, 3.6)
+    for corner in CORNERS:
+        read = figures(run, "supply", corner)
+        raw = [read[f"interval_15ns_raw_{v:.1f}".replace(".", "v")] for v in volts]
+        axes.plot(volts, np.array(raw) - raw[1], "o-", label=f"{corner}, trim code {int(read['trim_code'])}")
+    axes.set_xlabel("vdda, V")
+    axes.set_ylabel("15 ns code less its 3.3 V code")
+    axes.set_xticks(volts)
+    axes.legend(fontsize=8)
+    axes.set_title(f"Supply drift of the unscaled 15 ns code, trim set at 3.3 V ({label})", fontsize=9)
+    save(figure, "supply_drift.png")
+
+
+def noise(run, label):
+    parts = ("cell", "reset", "comparator", "window")
+    figure, axes = plt.subplots(figsize=SIZE)
+    width = 0.18
+    for index, corner in enumerate(CORNERS):
+        read = figures(run, "model", corner)
+        values = [read[f"noise_{part}_ps"] for part in parts] + [read["time_noise_ps"]]
+        axes.bar(np.arange(len(values)) + (index - 1.5) * width, values, width, label=corner)
+    axes.set_xticks(np.arange(len(parts) + 1), list(parts) + ["total"])
+    axes.set_ylabel("ps rms")
+    axes.legend(fontsize=8)
+    axes.set_title(f"Time noise by part, an estimate from .noise ({label})", fontsize=9)
+    save(figure, "noise_parts.png")
+
+
+def main(argv):
+    run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/rowtick")
+    label = argv[2] if len(argv) > 2 else str(run)
+    for plot in (ramp, boost, transfer, supply, noise):
+        plot(run, label)
+    return 0
 
 
 if __name__ == "__main__":
-    ramp()
-    boost()
+    sys.exit(main(sys.argv))
