@@ -61,11 +61,12 @@ signoff: all
 channel: setup all
 	signoff sim signoff/rowtick.toml channel --corner $(CORNER)
 
-# datasheet plots, from the ramp and boost benches at typical
+# datasheet plots, from the ramp and boost benches and the linearity samples at typical
 plots: setup all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/rowtick.toml ramp --corner tt
 	signoff sim signoff/rowtick.toml boost --corner tt
+	signoff sim signoff/rowtick.toml linearity --corner tt --samples 10 -j $(JOBS)
 	$(PYTHON) doc/plots.py
 
 # outside CI: each block's short bench at the crossings of the ranges that

@@ -1,6 +1,7 @@
 * Rowtick linearity: charge of each bit of the array, its top plate held at vcm
 * The weights need a tighter tolerance than the other decks. At reltol=1e-4
-* each bit's charge came out up to 0.2 LSB off, as much as the DNL sought.
+* each bit's charge came out up to 0.1 LSB off, and the MSB transition 0.2 LSB
+* narrow at tt.
 .option method=gear reltol=1e-6
 
 vdda vdda 0 {vdd}

@@ -124,6 +124,76 @@ computes the code that brings the span to 900, converts again at that code,
 and tries the neighbouring code when the span is off by more than half a
 step. It is product code in ``rowtick/trim.py``.
 
+Linearity
+---------
+
+A period holds 900 codes and a whole-channel conversion takes minutes, so
+DNL and INL come from the error model. The ``linearity`` bench simulates the
+blocks at the corner, and in a mismatch sample with the kit's mismatch: the
+cell's current into a held top plate, the plate's charge from reset with the
+comparator attached, the charge that each bit moves with the plate held at
+VCM, and the comparator's offset. Every unit capacitor is its own instance
+and draws its own mismatch. The weights run has the LSB node's wiring and
+reset switch on it, so the weights include the bridge's share of that
+parasitic. The trim code is the one that the production procedure gives on
+the model.
+
+The bench sweeps the interval over one clock period in 8192 points, about
+nine a code, and bisects the lower edge of every code 32 times between the
+two points that bracket it. The DNL of a code wholly inside the period is its
+width over the mean width of those codes, less one. The INL of an edge is
+its distance from the straight line through the first and last edges, in the
+same mean width. A code that no interval reads is missing. The model leaves
+out the zero window's charge. The codes of the period then start about 37
+codes lower (tt, trim code 16) and keep their widths.
+
+The specification's limit is a DNL within ±0.9 LSB in every sample, with
+±0.5 LSB as a stretch. The bench prints the largest DNL magnitude
+(``dnl_lsb``), its sign and code, the largest INL magnitude (``inl_lsb``),
+the missing codes, the trim code, and the LSB half's weight against 31/32
+of an MSB unit (``lsb_half_error_lsb``), which is zero when the bridge is
+exact. The figures below come from ``signoff sim`` of the bench on commit
+b89d097, with the cell and amplifier extracted from their layouts and the
+other blocks schematic. The corners ran without mismatch and the samples at
+tt.
+
+==================  ====  ==============  =====  =======  =========
+run                 trim  DNL (code)      INL    missing  LSB half
+==================  ====  ==============  =====  =======  =========
+tt                  17    -0.018 (288)    0.052  0        +0.018
+ss_hot              29    -0.030 (224)    0.062  0        +0.030
+ss_cold             30    -0.025 (288)    0.040  0        +0.025
+ff_cold             4     +0.014 (48)     0.049  0        +0.006
+tt sample 1         19    -0.209 (512)    0.247  0        -0.077
+tt sample 2         16    -0.177 (512)    0.133  0        -0.048
+tt sample 3         14    -0.143 (256)    0.100  0        +0.022
+tt sample 4         16    -0.159 (384)    0.149  0        +0.069
+tt sample 5         19    +0.086 (768)    0.134  0        +0.038
+tt sample 6         17    +0.164 (896)    0.194  0        +0.032
+tt sample 7         17    -0.189 (512)    0.211  0        +0.025
+tt sample 8         17    -0.344 (512)    0.310  0        +0.137
+tt sample 9         14    -0.454 (512)    0.253  0        +0.125
+tt sample 10        16    -0.207 (256)    0.231  0        +0.041
+==================  ====  ==============  =====  =======  =========
+
+DNL and INL are in LSB of the mean width, 34.6 to 34.8 ps. In every sample
+the largest DNL is at a multiple of 128, where the larger MSB bits take over
+from the smaller ones and their unit mismatch adds up, and the worst sample
+leaves 0.046 LSB to the stretch. Without mismatch the corners read at most
+0.03 LSB. A second unit on bit 0 of the LSB half, a slip that the
+bench must catch, reads a DNL of -1 at tt with 226 missing codes.
+
+.. image:: linearity_dnl.png
+
+The DNL of every code inside the period, pooled over the ten samples at tt
+of the run above.
+
+.. image:: linearity_inl.png
+
+The INL of the sample with the largest INL of those ten (sample 8). The saw
+teeth every 32 codes come from the LSB half, 0.137 LSB heavy in this sample
+against 31/32 of an MSB unit, and the larger steps from the MSB bits.
+
 Layout
 ------
 

@@ -576,6 +576,29 @@ Array and strobe driven past the up-shifters
    They now come from vddd bridges through the channel's ``level_up``
    shifters. The codes at tt are the same as before (59 and 493 at 3.3 V).
 
+Bit weights that took the reset's tail
+   The first linearity runs used the model's weights deck, which steps bit 9
+   at 5 ns and each lower bit 10 ns later, at ``reltol=1e-4``. Without
+   mismatch it read code 512 as missing (``linearity``, tt), with bit 9 at
+   511.34 steps. In that deck the top plate's reset fights the source that
+   holds the plate at VCM and lifts ``vrefn``, which comes back with a time
+   constant near 1 ns and was still moving the bottom plates when bit 9's
+   window opened at 4.5 ns. That took about 0.5 LSB from bit 9. Scratch
+   copies of the deck placed the rest. With the steps 30 ns apart the
+   MSB transition was 0.79 LSB wide, because each bit's charge still came
+   out up to 0.1 LSB off at ``reltol=1e-4``, and at ``1e-6`` it was 0.99 LSB
+   wide with the steps 20 or 30 ns apart. The linearity bench now runs its
+   own weights deck, with bit 9 at 20 ns, 20 ns a bit and ``reltol=1e-6``,
+   for about 15 s of CPU at tt, and reads 0.018 LSB of DNL at tt without
+   mismatch.
+
+Charge run short of one period
+   The model's charge run stops 25 ns after the current starts, 3.75 pC
+   above reset (1.63 V at tt). Without the zero window the model then
+   reached only 29.1 ns at trim code 0, the procedure's first step, and the
+   linearity bench stopped (``linearity``, tt). The bench runs the same deck
+   to 56 ns, 6.15 pC, which covers a period at trim code 31.
+
 Layout
 ------
 

@@ -1,6 +1,6 @@
-"""Draws the datasheet's plots from the ramp and boost benches at typical.
+"""Draws the datasheet's plots from the ramp, boost and linearity benches at typical.
 
-Run through `make plots`, which simulates both benches first. The PNG files
+Run through `make plots`, which simulates the benches first. The PNG files
 in doc/ are written by this script.
 """
 
@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rowtick import linearity as linearity_bench  # noqa: E402
 from rowtick.measure import crossing  # noqa: E402
 from rowtick.waves import read_wrdata  # noqa: E402
 
@@ -58,6 +59,46 @@ def boost():
     figure.savefig(OUT / "boost_tt.png", dpi=90)
 
 
+def linearity_samples(run=RUNS / "rowtick.sim.linearity", corner="tt"):
+    samples = []
+    for folder in (run / "spec/linearity").glob(f"{corner}_sample_*"):
+        edges = linearity_bench.read_edges(folder / linearity_bench.EDGES_FILE)
+        samples.append((int(folder.name.split("_")[-1]), linearity_bench.analyse(edges)))
+    if not samples:
+        raise SystemExit(f"{run}: no {corner} samples of the linearity bench")
+    return sorted(samples, key=lambda sample: sample[0])
+
+
+def linearity_dnl(samples):
+    values = np.concatenate([result["dnl"] for _, result in samples])
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    limit = max(0.5, float(np.max(np.abs(values))))
+    axes.hist(values, bins=np.linspace(-limit, limit, 101), color="tab:blue")
+    axes.set_yscale("log")
+    axes.set_xlabel("DNL, LSB")
+    axes.set_ylabel("codes")
+    axes.set_title(f"DNL of every code in one period, {len(samples)} mismatch samples at tt\n"
+                   "(model from the schematic array and comparator, linearity bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "linearity_dnl.png", dpi=100)
+
+
+def linearity_inl(samples):
+    number, result = max(samples, key=lambda sample: np.max(np.abs(sample[1]["inl"])))
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.plot(result["edge_codes"], result["inl"], linewidth=0.8)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL, LSB")
+    axes.set_title(f"INL of tt sample {number}, the largest of {len(samples)}\n"
+                   "(model from the schematic array and comparator, linearity bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "linearity_inl.png", dpi=100)
+
+
 if __name__ == "__main__":
     ramp()
     boost()
+    samples = linearity_samples()
+    linearity_dnl(samples)
+    linearity_inl(samples)
