@@ -37,7 +37,7 @@ def test_binary_weights_are_linear():
     assert np.max(np.abs(result["dnl"])) < 0.01
     assert np.max(np.abs(result["inl"])) < 0.01
     assert result["missing"] == 0
-    assert result["mean_width"] == pytest.approx(STEP / 150e-6 / ratio(16) * 1023 / 1023, rel=1e-3)
+    assert result["mean_width"] * 1e12 == pytest.approx(STEP / 150e-6 * 1e12, rel=1e-3)
 
 
 def test_doubled_lsb_bit_zero_widens_odd_codes_and_loses_even_ones():
