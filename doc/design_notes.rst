@@ -591,6 +591,64 @@ Clock waveform lost after global routing
    high in the numbers, and the worst setup slack is 0.23 ns at the slow
    corner (``flow``).
 
+Model
+-----
+
+Charge to VCM read under a steady current
+   The model's first charge run drove 200 uA into the top plate and read its
+   level on the way up. Under a steady current every bottom plate lags its
+   driver by tens of mV, so the plate stood higher than its charge, the
+   charge from reset to VCM read 462 codes against 480, and the model's zero
+   code at trim code 0 came out 21 codes above the transistors' 61 (``model``,
+   tt). The deck now charges the plate in steps of 100 fC, 1 ns of 100 uA
+   every 4 ns, reads the level at the end of each pause, and goes on to
+   6.6 pC (2.5 V at tt), past the end of a period at trim code 31.
+
+Switched-off cell left off the plate
+   With the charge run fixed, the model's span at trim code 0 read 787 codes
+   against the transistors' 797 (``model``, tt). The charge run has no cell,
+   but once the window closes the cell's switched-off drain hangs on the
+   plate through the search, about 41 fF at VCM, and takes its charge as the
+   plate rises from the window's end to VCM. While the switch is on the same
+   junction is charged from the cascode drain, so it takes nothing from the
+   ramp, and only the gate overlap of about 13 fF does. The cell deck now
+   ramps the plate with the switch off as well, and the model subtracts that
+   charge from the window's end level to VCM. The span then read 797.
+
+Zero window scaled from one trim code
+   The model first ran the zero window at trim code 16 and scaled its charge
+   with the cell current. The stop path's stage is starved from the cell's
+   mirror, so its excess grows as the current falls (1.149 ns at code 16,
+   1.262 ns at code 0, tt) and the window's charge stays nearly the same.
+   Scaled, it read 169 fC at code 0 against 185 fC run there, and the full
+   code at trim code 0 read 2, 4 and 3 codes below the transistors at tt,
+   ss_hot and ss_cold (``model``). The deck now runs the zero window at
+   codes 0 and 31, and the model takes both the charge and the width
+   linear in the trim ratio between them.
+
+Bit weights that took the reset's tail
+   The first linearity runs used the model's weights deck, which steps bit 9
+   at 5 ns and each lower bit 10 ns later, at ``reltol=1e-4``. Without
+   mismatch it read code 512 as missing (``linearity``, tt), with bit 9 at
+   511.34 steps. In that deck the top plate's reset fights the source that
+   holds the plate at VCM and lifts ``vrefn``, which comes back with a time
+   constant near 1 ns and was still moving the bottom plates when bit 9's
+   window opened at 4.5 ns. That took about 0.5 LSB from bit 9. Scratch
+   copies of the deck placed the rest. With the steps 30 ns apart the
+   MSB transition was 0.79 LSB wide, because each bit's charge still came
+   out up to 0.1 LSB off at ``reltol=1e-4``, and at ``1e-6`` it was 0.99 LSB
+   wide with the steps 20 or 30 ns apart. The linearity bench now runs its
+   own weights deck, with bit 9 at 20 ns, 20 ns a bit and ``reltol=1e-6``,
+   for about 15 s of CPU at tt, and reads 0.018 LSB of DNL at tt without
+   mismatch.
+
+Charge run short of one period
+   The model's charge run stops 25 ns after the current starts, 3.75 pC
+   above reset (1.63 V at tt). Without the zero window the model then
+   reached only 29.1 ns at trim code 0, the procedure's first step, and the
+   linearity bench stopped (``linearity``, tt). The bench runs the same deck
+   to 56 ns, 6.15 pC, which covers a period at trim code 31.
+
 Layout
 ------
 

@@ -6,7 +6,7 @@ RUN is the folder that `signoff run signoff/rowtick.toml` writes
 (build/signoff/rowtick by default), and LABEL names that run in the plots'
 titles. The PNG files in doc/ are written by this script, from the figures
 and records that the ramp, boost, channel, supply, model and linearity
-benches left there.
+benches left there (the linearity bench's mismatch samples at tt).
 """
 
 import sys
@@ -19,6 +19,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rowtick import linearity as linearity_bench  # noqa: E402
 from rowtick import model_bench  # noqa: E402
 from rowtick.measure import crossing  # noqa: E402
 from rowtick.model import PERIOD  # noqa: E402
@@ -138,10 +139,44 @@ def noise(run, label):
     save(figure, "noise_parts.png")
 
 
+def linearity_samples(run, corner="tt"):
+    samples = []
+    for folder in (run / "spec/linearity").glob(f"{corner}_sample_*"):
+        edges = linearity_bench.read_edges(folder / linearity_bench.EDGES_FILE)
+        samples.append((int(folder.name.split("_")[-1]), linearity_bench.analyse(edges)))
+    if not samples:
+        raise SystemExit(f"{run}: no {corner} samples of the linearity bench")
+    return sorted(samples, key=lambda sample: sample[0])
+
+
+def linearity(run, label):
+    samples = linearity_samples(run)
+    values = np.concatenate([result["dnl"] for _, result in samples])
+    figure, axes = plt.subplots(figsize=SIZE)
+    limit = max(0.5, float(np.max(np.abs(values))))
+    axes.hist(values, bins=np.linspace(-limit, limit, 101), color="tab:blue")
+    axes.set_yscale("log")
+    axes.set_xlabel("DNL, LSB")
+    axes.set_ylabel("codes")
+    axes.set_title(f"DNL of every code in one period, {len(samples)} mismatch samples at tt\n"
+                   f"(model, array and comparator schematic, {label})", fontsize=9)
+    save(figure, "linearity_dnl.png")
+
+    number, result = max(samples, key=lambda sample: np.max(np.abs(sample[1]["inl"])))
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(result["edge_codes"], result["inl"], linewidth=0.8)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL, LSB")
+    axes.set_title(f"INL of tt sample {number}, the largest of {len(samples)}\n"
+                   f"(model, array and comparator schematic, {label})", fontsize=9)
+    save(figure, "linearity_inl.png")
+
+
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/rowtick")
     label = argv[2] if len(argv) > 2 else str(run)
-    for plot in (ramp, boost, transfer, supply, noise):
+    for plot in (ramp, boost, transfer, supply, noise, linearity):
         plot(run, label)
     return 0
 
