@@ -637,17 +637,10 @@ Bit weights that took the reset's tail
    copies of the deck placed the rest. With the steps 30 ns apart the
    MSB transition was 0.79 LSB wide, because each bit's charge still came
    out up to 0.1 LSB off at ``reltol=1e-4``, and at ``1e-6`` it was 0.99 LSB
-   wide with the steps 20 or 30 ns apart. The linearity bench now runs its
-   own weights deck, with bit 9 at 20 ns, 20 ns a bit and ``reltol=1e-6``,
-   for about 15 s of CPU at tt, and reads 0.018 LSB of DNL at tt without
+   wide with the steps 20 or 30 ns apart. The weights deck now steps bit 9
+   at 20 ns and each bit 20 ns later at ``reltol=1e-6``, for about 15 s of
+   CPU at tt, and the linearity bench read 0.018 LSB of DNL at tt without
    mismatch.
-
-Charge run short of one period
-   The model's charge run stops 25 ns after the current starts, 3.75 pC
-   above reset (1.63 V at tt). Without the zero window the model then
-   reached only 29.1 ns at trim code 0, the procedure's first step, and the
-   linearity bench stopped (``linearity``, tt). The bench runs the same deck
-   to 56 ns, 6.15 pC, which covers a period at trim code 31.
 
 Layout
 ------

@@ -1,7 +1,6 @@
 """Linearity bench: DNL and INL over one clock period from the error model."""
 
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,25 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from . import model_bench
-from .model import FULL_SCALE, PERIOD, Array, Channel
-from .waves import SimulationError, read_wrdata, report, require_clean, run_attempts
-from .window_charge_post import integral
+from .model import FULL_SCALE, PERIOD, Channel
+from .waves import SimulationError, report
 
 # about 9 points per code over a 900-code period
 POINTS = 8192
 FEWEST_POINTS_PER_CODE = 4
 BISECTIONS = 32
 EDGES_FILE = "linearity_edges.txt"
-
-# The model's charge run stops at 40 ns, 3.75 pC from reset, which is short of
-# one period at the trim's upper codes once the zero window is left out, so we
-# run the same deck to 56 ns (6.15 pC).
-CHARGE_STOP = 56e-9
-# the weights deck steps bit 9 at 20 ns and each lower bit 20 ns later
-WEIGHT_SPACING = 20e-9
-WEIGHT_STEPS = [20e-9 + WEIGHT_SPACING * k for k in range(10)]
-
-TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 @dataclass
@@ -131,54 +119,10 @@ def read_edges(path):
     return Edges(int(codes[0]) - 1, int(codes[-1]), codes, positions, missing)
 
 
-SCALES = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-
-def seconds(text):
-    found = re.fullmatch(r"([-+0-9.eE]+)([unp]?)s?", text.lower())
-    if found is None:
-        raise SimulationError(f"{text}: not a time")
-    return float(found.group(1)) * SCALES[found.group(2)]
-
-
-def longer_charge_run(text):
-    found = TRAN.search(text)
-    if found is None:
-        raise SimulationError("the array's charge deck has no .tran line")
-    stop = seconds(found.group(2))
-    if stop >= CHARGE_STOP:
-        return text
-    return TRAN.sub(f".tran {found.group(1)} {CHARGE_STOP * 1e9:g}n", text, count=1)
-
-
-def lengthened_array(run_dir):
-    """The model's array, with its charge run lengthened and the weights
-    taken from the linearity deck."""
-    title, body = longer_charge_run(Path(model_bench.ROOT, "benches", "model_array.sp").read_text()).split("\n", 1)
-    text = f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}"
-    log, code = run_attempts(run_dir, "linearity_array", [text])
-    require_clean(log, code, "linearity_array")
-    time, waves = read_wrdata(run_dir / "array_charge", ["current", "level"])
-    if time[-1] < CHARGE_STOP - 1e-9:
-        raise SimulationError(f"the charge run ends at {time[-1] * 1e9:.1f} ns")
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (waves["current"][1:] + waves["current"][:-1]) * np.diff(time))))
-    keep = time >= model_bench.CHARGE_START
-    grid = np.linspace(charge[keep][0], charge[keep][-1], 400)
-    levels = np.interp(grid, charge[keep], waves["level"][keep])
-
-    model_bench.simulate(run_dir, "linearity_weights")
-    time, held = read_wrdata(run_dir / "linearity_weights", ["current"])
-    if time[-1] < WEIGHT_STEPS[-1] + WEIGHT_SPACING - 0.5e-9:
-        raise SimulationError(f"the weights run ends at {time[-1] * 1e9:.1f} ns")
-    weights = [integral(time, held["current"], step - 0.5e-9, step + WEIGHT_SPACING - 0.5e-9)
-               for step in WEIGHT_STEPS]
-    return Array(levels, grid, np.array(weights), model_bench.VCM)
-
-
 def figures(run_dir, label):
     run_dir = Path(run_dir)
     cell = model_bench.cell(run_dir)
-    array = lengthened_array(run_dir)
+    array = model_bench.array(run_dir)
     offset = model_bench.offset(run_dir)
 
     # Without the zero window every code of the period sits about 37 codes

@@ -22,8 +22,9 @@ RAMP_CODE = 16
 RAMP = (10e-9, 52e-9)
 # the array deck's steps of charge: one every 4 ns from 15 ns, read just before the next
 CHARGE_STEPS = [15e-9 + 4e-9 * k - 0.05e-9 for k in range(67)]
-# the weights deck steps bit 9 at 5 ns and each lower bit 10 ns later
-WEIGHT_STEPS = [5e-9 + 10e-9 * k for k in range(BITS)]
+# the weights deck steps bit 9 at 20 ns and each lower bit 20 ns later
+WEIGHT_SPACING = 20e-9
+WEIGHT_STEPS = [20e-9 + WEIGHT_SPACING * k for k in range(BITS)]
 # zero window's charge from 5 ns before it opens to 40 ns after it closes
 BEFORE, AFTER = 5e-9, 40e-9
 
@@ -83,7 +84,10 @@ def array(run_dir, run=True):
     if run:
         simulate(run_dir, "model_weights")
     time, held = read_wrdata(run_dir / "array_weights", ["current"])
-    weights = [integral(time, held["current"], step - 0.5e-9, step + 9.5e-9) for step in WEIGHT_STEPS]
+    if time[-1] < WEIGHT_STEPS[-1] + WEIGHT_SPACING - 0.5e-9:
+        raise SimulationError(f"the weights run ends at {time[-1] * 1e9:.1f} ns")
+    weights = [integral(time, held["current"], step - 0.5e-9, step + WEIGHT_SPACING - 0.5e-9)
+               for step in WEIGHT_STEPS]
     return Array(levels, charges, np.array(weights), VCM)
 
 

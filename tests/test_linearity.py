@@ -122,32 +122,15 @@ def test_edges_file_with_a_gap_fails(tmp_path):
         linearity.read_edges(path)
 
 
-def test_longer_charge_run_keeps_a_long_one():
-    assert ".tran 0.02n 56n" in linearity.longer_charge_run("x\n.tran 0.02n 40n\n.end\n")
-    assert ".tran 0.02n 80n" in linearity.longer_charge_run("x\n.tran 0.02n 80n\n.end\n")
-    with pytest.raises(SimulationError):
-        linearity.longer_charge_run("x\n.end\n")
-
-
-def test_missing_charge_run_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setattr(linearity, "run_attempts", lambda run_dir, name, texts: ("", 0))
-    with pytest.raises(SimulationError, match="no such simulator output"):
-        linearity.lengthened_array(tmp_path)
-
-
 def test_short_weights_run_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setattr(linearity, "run_attempts", lambda run_dir, name, texts: ("", 0))
     monkeypatch.setattr(linearity.model_bench, "simulate", lambda run_dir, name: "")
-    time = np.linspace(0, linearity.CHARGE_STOP, 200)
+    steps = linearity.model_bench.CHARGE_STEPS
+    time = np.linspace(0, steps[-1] + 1e-9, 400)
     rows = [f"{t:.6e} 1.5e-4 {t:.6e} {0.45 + t * 5e7:.6f}" for t in time]
     (tmp_path / "array_charge").write_text("\n".join(rows) + "\n")
-    (tmp_path / "linearity_weights").write_text("0 0\n1e-9 1e-6\n2e-9 0\n")
+    (tmp_path / "array_weights").write_text("0 0\n1e-9 1e-6\n2e-9 0\n")
     with pytest.raises(SimulationError, match="weights run ends"):
-        linearity.lengthened_array(tmp_path)
+        linearity.model_bench.array(tmp_path)
 
 
 def test_failed_block_run_exits_non_zero(tmp_path, monkeypatch):
