@@ -211,6 +211,27 @@ them. These are the cases, with what has been done so far.
      - ``window_charge`` fits a quadratic through four measure windows and a
        full one, with the comparator on the top plate.
      - ``window_charge``.
+   * - P3
+     - The model's top-plate capacitance from an ``.ac`` run at one voltage
+       misses the comparator's input, which adds 0.25 to 0.5 pF that depends
+       on the plate's level, so the 500 LSB of charge between VREFN and VCM
+       comes out wrong by up to about 19 LSB.
+     - high
+     - The ``model`` bench charges the array, with the comparator attached
+       and its strobe off, from reset to 2.5 V in settled steps of 100 fC
+       and reads the charge to VCM from that curve. The cell's switched-off
+       drain, which sits on the plate through the search, is measured in the
+       cell's own run and added.
+     - ``model`` at every corner against a zero and a full conversion at
+       trim code 0 on transistors (``model_agreement``).
+   * - P4
+     - A bridge left at one plain unit moves the DNL by about 0.12 LSB, which
+       ten mismatch samples do not push past 0.9 LSB, so as a planted fault
+       it would not be caught.
+     - medium
+     - The model's planted fault doubles the unit of bit 0 in the LSB half,
+       which makes missing codes.
+     - ``linearity`` with ``tests/faults/lsb_unit_doubled.patch``.
    * - P5
      - Extraction covers only the inside of a drawn block, so the routes
        between blocks would lose their estimated loads.
