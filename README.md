@@ -41,52 +41,64 @@ production trim of the cell current.
 
 ## Results
 
-The figures below come from the clean-clone CI run (`bash .ci/run`) of
-commit f89c123, at the specification's corners (tt, ss_hot, ss_cold,
-ff_cold). Every bench of `signoff/rowtick.toml` simulated the charging cell
-and the boost amplifier extracted from their layouts and the other blocks as
-schematics. The full table, corner by corner, is `doc/results.md`, and the
-rows still open are in `signoff/pending` with their reasons and attempts.
-The margin is taken at the worst corner.
+Every row below comes from the last clean-clone CI run (`bash .ci/run`)
+that measured it, at the specification's corners (tt, ss_hot, ss_cold,
+ff_cold), and otherwise from a run of its bench outside CI. The run column
+names which, and the datasheet (Characteristics) lists each run in full and
+gives each corner a column. A row that no kept run measured reads "not
+measured". The logic's rows have no analog corner. The table is written by
+`doc/results.py` from the values kept in `doc/results/`, and the rows still
+open are in `signoff/pending` with their reasons and attempts.
 
-| row (limit) | figure over tt, ss_hot, ss_cold, ff_cold | margin | bench | status |
+<!-- rows written by doc/results.py -->
+| row (limit) | figures at tt, ss_hot, ss_cold, ff_cold | netlist | run | status |
 |---|---|---|---|---|
-| span at trim code 16, tt (873 to 927 codes) | 909 | 18 codes | channel | met |
-| 15 ns, unscaled, trim code 16 (384 to 497 codes) | 436, 396, 396, 484 | 12 codes | channel | met |
-| early event gives no_event (project's row) | 1 at every corner | | channel | met |
-| charging power, tt (at most 1.6 mW) | 1.02 mW | 0.58 mW | channel | met |
-| zero code before trim (10 to 100) | 61, 71, 71, 50 | 29 codes | trim | met |
-| span after trim (892 to 908) | 901, 897, 901, 899 | 5 codes | trim | met |
-| 15 ns after trim, tt (430 to 434) | 432.52 | 1.48 codes | trim | met |
-| 15 ns after trim, corners (428 to 436) | 432.52, 432.44, 431.52, 431.48 | 3.48 codes | trim | met |
-| supply drift (at most 2 LSB) | 1, 1, 0, 0 LSB | 1 LSB | supply | met |
-| ramp nonlinearity (at most 1.56 mV) | 0.06 to 0.55 mV | 1.0 mV | ramp | met |
-| boost phase margin (at least 60 degrees) | 67.5 to 73.1 | 7.5 degrees | boost | met |
-| start-up (at most 2000 ns) | 1091, 1257, 1019, 1113 ns | 743 ns | startup | met |
-| start-up current against the trim law (project's row, 1 %) | -0.19 to 0.03 % | 0.81 % | startup | met |
-| zero-window charge against the charge law (project's row, 0.5 LSB, at 3.0 and 3.6 V) | 0.12 to 0.30 LSB | 0.20 LSB | window_charge | met |
-| comparator drift from fixed charges (project's row, 1 code) | 0, 0, 1, 0 | 0 codes | kickback | met |
-| slowest decision before the falling edge, 13 ns clock high at 3.0 V (project's row, 1 ns) | 4.10, 1.00, 4.65, 6.68 ns | 0.003 ns | kickback | met |
-| codes with a 13 ns clock high (project's row, no change) | 0, 0, 1, 0 | -1 code | kickback | open at ss_cold, where the threshold's shift with the clock's duty moves a charge at a code edge (see `signoff/pending`) |
-| window clock gate changes with the clock low (project's row, 0.5 V) | 1.7 to 2.9 mV | 0.50 V | window | met |
-| comparator offset, 10 mismatch samples at tt (project's row, 5 mV) | -0.59 to 1.62 mV | 3.4 mV | offset | met |
-| measure leg against zero leg, 10 mismatch samples at tt (project's row, 10 ps) | -2.65 to 3.54 ps | 6.5 ps | window | met |
-| trim reach, 10 mismatch samples at each corner (project's row, 1 step) | worst 12.50, -0.02, -1.14, 0.82 steps | -2.14 steps | trim_reach | open, 5 of 40 samples miss at ss_hot, ss_cold and ff_cold (see `signoff/pending`) |
-| event high at arming opens no window (project's row) | 0 at every corner | | window | met |
-| late event inside the excess, ff_cold (project's row, code 1 or more) | 32 | 31 codes | late_event | met |
-| time noise, stretch (10 ps) | 7.13 to 7.65 ps, an estimate from .noise | 2.35 ps | noise | met |
-| logic bench and reset test (0 failures, 0 unknown outputs) | 0 and 0 | | logic | met |
-| model agreement, DNL | not built yet | | | open |
-| logic flow: setup and hold slack (at least 0 ns), route violations (0) | not in that run; 0.23 ns, 0.09 ns and 0 in `signoff sim` of the bench on commit 94308a4 | 0.09 ns | flow | met in that run |
+| function_typical (873 to 927 codes) | 909 at tt | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| function_corners (384 to 497 codes) | 436, 396, 396, 484 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| charge_power (at most 1.6 mW) | 1.017 at tt | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| zero_code (10 to 100 codes) | 61, 71, 71, 50 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| span_trimmed (892 to 908 codes) | 901, 897, 901, 899 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| interval_15ns_typical (430 to 434 codes) | 432.5 at tt | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| interval_15ns_corners (428 to 436 codes) | 432.5, 432.4, 431.5, 431.5 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| supply_sensitivity (at most 2 LSB) | 1, 1, 0, 0 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| ramp_nonlinearity (at most 1.56 mV) | 0.06143, 0.5506, 0.297, 0.05964 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| model_agreement (at most 3 LSB) | 1, 0, 0, 1 | model against transistors | model c3bbba5 | met |
+| dnl (at most 0.9 LSB) | 0.086 to 0.454 over 10 runs, worst tt sample 9 | model | linearity b89d097 | met |
+| dnl_stretch (stretch, at most 0.5 LSB) | 0.086 to 0.454 over 10 runs, worst tt sample 9 | model | linearity b89d097 | met |
+| time_noise_stretch (stretch, at most 10 ps) | 7.582, 7.466, 7.127, 7.654 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| logic_bench (at most 0) | 0 | RTL | CI f89c123 | met |
+| logic_reset (at most 0) | 0 | RTL | CI f89c123 | met |
+| flow_setup (at least 0 ns) | 0.2339 | routed logic | flow c3bbba5 | met |
+| flow_hold (at least 0 ns) | 0.0948 | routed logic | flow c3bbba5 | met |
+| flow_routing (at most 0) | 0 | routed logic | flow c3bbba5 | met |
+| early_event (at least 1) | 1, 1, 1, 1 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| window_legs (-10 to 10 ps) | -2.653 to 3.537 over 10 runs, worst tt sample 7 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| window_held_event (at most 0) | 0, 0, 0, 0 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| late_event_code (at least 1 code) | 32 at ff_cold | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| startup_current (-1 to 1 %) | -0.0632, 0.02639, -0.1851, -0.1228 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| trim_reach (at least 1 steps) | -1.142 to 15.27 over 40 runs, worst ss_cold sample 1 | schematic, charge_cell and boost_amp extracted | CI f89c123 | unmet in 5 of 40 runs |
+| kickback_drift (at most 1 codes) | 0, 0, 1, 0 | schematic | CI f89c123 | met |
+| clock_high_minimum (at most 0 codes) | 0, 0, 1 (unmet), 0 | schematic | CI f89c123 | unmet at ss_cold |
+| decision_slack (at least 1 ns) | 4.104, 1.003, 4.655, 6.683 | schematic | CI f89c123 | met |
+| clock_gate_low (at most 0.5 V) | 0.002503, 0.001749, 0.002516, 0.002925 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| comparator_offset (-5 to 5 mV) | -0.593 to 1.62 over 10 runs, worst tt sample 6 | schematic | CI f89c123 | met |
+| window_charge (at most 0.5 LSB) | 0.1248 to 0.3048 over 8 runs, worst ss_hot vdd=3.6 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+<!-- end of the rows written by doc/results.py -->
 
-That run ended SIGNOFF OPEN for `signoff/rowtick.toml`, with only the rows
-listed in `signoff/pending` failing, and SIGNOFF PASS for
+The CI run of commit f89c123 ended SIGNOFF OPEN for `signoff/rowtick.toml`,
+with only the rows listed in `signoff/pending` failing, and SIGNOFF PASS for
 `signoff/charge_cell.toml` and `signoff/boost_amp.toml`, whose drawn blocks
 are DRC-clean and LVS-matched, meet their rows extracted at every corner,
-and catch the planted layout fault. The error model and the linearity run
-are not built yet. The logic's OpenROAD flow was built after that run, and
-its rows so far come from `signoff sim` of the `flow` bench alone (datasheet,
-Logic implementation).
+and catch the planted layout fault. The `model`, `linearity` and `flow`
+benches were added after that run, so it did not run them or the
+linearity bench's planted fault. Their rows come from `signoff sim` of the model bench, a `signoff
+sim` of the linearity bench whose weights and charge runs have since become
+the model's own decks, and `make flow`, until the next clean-clone CI run
+replaces them. The datasheet's transfer curve, supply drift and noise parts
+are drawn by `make plots` from one signoff run folder that holds the model
+bench, and have not been drawn yet.
 
 Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
@@ -134,10 +146,11 @@ approximate.
 
 | file | contents |
 |---|---|
-| `doc/datasheet.rst` | ports, operation, trim and the main curves |
+| `doc/datasheet.rst` | ports, operation and timing, trim, the error model, linearity, noise, the logic and layout, every row and the main curves |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and the benches that cover them |
 | `doc/design_notes.rst` | every design failure met, with its cause and fix |
 | `doc/results.md` | every row at every corner of the CI run, the crossings and the zero-code mismatch run, generated by `doc/results.py` from the values kept in `doc/results/` |
+| `doc/datasheet_rows.rst` | the datasheet's table of every row, generated by `doc/results.py` with the README's results table |
 
 ## Tools and set-up
 
@@ -164,7 +177,7 @@ the others keep the records that CI does not make:
 | `make mismatch-zero` | the zero conversion at ff_cold in ten mismatch samples, recorded in `doc/results/mismatch.csv` |
 | `make flow` | the logic through the OpenROAD flow into `build/flow/` (about 4 minutes on 2 cores), as the `flow` bench runs it |
 | `make gates` | the RTL testbench in Icarus on the flow's synthesised and routed netlists, recorded in `doc/results/gates.csv` |
-| `make results RUN="..." VALUES=...` | keeps a whole run's values as `doc/results/ci.csv` and writes `doc/results.md` |
+| `make results RUN="..." VALUES=...` | keeps a whole run's values as `doc/results/ci.csv` and writes `doc/results.md`, the datasheet's rows and the README's results table |
 
 `make test` is the test command, and CI runs it through `.ci/run`, which
 first installs `make`, `patch` and `rsync` from Debian where they are missing.
