@@ -3,9 +3,14 @@ Rowtick datasheet
 
 Rowtick converts the time from an event edge to the next edge of the 32 MHz
 reference clock into a 10-bit code, with 900 codes for one 31.25 ns period
-after trim (34.72 ps per code). It is a hard macro on IHP SG13G2 built from
-sg13_hv devices and cap_cmim capacitors, with its control logic on the 1.2 V
-supply.
+after trim (34.72 ps per code). A switched 150 uA charging cell steers its
+current onto the top plate of a 2.9 pF split cap_cmim array for the length
+of the interval, and the same array is then the DAC of a SAR search against
+VCM, one decision per clock period, with a StrongARM comparator. A
+gain-boosted cascode holds the cell's current flat along the ramp, and a
+5-bit production trim sets it within ±12 %. It is a hard macro on IHP SG13G2
+built from sg13_hv devices and cap_cmim capacitors, with its control logic
+on the 1.2 V supply.
 
 Operating conditions
 --------------------
@@ -33,7 +38,7 @@ clk                     input      VDDA     reference clock
 event                   input      VDDA     event, rising edge
 en                      input      VDDD     powers the bias and the cell up
 rst_n                   input      VDDD     logic reset, active low
-start                   input      VDDD     starts a conversion; held high while listening in measure mode
+start                   input      VDDD     starts a conversion, held high while listening in measure mode
 mode[1:0]               input      VDDD     0 measure, 1 zero, 2 full
 trim[4:0]               input      VDDD     cell current trim, static
 code[9:0]               output     VDDD     result
@@ -45,18 +50,23 @@ saturated               output     VDDD     the search ended at 0 or 1023, the c
 Operation
 ---------
 
-A conversion begins at the falling clock edge at which ``start`` is seen.
-The window's reset is released there, which also lets the clock into the
-window, and the channel is armed two falling edges later, so the stop path
-has seen two clock edges before the first one that can close a window. In
-measure mode the channel stays armed while ``start`` is high. The first event
-rising edge opens the charge window, and the next rising clock edge, through
-the stop path, closes it. The logic sees the window closed at the following
-falling edge, and the comparator then decides once per rising edge for ten
-periods. ``done`` rises at the tenth falling edge with the code. If ``start``
-falls before an event arrives, the channel waits one more period for an event
-that was already under way and then ends with ``no_event``. An event whose
-rising edge comes before the channel is armed is ignored.
+Between conversions the plates rest in reset, with the top plate at VREFN,
+the bottom plates at mid-scale and the cell's current in its dump branch, so
+the source, cascode and boost loop are already settled when a window opens.
+Every register of the logic takes the falling clock edge. A conversion
+begins at the falling edge at which ``start`` is seen high. The window's
+reset is released there, which also lets the clock into the window, and the
+channel is armed two falling edges later, so the stop path has seen two
+clock edges before the first one that can close a window.
+
+In measure mode the channel stays armed while ``start`` is high. The first
+event rising edge after arming opens the charge window, and the next rising clock edge,
+through the stop path, closes it. The logic sees the window closed at the
+following falling edge. The comparator then decides once per rising edge,
+bit 9 first with the array at mid-scale, and the logic takes each decision
+at the falling edge after it and switches the next bit's bottom plate.
+``done`` rises at the tenth of those falling edges, with the code, which is
+the complement of the bottom-plate register, and the plates return to reset.
 
 Zero and full modes use the clock for both ends of the window. Zero mode
 opens and closes on the same edge, so its code is the channel's offset. Full
@@ -64,21 +74,97 @@ mode closes one period later, so full minus zero is the span. The clock
 reaches the start latch through the same multiplexer as the event, so the
 offset of a zero conversion is the offset of a measurement.
 
+In the table, F0 is the falling edge at which ``start`` is seen, Fn the
+n-th falling edge after it, and Rn the rising edge half a period before Fn.
+Rk is the first rising edge after the event in measure mode.
+
+============================================  =============  =============  ===================
+step                                          zero           full           measure
+============================================  =============  =============  ===================
+start seen, window reset released             F0             F0             F0
+window armed                                  F2             F2             F2
+window opens                                  R3             R3             event edge after F2
+window closes, about 1.2 ns after the edge    R3             R4             Rk
+logic sees ``closed``, comparator enabled     F3             F4             Fk
+decisions, bit 9 first                        R4 to R13      R5 to R14      Rk+1 to Rk+10
+decisions taken, next bit's plate switched    F4 to F13      F5 to F14      Fk+1 to Fk+10
+``code``, ``done`` and ``saturated`` set      F13            F14            Fk+10
+next ``start`` taken, ``done`` falls          F14 or later   F15 or later   Fk+11 or later
+============================================  =============  =============  ===================
+
+A zero conversion thus takes 13 periods (406 ns). ``code`` holds until the
+next ``done``, and with ``start`` held high the next conversion begins one
+period after ``done``.
+
 For example, the channel bench at tt (trim code 16, cell and amplifier
 extracted, the clean-clone CI run of commit f89c123) reads 499 for an event
 15.000 ns before a clock edge, 63 for zero and 972 for full.
 
-The code goes as the interval plus an offset near 40 codes, made of 10 codes
-from the placement of VCM and about 30 codes of the stop path's 1.2 ns excess
-(zero codes of 23 to 52 over corners in the trim and channel benches before
-the comparator's tail was weakened, which raised them by about 9 to 16
-codes).
+The zero code comes from two charges, less a third. The placement of VCM
+adds the charge that the search needs beyond the charge from reset to VCM.
+It is a ratio of the plate's parasitics to the cmim units, so it moves with
+the capacitor corner. The zero window adds the charge of the stop path's
+excess, and the switched-off cell's drain takes some back as the plate
+rises to VCM. At trim code 0 the ``model`` bench of commit c3bbba5 put the
+placement at 25 to 38 codes over the corners, the zero window at 33 to 39
+codes (1.1 to 1.5 ns wide) and the drain at 5 to 7 codes (Error model).
+
+Start-up
+--------
+
+When ``en`` rises, the bias comes up and a start-up branch charges the cell's
+gate filter, and a timer started by the bias lets go of it about 0.7 to
+0.8 us later. ``en`` must be low for at least 10 ns before it rises, which
+resets the timer. The ``startup`` bench takes the time until the cell
+current stays within 0.1 % of its final value (``startup`` row in
+Characteristics).
+
+Trim
+----
+
+The trim sets the cell current to 150 uA x (0.88 + code x 0.24/31). The
+procedure converts zero and full at code 0, where no corner saturates,
+computes the code that brings the span to 900, converts again at that code,
+and tries the neighbouring code when the span is off by more than half a
+step. It is product code in ``rowtick/trim.py``, and the ``trim`` bench runs
+it on the transistors and then converts 15 ns at the final code.
+
+The same procedure run on the error model predicts the code from block runs
+alone, before any conversion. The ``trim`` bench prints that prediction
+(``model_trim_code``) beside the procedure's code. The two agreed at the
+four corners:
+
+=========  ==================  ================  ==================  ============
+corner     span at code 0,     procedure's code  span at code 0,     model's code
+           transistors                           model
+=========  ==================  ================  ==================  ============
+tt         797                 15                797                 15
+ss_hot     726                 27                727                 27
+ss_cold    723                 28                723                 28
+ff_cold    884                 2                 884                 2
+=========  ==================  ================  ==================  ============
+
+The procedure's figures come from ``signoff sim`` of the ``trim`` bench on
+commit a0b98f5, whose trimmed spans and 15 ns codes are those of the
+clean-clone CI run of f89c123, and the model's from ``signoff sim`` of the
+``model`` bench on commit c3bbba5. The trimmed span and the 15 ns code are
+the ``span_trimmed``, ``interval_15ns_typical`` and
+``interval_15ns_corners`` rows in Characteristics.
+
+Events near the window's edges
+------------------------------
+
+An event whose rising edge comes before the channel is armed is ignored
+(``early_event``). If ``start`` falls before an event arrives, the channel
+waits one more period for an event that was already under way and then ends
+with ``done`` and ``no_event``.
 
 An event that arrives just after a clock edge, inside the stop path's
 excess, is closed by that same edge and reads below the zero code. One that
 comes later is closed by the next edge and reads near the zero code plus a
 full period. The ``late_event`` bench shows this at ff_cold, where the zero
-code is lowest (trim code 0, cell and amplifier extracted, the same CI run):
+code is lowest (trim code 0, cell and amplifier extracted, the clean-clone
+CI run of f89c123):
 
 =====================================  ======
 case                                   code
@@ -90,115 +176,160 @@ event 0.9 ns after the edge            908
 =====================================  ======
 
 The codes fall by about 30 for each ns of delay, and a window that the same
-edge barely closes still carries the 10 codes of the VCM placement, so we
-expect no such event to reach code 0 or set ``saturated``. The bench holds
-its lowest code to at least 1 (``late_event_code``).
+edge barely closes still carries the VCM placement, so we expect no such
+event to reach code 0 or set ``saturated``. The bench holds its lowest code
+to at least 1 (``late_event_code``).
+
+Clock duty
+----------
 
 The comparator decides within the clock high, and the logic takes each
-decision at the falling edge. With a 13 ns high at 3.0 V the slowest decision
-reaches the logic 4.1, 1.0, 4.7 and 6.7 ns before that edge at tt, ss_hot,
-ss_cold and ff_cold (``kickback``, schematic, the same CI run). The
-comparator's reset kicks VCM by about 8 mV, and VCM recovers through its
-source during the clock low, so the threshold depends on the clock's duty. A
-sweep of the zero charge at ff_cold and 3.0 V found the code edge half an LSB
-lower with a 13 ns high than at 49 % duty. The zero code must therefore be
-taken with the clock of the measurements, which the trim procedure and the
-zero conversion do.
+decision at the falling edge. With the shortest high of 13 ns at 3.0 V, the
+``kickback`` bench measures how long before that edge the slowest decision
+reaches the logic (``decision_slack``). The comparator's reset kicks VCM by
+about 8 mV, and VCM recovers through its source during the clock low, so
+the threshold depends on the clock's duty. A sweep of the zero charge at
+ff_cold and 3.0 V found the code edge half an LSB lower with a 13 ns high
+than at 49 % duty (design notes, Threshold that follows the clock's duty).
+The zero code must therefore be taken with the clock of the measurements,
+which the trim procedure and the zero conversion do. A charge that sits at
+a code edge can still read one code apart between the two duties, which the
+``clock_high_minimum`` row counts.
 
-Start-up
---------
+Characteristics
+---------------
 
-When ``en`` rises, the bias comes up and a start-up branch charges the cell's
-gate filter, and a timer started by the bias lets go of it about 0.7 to
-0.8 us later. ``en`` must be low for at least 10 ns before it rises, which
-resets the timer. The ``startup`` bench (trim code 16, cell and amplifier
-extracted, the same CI run) has the cell current within 0.1 % of its final
-value 1.02 to 1.26 us after ``en`` rises at the four corners.
+The tables below hold every row of the channel's sign-off configuration,
+the specification's and the project's own. Each row comes from the last
+clean-clone CI run, or, where that run did not measure it, from a run of
+its bench outside CI. The run column names the run, and the last table
+describes each in full. A blank corner is one that the row does not cover,
+and the samples or supplies column has the range over the mismatch samples
+or supply levels, with the one nearest its limit. In the netlist column,
+"schematic, charge_cell and boost_amp extracted" means that the two drawn
+blocks were simulated from their layouts and every other block as its
+schematic, with the estimated loads of the routes between blocks. The
+logic's rows have no analog corner and stand in the tt column.
 
-Trim
-----
+.. The include path is from the project's root, where the datasheet is checked.
 
-The trim sets the cell current to 150 uA x (0.88 + code x 0.24/31). The
-procedure converts zero and full at code 0, where no corner saturates,
-computes the code that brings the span to 900, converts again at that code,
-and tries the neighbouring code when the span is off by more than half a
-step. It is product code in ``rowtick/trim.py``.
+.. include:: doc/datasheet_rows.rst
 
-Logic implementation
---------------------
+``signoff/pending`` lists every unmet row with its reason and attempts.
+Each block's short bench was also run at the crossings of the ranges that
+the sign-off corners leave out, and the zero conversion at ff_cold with
+mismatch in ten samples. Both are recorded in Results (Crossings of the
+ranges, Zero code with mismatch).
 
-The control logic is built from its RTL by the kit's stock
-OpenROAD-flow-scripts on the sg13g2 standard cells (``make flow``, or the
-``flow`` bench). The flow synthesises it with Yosys, places it in a
-100 x 100 um core inside a 150 x 150 um die with the platform's power ring,
-builds the clock tree, routes it and extracts it. It times the slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a 5 %
-derate on every delay and 0.1 ns of clock uncertainty, and repairs hold
-with 0.1 ns of margin. The flow stops at the routed database and its final
-report, because its own LVS step fails as installed.
+.. image:: ramp_tt.png
 
-All figures below come from ``signoff sim`` of the ``flow`` bench on commit
-94308a4, and from the final report of that run.
+The top plate and the cascode drain while the cell charges the array at
+trim code 31, tt, with the cell extracted, and below them the plate's
+deviation from a straight line across 0.6 to 2.2 V (``ramp_nonlinearity``).
 
-=============================================  =====  ===
-cells                                          count  area (um2)
-=============================================  =====  ==========
-flip-flops with reset (sg13g2_dfrbpq_1)        47     2302
-logic gates                                    159    1484
-inverters                                      30     163
-clock tree buffers and inverters               57     392
-buffers and delay cells added by the flow      82     775
-total, 52 % of the core                        375    5117
-=============================================  =====  ==========
+.. image:: supply_drift.png
 
-Every register takes the falling edge, so the flip-flops are clocked through
-48 inverters at the ends of the tree.
+The unscaled 15 ns code at 3.0, 3.3 and 3.6 V less its 3.3 V code, with
+the trim set at 3.3 V, at each corner (``supply_sensitivity``).
 
-The constraints count every port's budget from the clock edge that uses it.
-``comp`` and ``closed`` must reach their registers by the falling edge, and
-both are given until 1.0 ns before it, which is when the comparator's slowest
-decision arrives with a 13 ns clock high at 3.0 V and ss_hot
-(``decision_slack``). The outputs leave at the falling edge, and the logic
-gets the first 3 ns of the clock low for them.
+.. image:: boost_tt.png
 
-==========  ==================  =================  ======================
-corner      setup slack (ns)    hold slack (ns)    worst setup path
-==========  ==================  =================  ======================
-slow        0.234               0.373              ``closed`` to ``done``
-fast        0.642               0.095              ``closed`` to ``done``
-==========  ==================  =================  ======================
+Loop gain and phase of the gain-boost loop at tt, with the amplifier
+extracted and the switch on and off (``boost_stability``).
 
-The path from ``comp`` into the bottom-plate register leaves 0.29 ns at the
-slow corner, so the logic's own input path and the clock uncertainty use
-about 0.7 ns of the
-nanosecond that ``decision_slack`` keeps for the clock's edges and the
-comparator's mismatch. The outputs reach their pins 1.2 ns after the falling
-edge at the slow corner (slack 1.69 ns). The whole-channel benches
-co-simulate the logic with about 0.3 ns from the falling edge to its
-outputs, so the routed logic switches the plates about 0.9 ns later than
-they do, with about 14 ns of a 50 % clock's low still left to settle.
+Every plot in this datasheet is drawn by ``doc/plots.py`` from one
+``signoff`` run folder (``make plots``), and its title names that run.
 
-The router used Metal2 to Metal5 for 8254 um of wire and 2090 vias, and
-left 0 violations after its fourth iteration, with no antenna violations.
-The flow's power estimate, from its default switching activity and not a
-simulated workload, is 0.20 mW at the slow corner and 0.30 mW at the fast
-one. Note that the ``charge_power`` row does not include the logic's own
-power, because its benches co-simulate the logic.
+Error model
+-----------
 
-The RTL testbench, unchanged, passes on the synthesised and on the routed
-netlist in Icarus with the kit's cell models (Results, RTL testbench on the
-flow's netlists).
-=======
+A whole-channel conversion takes minutes on the transistors, so the
+records that need thousands of conversions (DNL and INL, the trim's
+prediction) come from an error model in ``rowtick/model.py``. It follows a
+conversion through the charge on the top plate, with every parameter taken
+from a short block run at the corner by the ``model`` bench, and gives the
+code of any interval at any trim code without a further simulation.
+
+A window of interval T leaves the zero window's charge on the plate, plus
+the cell's current integrated along the ramp for T. That current depends on
+the trim code and on the plate's level, and part of it charges the cell's
+own output capacitance as the plate rises. Once the window closes, the
+switched-off cell's drain stays on the plate and takes charge as the plate
+moves from the window's end level to VCM during the search. The search adds
+each bit's charge from mid-scale down, bit 9 first, and keeps a bit where
+the plate stays below the comparator's threshold, which is the charge from
+reset to VCM plus the offset times the plate's capacitance there. With
+exactly binary weights the search reduces to the last line below. The time
+noise adds its four parts in power.
+
+::
+
+    dQ/dt = I(n, V) * C(V) / (C(V) + Cout(V)),   V = V(Q),   Q = Qzero(n) at T = 0
+    Qnet  = Q(T) - Qoff(VCM) + Qoff(Vend)
+    q     = (W0 + ... + W9) / 1023
+    code  = floor((Qnet + 511 q - Qcm - Voff C(VCM)) / q) + 1,   within 0 and 1023
+    noise = sqrt(cell^2 + reset^2 + comparator^2 + window^2)
+
+Here n is the trim code, V(Q) the plate's level against its charge from
+reset, Qoff the charge that the switched-off drain holds at a level, and
+Vend the level at the window's end. The cell current and the zero window
+are taken linear in the trim ratio between the codes that were run.
+
+========================================  ==========================================  ==============================
+parameter                                 block run (deck of the ``model`` bench)     tt
+========================================  ==========================================  ==============================
+I(n, V), cell current into a held plate   ``model_cell``, plate level swept at        130.9, 149.3 and 166.4 uA
+                                          trim codes 0, 16 and 31                     at VCM
+Cout(V), cell output capacitance          ``model_cell``, plate ramped at code 16     13.0 fF at VCM
+Qoff(V), switched-off drain               ``model_cell``, plate ramped, switch off    40.8 fF at VCM
+V(Q) and C(V), plate with the comparator  ``model_array``, charged in 100 fC steps    3.14 pF at reset,
+                                          from reset                                  3.22 pF at VCM
+Qcm, charge from reset to VCM             ``model_array``                             480.2 codes
+W0 to W9, charge of each bit              ``model_weights``, plate held at VCM        q = 5.18 fC
+Qzero(n), zero window's charge            ``model_window``, at codes 0 and 31         185 and 200 fC
+Voff, comparator offset                   ``offset``, trip point against VCM          0.59 mV
+noise parts                               ``noise``, ``noise_stages``,                7.58 ps in all (Noise)
+                                          ``noise_window``
+========================================  ==========================================  ==============================
+
+The figures at tt are from ``signoff sim`` of the ``model`` bench on commit
+c3bbba5, before its weights deck stepped the bits 20 ns apart at
+``reltol=1e-6`` (design notes, Bit weights that took the reset's tail). The
+bench prints every parameter at every corner.
+
+The bench compares the model with one transistor conversion of the whole
+channel, zero and full at trim code 0. Its row is the full-period code
+(``model_agreement``, at most 3 LSB apart). In that run the two read:
+
+=========  =====================  =====================
+corner     zero code, model and   full code, model and
+           transistors            transistors
+=========  =====================  =====================
+tt         62 and 61              859 and 858
+ss_hot     70 and 71              797 and 797
+ss_cold    71 and 71              794 and 794
+ff_cold    51 and 50              935 and 934
+=========  =====================  =====================
+
+The model is within one code of the transistors, the rounding of one
+conversion, at every corner. Earlier versions of the model missed by up to
+21 codes, and the design notes (Model) have the charge run, the
+switched-off drain and the zero window that closed the gap.
+
+.. image:: transfer_tt.png
+
+The model's code against the interval at tt at trim codes 0 and 16, with
+the transistors' conversions of the ``channel`` bench (code 16) and the
+``model`` bench (code 0), and below it the transistors less the model.
+
 Linearity
 ---------
 
-A period holds 900 codes and a whole-channel conversion takes minutes, so
-DNL and INL come from the error model. The ``linearity`` bench simulates the
-blocks at the corner, and in a mismatch sample with the kit's mismatch: the
-cell's current into a held top plate, the plate's charge from reset with the
-comparator attached, the charge that each bit moves with the plate held at
-VCM, and the comparator's offset. Every unit capacitor is its own instance
-and draws its own mismatch. The weights run has the LSB node's wiring and
+DNL and INL come from the error model. The ``linearity`` bench runs the
+model's block runs of the cell, the array, the bit weights and the
+comparator's offset at the corner, and in each mismatch sample with the
+kit's mismatch. Every unit capacitor is its own instance and draws its own
+mismatch. The weights run has the LSB node's wiring and
 reset switch on it, so the weights include the bridge's share of that
 parasitic. The trim code is the one that the production procedure gives on
 the model.
@@ -219,8 +350,9 @@ the missing codes, the trim code, and the LSB half's weight against 31/32
 of an MSB unit (``lsb_half_error_lsb``), which is zero when the bridge is
 exact. The figures below come from ``signoff sim`` of the bench on commit
 b89d097, with the cell and amplifier extracted from their layouts and the
-other blocks schematic. The corners ran without mismatch and the samples at
-tt.
+other blocks schematic, before its weights and charge runs became the
+model's own decks. The corners ran without mismatch and the samples at tt.
+The bench has not been run since.
 
 ==================  ====  ==============  =====  =======  =========
 run                 trim  DNL (code)      INL    missing  LSB half
@@ -250,14 +382,123 @@ bench must catch, reads a DNL of -1 at tt with 226 missing codes.
 
 .. image:: linearity_dnl.png
 
-The DNL of every code inside the period, pooled over the ten samples at tt
-of the run above.
+The DNL of every code inside the period, pooled over the samples at tt of
+the plotted run.
 
 .. image:: linearity_inl.png
 
-The INL of the sample with the largest INL of those ten (sample 8). The saw
-teeth every 32 codes come from the LSB half, 0.137 LSB heavy in this sample
-against 31/32 of an MSB unit, and the larger steps from the MSB bits.
+The INL of the sample with the largest INL at tt in the plotted run. The
+saw teeth every 32 codes come from the LSB half's weight against 31/32 of
+an MSB unit, and the larger steps from the MSB bits.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the single-shot time noise is an estimate from ``.noise``.
+The ``noise`` bench runs three decks, each with only the blocks of its own
+analyses, refers every part to time through the ramp, and adds the parts in
+power:
+
+- the cell with its bias, as current noise integrated over one full
+  31.25 ns window and divided by the cell current
+- the reset's kT/C charge on the top plate
+- the comparator's white input noise over its own integration time, from
+  the strobe until the latch's pmos pair takes over
+- the window, each stage of the start and stop paths by its input-referred
+  noise at its switching threshold over the slope of its input there, and
+  the tracking stage's current noise over the ramp
+
+The window's transmission gates and keepers are left out.
+
+The parts below come from the ``model`` bench of commit c3bbba5, which runs
+the same decks and printed the same totals as the ``noise`` bench of the
+clean-clone CI run of f89c123 (``time_noise_stretch``). The budget column
+is from Rowtick channel architecture (Budgets).
+
+==========  =====  ======  =======  =======  ======
+part (ps)   tt     ss_hot  ss_cold  ff_cold  budget
+==========  =====  ======  =======  =======  ======
+cell        7.32   7.04    6.87     7.49     6
+reset       0.74   0.87    0.68     0.62     1
+comparator  1.60   2.05    1.49     1.27     5
+window      0.89   1.10    0.95     0.69     2
+total       7.58   7.47    7.13     7.65     8
+==========  =====  ======  =======  =======  ======
+
+The cell and its mirror make 93 % of the noise power at tt, and at the
+trimmed code the total is 0.21 to 0.22 codes rms. The stretch row allows
+10 ps.
+
+.. image:: noise_parts.png
+
+The same parts at each corner, from the ``model`` bench of the plotted run.
+
+Logic implementation
+--------------------
+
+The control logic is built from its RTL by the kit's stock
+OpenROAD-flow-scripts on the sg13g2 standard cells (``make flow``, or the
+``flow`` bench). The flow synthesises it with Yosys, places it in a
+100 x 100 um core inside a 150 x 150 um die with the platform's power ring,
+builds the clock tree, routes it and extracts it. It times the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a 5 %
+derate on every delay and 0.1 ns of clock uncertainty, and repairs hold
+with 0.1 ns of margin. The flow stops at the routed database and its final
+report, because its own LVS step fails as installed.
+
+All figures below come from ``signoff sim`` of the ``flow`` bench on commit
+94308a4, and from the final report of that run. ``make flow`` on commit
+c3bbba5, whose figures stand in Characteristics, read the same slacks and
+no violations.
+
+=============================================  =====  ==========
+cells                                          count  area (um2)
+=============================================  =====  ==========
+flip-flops with reset (sg13g2_dfrbpq_1)        47     2302
+logic gates                                    159    1484
+inverters                                      30     163
+clock tree buffers and inverters               57     392
+buffers and delay cells added by the flow      82     775
+total, 52 % of the core                        375    5117
+=============================================  =====  ==========
+
+Every register takes the falling edge, so the flip-flops are clocked through
+48 inverters at the ends of the tree.
+
+The constraints count every port's budget from the clock edge that uses it.
+``comp`` and ``closed`` must reach their registers by the falling edge, and
+both are given until 1.0 ns before it, which is when the comparator's slowest
+decision arrives with a 13 ns clock high at 3.0 V and ss_hot
+(``decision_slack``). The outputs leave at the falling edge, and the logic
+gets the first 3 ns of the clock low for them.
+
+==========  ==================  =================  ======================
+corner      setup slack (ns)    hold slack (ns)    worst setup path
+==========  ==================  =================  ======================
+slow        0.234               0.373              ``closed`` to ``done``
+fast        0.642               0.095              ``closed`` to ``done``
+==========  ==================  =================  ======================
+
+The path from ``comp`` into the bottom-plate register leaves 0.29 ns at the
+slow corner, so the logic's own input path and the clock uncertainty use
+about 0.7 ns of the nanosecond that ``decision_slack`` keeps for the
+clock's edges and the comparator's mismatch. The outputs reach their pins 1.2 ns after the falling
+edge at the slow corner (slack 1.69 ns). The whole-channel benches
+co-simulate the logic with about 0.3 ns from the falling edge to its
+outputs, so the routed logic switches the plates about 0.9 ns later than
+they do, with about 14 ns of a 50 % clock's low still left to settle.
+
+The router used Metal2 to Metal5 for 8254 um of wire and 2090 vias, and
+left 0 violations after its fourth iteration, with no antenna violations.
+The flow's power estimate, from its default switching activity and not a
+simulated workload, is 0.20 mW at the slow corner and 0.30 mW at the fast
+one. Note that the ``charge_power`` row does not include the logic's own
+power, because its benches co-simulate the logic.
+
+The RTL testbench, unchanged, passes on the synthesised and on the routed
+netlist in Icarus with the kit's cell models (Results, RTL testbench on the
+flow's netlists).
 
 Layout
 ------
@@ -335,10 +576,3 @@ The extracted zero window reads +0.22 LSB at ss_cold and 3.0 V. The
 extracted cell puts about 6 fC more into each window's opening than the
 schematic, which moves the zero window from below the charge law to above
 it.
-
-Plots
------
-
-.. image:: ramp_tt.png
-
-.. image:: boost_tt.png
