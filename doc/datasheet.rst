@@ -213,7 +213,7 @@ logic's rows have no analog corner and stand in the tt column.
 
 .. The include path is from the project's root, where the datasheet is checked.
 
-.. include:: doc/datasheet_rows.rst
+.. include:: datasheet_rows.rst
 
 ``signoff/pending`` lists every unmet row with its reason and attempts.
 Each block's short bench was also run at the crossings of the ranges that

@@ -126,12 +126,12 @@
    * - ``model_agreement``
      - at most 3 LSB
      - 1
-     - 0
-     - 0
+     - 2
      - 1
+     - 0
      -
      - model against transistors
-     - model c3bbba5
+     - model d45d9ff
      - met
    * - ``dnl``
      - at most 0.9 LSB
@@ -139,9 +139,9 @@
      -
      -
      -
-     - 0.086 to 0.454 over 10 runs, worst tt sample 9
+     - 0.08632 to 0.4536 over 10 runs, worst tt sample 9
      - model
-     - linearity b89d097
+     - linearity d45d9ff
      - met
    * - ``dnl_stretch`` (stretch)
      - at most 0.5 LSB
@@ -149,9 +149,9 @@
      -
      -
      -
-     - 0.086 to 0.454 over 10 runs, worst tt sample 9
+     - 0.08632 to 0.4536 over 10 runs, worst tt sample 9
      - model
-     - linearity b89d097
+     - linearity d45d9ff
      - met
    * - ``time_noise_stretch`` (stretch)
      - at most 10 ps
@@ -357,7 +357,7 @@
      - the clean-clone CI run (bash .ci/run, 8 cores, about 54 minutes) of commit f89c123, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing
    * - flow c3bbba5
      - make flow on commit c3bbba5, the flow bench's own script, with its figures read from the flow's reports by rowtick.flow_report
-   * - linearity b89d097
-     - signoff sim of the linearity bench on commit b89d097, ten mismatch samples at tt, before its weights and charge runs became the model's own decks. Its values were typed in from the figures it printed, because the run's folder was not kept
-   * - model c3bbba5
-     - signoff sim of the model bench at the four corners on commit c3bbba5, charging cell and boost amplifier extracted, other blocks schematic
+   * - linearity d45d9ff
+     - signoff sim of the linearity bench on commit d45d9ff, ten mismatch samples at tt, charging cell and boost amplifier extracted, other blocks schematic
+   * - model d45d9ff
+     - signoff sim of the model bench at the four corners on commit d45d9ff, charging cell and boost amplifier extracted, other blocks schematic

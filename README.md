@@ -64,9 +64,9 @@ open are in `signoff/pending` with their reasons and attempts.
 | ramp_nonlinearity (at most 1.56 mV) | 0.06143, 0.5506, 0.297, 0.05964 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
 | boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
 | startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| model_agreement (at most 3 LSB) | 1, 0, 0, 1 | model against transistors | model c3bbba5 | met |
-| dnl (at most 0.9 LSB) | 0.086 to 0.454 over 10 runs, worst tt sample 9 | model | linearity b89d097 | met |
-| dnl_stretch (stretch, at most 0.5 LSB) | 0.086 to 0.454 over 10 runs, worst tt sample 9 | model | linearity b89d097 | met |
+| model_agreement (at most 3 LSB) | 1, 2, 1, 0 | model against transistors | model d45d9ff | met |
+| dnl (at most 0.9 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | linearity d45d9ff | met |
+| dnl_stretch (stretch, at most 0.5 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | linearity d45d9ff | met |
 | time_noise_stretch (stretch, at most 10 ps) | 7.582, 7.466, 7.127, 7.654 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
 | logic_bench (at most 0) | 0 | RTL | CI f89c123 | met |
 | logic_reset (at most 0) | 0 | RTL | CI f89c123 | met |

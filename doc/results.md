@@ -70,7 +70,7 @@ Figures from make mismatch-zero, run alone on commit ab5b254 with the charging c
 
 ## RTL testbench on the flow's netlists
 
-The self-checking RTL testbench run in Icarus on the flow's netlists, from make gates on commit c3bbba5, with the kit's sg13g2_stdcell.v and sg13g2_udp.v, without their specify blocks (zero delay).
+The self-checking RTL testbench run in Icarus on the flow's netlists, from make gates on commit e045d77, with the kit's sg13g2_stdcell.v and sg13g2_udp.v, without their specify blocks (zero delay).
 
 | netlist | stage | conversions checked | failures | unknown outputs |
 |---|---|---|---|---|
