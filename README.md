@@ -121,6 +121,9 @@ the number of whole-channel conversions each bench runs there.
 | `trim` | 5, 7 or 8, from 5 or 8 (8 at tt, where the neighbour wins) | 1311 s, with no earlier figure | tt |
 | `supply` | 9, 11 or 12, from 9 or 12 (12 at tt) | 1974 s, against about 30 min before on a quieter machine | tt |
 | `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
+| `model` | 2 (zero and full at trim code 0) | 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
+| `linearity` | none, block runs only | 81 s of wall time a sample beside five other runs (signoff sim of d45d9ff) | tt |
+| `flow` | none | 3.7 to 4.4 minutes on 2 cores (`signoff sim` of the flow bench) | none |
 | `bash .ci/run` on a fresh clone, 8 cores | | 54 minutes for commit f89c123, with the trim reach's samples at every corner (65 minutes for commit 0ccbd38) | all |
 
 The trim and supply counts depend on the neighbour step: 5 when the first
