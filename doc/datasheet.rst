@@ -211,8 +211,6 @@ blocks were simulated from their layouts and every other block as its
 schematic, with the estimated loads of the routes between blocks. The
 logic's rows have no analog corner and stand in the tt column.
 
-.. The include path is from the project's root, where the datasheet is checked.
-
 .. include:: datasheet_rows.rst
 
 ``signoff/pending`` lists every unmet row with its reason and attempts.
