@@ -97,7 +97,9 @@ cw_toprst top_rst 0 20f
 cw_clk clk 0 45f
 cw_event event 0 20f
 
-.tran 0.5n {t0+(a3+5)*tper}
+* A mismatch sample is judged on the legs alone, and its run stops at
+* {t0+(a1+4)*tper}, after the measure slot, with no clock gate measures.
+.tran 0.5n {t0+(a3+4)*tper}
 
 * clock level where the window's clock gate turns on and off, low every time
 .meas tran gate_on_clock_zero find v(clk) when v(xwin.clock_on)={vdd/2} rise=1

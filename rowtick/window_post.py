@@ -1,13 +1,11 @@
 """Charge pulse widths of the window bench."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .measure import crossing
-from .waves import SimulationError, read_wrdata, report
+from .waves import SimulationError, read_wrdata
 
 PERIOD = 31.25e-9
 FIRST_EDGE = 10e-9
@@ -53,27 +51,25 @@ def width(time, waves, slot, name):
     return ((charge[0][1] - charge[0][0]) + (chargeb[0][1] - chargeb[0][0])) / 2
 
 
-def figures(run_dir):
+def figures(run_dir, legs_only=False):
+    """Widths of every slot, or of the zero and measure slots alone for a run
+    that stops after the measure slot."""
     time, waves = read_wrdata(Path(run_dir) / "window_out.txt", SIGNALS)
     if np.ptp(waves["charge"]) < 1.0:
         raise SimulationError("charge never swings, so no window opened")
     zero = width(time, waves, SLOTS["zero"], "zero")
     measure = width(time, waves, SLOTS["measure"], "measure")
-    full = width(time, waves, SLOTS["full"], "full")
-    held = max(len(found) for found in slot_pulses(time, waves, SLOTS["held"]))
-    return {
+    out = {
         "zero_width_ns": zero * 1e9,
         "measure_width_ns": measure * 1e9,
-        "full_width_ns": full * 1e9,
         "leg_mismatch_ps": (measure - zero - INTERVAL) * 1e12,
+    }
+    if legs_only:
+        return out
+    full = width(time, waves, SLOTS["full"], "full")
+    held = max(len(found) for found in slot_pulses(time, waves, SLOTS["held"]))
+    return out | {
+        "full_width_ns": full * 1e9,
         "full_excess_ps": (full - zero - PERIOD) * 1e12,
         "held_event_windows": held,
     }
-
-
-def main():
-    return report("window", lambda: figures(os.environ["SIGNOFF_DIR"]))
-
-
-if __name__ == "__main__":
-    sys.exit(main())

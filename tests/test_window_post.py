@@ -63,3 +63,12 @@ def test_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(SimulationError, match="columns"):
         window_post.figures(tmp_path)
     assert len(SIGNALS) == 4
+
+
+def test_a_legs_only_run_needs_no_full_or_held_slot(tmp_path):
+    write_window(tmp_path, {"zero": 1.2e-9, "measure": 16.23e-9})
+    figures = window_post.figures(tmp_path, legs_only=True)
+    assert figures["leg_mismatch_ps"] == pytest.approx(30.0, abs=1.0)
+    assert "held_event_windows" not in figures
+    with pytest.raises(SimulationError, match="full slot"):
+        window_post.figures(tmp_path)
