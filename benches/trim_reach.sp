@@ -56,12 +56,13 @@ reset
 op
 let current_mid_ua = i(vtop)*1e6
 echo "current_mid_ua = $&current_mid_ua"
+* The transient's own operating point at code 31 gives the high current, so
+* that operating point is solved once, not twice.
 alterparam code=31
 reset
-op
-let current_high_ua = i(vtop)*1e6
-echo "current_high_ua = $&current_high_ua"
 tran 0.05n 30n
+let current_high_ua = i(vtop)[0]*1e6
+echo "current_high_ua = $&current_high_ua"
 meas tran full_scale_charge integ i(vdac) from=4n to=30n
 let full_scale_fc = full_scale_charge*1e15
 echo "full_scale_fc = $&full_scale_fc"
