@@ -716,3 +716,107 @@ Looser tolerance moved the window charge
    about 40 %, which would leave a conversion at about 65 s on the quieter
    machine of the first measurement, so no tolerance reaches the aim on its
    own, and ``channel-cpu`` stays pending.
+
+Where the block benches spend their time
+   We took the block benches' time from ngspice's statistics and from the
+   timepoints of their records, at tt (``window``, ``kickback`` at 3.3 V
+   and ``window_charge`` at 3.0 V). Every run in this and the following
+   entries had the cell and the amplifier extracted and the other blocks as
+   schematics, as in the clean-clone CI run. In the window and kickback
+   decks the device evaluation takes about 85 % of the analysis time (240
+   of 281 s in the window deck with KLU, 75 of 89 s in one kickback run),
+   with about 4.3 Newton iterations a timepoint and a fifth of the
+   timepoints rejected. The window deck spends 141 timepoints on an idle
+   period, at its 0.5 ns maximum step and the clock's edges, and 200 to 450
+   on a period with the window released. In the window charge deck the
+   seven clocked periods of a slot take about 1560 of its 1650 timepoints
+   and the six quiet periods about 95. In the kickback deck the twenty
+   search periods take about 8000 of the 10246 timepoints, and the idle
+   periods before each search are the logic's start request, warm-up and
+   arming after the channel's two-period gap. Little idle time is left, and
+   most of the time goes into the periods that the figures come from.
+
+   We hold the figures that signoff judges to these moves: codes, counts and
+   flags exactly, the legs to 0.05 ps (under 1 % of the 6.5 ps margin of the
+   worst sample in the clean-clone CI run), the clock gate's level to 1 mV
+   (its margin is 0.497 V) and the zero window's charge error to 0.01 LSB
+   (5 % of its 0.20 LSB margin).
+
+Window samples ran the whole deck
+   Only the legs row of the window bench is sampled, and it reads the zero
+   and measure slots. Each of the ten samples at tt still ran all four
+   slots over 34 clock periods, about 290 s apiece and 2900 of the bench's
+   4064 s in the clean-clone CI run. The bench is now a command that runs
+   the same deck. When the header reads the kit's mismatch libraries, the
+   run stops after 15 periods, once the measure slot's window has closed,
+   the clock gate's measures are left out, and the bench prints the two
+   widths and the legs. A ``signoff sim`` run with two samples at tt showed
+   that signoff accepts such samples and judges the legs row on them, with
+   the held-event and clock-gate rows judged on the nominal run as before.
+   The nominal run also ends one period earlier, half a period after the
+   held slot's reset, where nothing is measured.
+
+   ==========  ===========  ===========  ==========  ==========
+   run at tt   legs before  legs after   timepoints  timepoints
+               (ps)         (ps)         before      after
+   ==========  ===========  ===========  ==========  ==========
+   sample 1    1.56062      1.56060      8828        4020
+   sample 2    -2.65347     -2.65345     8889        4037
+   sample 3    1.11542      1.11542      8826        4011
+   nominal     0.38309      0.38309      8797        8657
+   ==========  ===========  ===========  ==========  ==========
+
+   The nominal run at tt read the same clock gate levels (2.503 mV at
+   worst), widths and held-event count as before, and so did the nominal
+   runs at ss_hot, ss_cold and ff_cold, to the last printed digit (legs
+   -0.4556, -1.6296 and 0.6505 ps, clock gate 1.749, 2.516 and 2.925 mV, no
+   held-event window). The three samples and the nominal run at tt took
+   673 s of user time against 984 s (``signoff sim --samples 3 -j 1``). The
+   nominal run alone took 238 against 288 s, although it lost only 1.6 % of
+   its timepoints, so the machine's load moves these CPU figures by 15 % or
+   more, and the timepoints are the firmer measure. In the clean-clone CI
+   run the bench should take about 2500 s against 4064 s.
+
+KLU in the block benches
+   We tried KLU in three block benches and kept it in none. In the window
+   deck at tt it saved 15 % (245 against 288 s) with the same nominal
+   figures (legs 0.3831 ps in both). In legs-only runs of the mismatch
+   samples, however, sample 1 read 1.4357 ps against the 1.5606 ps of the
+   whole deck without KLU, and sample 2 -2.6467 against -2.6535 ps. The
+   same legs-only run of sample 1 with the default solver read 1.5610 ps,
+   so the move was the solver's. In the window charge deck at tt KLU saved
+   9 % (475 against 520 s for both supplies), but the zero window read
+   0.2674 against 0.2728 LSB at 3.0 V and 0.2304 against 0.2120 LSB at 3.6
+   V, a move of 0.018 LSB. In the kickback runs at tt it saved nothing (109
+   against 76 s at 3.0 V and 103 against 88 s at 3.3 V, on a loaded
+   machine), with the same codes and charges within 0.002 fC. The three
+   decks keep the default solver.
+
+Shorter window slots moved the legs
+   We reset each window slot 1.5 periods after its closing edge and changed
+   ``sel_clk`` a period later. This kept four periods from each reset to the
+   next arming but put the slots six to eight periods apart, 27 periods in
+   all against 34. With KLU in both runs at tt, it took 230 against 245 s,
+   but the legs moved from 0.383 to 0.476 ps and the full window's excess
+   from -3.245 to -3.187 ps. The time from a window's closing to the next
+   arming fell from 8.5 to 5.5 periods. The move is above the 0.05 ps we
+   allow, so the slots stay nine periods apart.
+
+Trim reach solved one operating point twice
+   A trim reach sample took about 22 s at tt, most of it in four operating
+   points. Direct Newton fails on each, and dynamic gmin stepping then
+   takes about 2000 iterations, against 1478 for the 633-point transient.
+   The operating point at code 31 was solved twice, once on its own for the
+   high current and again at the start of the transient. The deck now reads
+   the high current from the transient's first point. At tt the ten samples
+   read exactly the same figures as before (margin 12.501 to 15.275 steps,
+   the three currents, the full-scale charge and the spans), in 200 s of
+   user time against 252 s. The thirty samples at ss_hot, ss_cold and
+   ff_cold also read exactly the same figures, five of them still short of
+   the row as in the clean-clone CI run (worst -1.14 steps at ss_cold,
+   sample 1).
+
+   Two solver options did not pay. With ``itl1=1000`` direct Newton still
+   failed and the run took 35 s. With ``noopiter``, which skips the direct
+   attempt, it took 21.3 against 21.8 s, and the full-scale charge moved
+   from 5304.96 to 5305.03 fC.

@@ -127,6 +127,24 @@ charge by up to 0.079 LSB against the 0.05 LSB we allow, so the decks keep
 were taken with other simulations running on the machine, so they are
 approximate.
 
+The block benches at tt, also as the user time of `signoff sim BENCH
+--corner tt -j 1`, with every run that a bench makes there:
+
+| bench | runs at tt | CPU before | CPU after |
+|---|---|---|---|
+| `window` | 1, and one more for each mismatch sample | 288 s | 238 s, with 1.6 % fewer timepoints, so most of the gain is the machine's load |
+| `window` with 3 mismatch samples | 4 | 984 s | 673 s, with 4020 timepoints a sample against 8828 |
+| `window_charge` | 2 (3.0 and 3.6 V) | 520 s | unchanged |
+| `kickback` | 4 (3.0, 3.3 and 3.6 V, and the 13 ns clock high at 3.0 V) | 334 s | unchanged |
+| `trim_reach` | 10 mismatch samples | 252 s | 200 s, with the same figures in every sample |
+| `noise` | 1, with several decks | 99 s | unchanged |
+
+A mismatch sample of the window bench is judged on its legs alone, so it
+stops after the measure slot, and a trim reach sample solves its code 31
+operating point once, inside the transient. KLU and shorter window slots
+were tried and moved the figures, and the design notes (Run time) give
+the measurements.
+
 ## Documents
 
 | file | contents |
