@@ -35,7 +35,8 @@ ccomp comp_l 0 10f
 
 * The reset switch's release moves the top plate by a few mV, so the trip
 * point is taken from the plate itself just before the strobe, not from the
-* level. Each step is a fresh operating point and one strobe.
+* level. Each step is a fresh operating point and one strobe. The step moves
+* vrn with alter, because a reset would parse the whole deck again.
 .control
 let low = 1.164
 let high = 1.284
@@ -46,8 +47,7 @@ let decided_high = 0
 let step = 0
 while step < 14
   let middle = (low + high) / 2
-  alterparam level = $&middle
-  reset
+  alter vrn dc = $&middle
   tran 0.1n 34n
   meas tran plate find v(top) at=19.8n
   meas tran threshold find v(vcm) at=19.8n

@@ -802,6 +802,15 @@ Shorter window slots moved the legs
    arming fell from 8.5 to 5.5 periods. The move is above the 0.05 ps we
    allow, so the slots stay nine periods apart.
 
+Offset steps parsed the deck again
+   Each of the fourteen bisection steps of the offset bench set its level
+   with ``alterparam`` and a ``reset``, which parses and expands the whole
+   deck again before the step's own operating point. The steps now move
+   ``vrn`` with ``alter``, and the mismatch draws stay those of the first
+   parse. The ten samples at tt read exactly the same figures as before
+   (offset -0.593 to 1.62 mV, the resolution and the last step's plate
+   level), in 214 s of user time against 244 s, the two runs side by side.
+
 Trim reach solved one operating point twice
    A trim reach sample took about 22 s at tt, most of it in four operating
    points. Direct Newton fails on each, and dynamic gmin stepping then

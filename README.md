@@ -137,13 +137,15 @@ The block benches at tt, also as the user time of `signoff sim BENCH
 | `window_charge` | 2 (3.0 and 3.6 V) | 520 s | unchanged |
 | `kickback` | 4 (3.0, 3.3 and 3.6 V, and the 13 ns clock high at 3.0 V) | 334 s | unchanged |
 | `trim_reach` | 10 mismatch samples | 252 s | 200 s, with the same figures in every sample |
+| `offset` | 10 mismatch samples, 14 steps each | 244 s | 214 s, the two run side by side, with the same figures |
 | `noise` | 1, with several decks | 99 s | unchanged |
 
 A mismatch sample of the window bench is judged on its legs alone, so it
-stops after the measure slot, and a trim reach sample solves its code 31
-operating point once, inside the transient. KLU and shorter window slots
-were tried and moved the figures, and the design notes (Run time) give
-the measurements.
+stops after the measure slot. A trim reach sample solves its code 31
+operating point once, inside the transient, and the offset bisection moves
+its level with `alter` instead of parsing the deck again at every step.
+KLU and shorter window slots were tried and moved the figures, and the
+design notes (Run time) give the measurements.
 
 ## Documents
 
