@@ -51,15 +51,20 @@ rb0 bits b0 1k
 op
 let current_low_ua = i(vtop)*1e6
 echo "current_low_ua = $&current_low_ua"
-alterparam code=16
-reset
+* Codes 16 and 31 are set with alter on the trim sources, because a reset
+* would parse the whole deck again.
+let high = v(vdda)
+set high = "$&high"
+alter vt4 dc = $high
 op
 let current_mid_ua = i(vtop)*1e6
 echo "current_mid_ua = $&current_mid_ua"
+alter vt3 dc = $high
+alter vt2 dc = $high
+alter vt1 dc = $high
+alter vt0 dc = $high
 * The transient's own operating point at code 31 gives the high current, so
 * that operating point is solved once, not twice.
-alterparam code=31
-reset
 tran 0.05n 30n
 let current_high_ua = i(vtop)[0]*1e6
 echo "current_high_ua = $&current_high_ua"

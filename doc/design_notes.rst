@@ -825,6 +825,30 @@ Trim reach solved one operating point twice
    the row as in the clean-clone CI run (worst -1.14 steps at ss_cold,
    sample 1).
 
+   Codes 16 and 31 were also set with ``alterparam`` and a ``reset``, which
+   parse and expand the deck again. The trim sources are now set with
+   ``alter``. The three currents came out the same in all forty samples,
+   but the full-scale charge moved by 0.01 to 0.09 fC in five samples at
+   ss_hot and ss_cold, and their margins by up to 0.0022 steps. We hold the
+   trim reach margin to 0.01 steps (1 % of the one-step limit), and no
+   sample changed its side of the limit.
+
+   ================  ============  ============  ===========  ===========
+   sample            margin        margin        full scale   full scale
+                     before        after         before (fC)  after (fC)
+                     (steps)       (steps)
+   ================  ============  ============  ===========  ===========
+   ss_hot sample 7   1.98364       1.98584       5828.64      5828.55
+   ss_hot sample 10  2.96709       2.96587       5827.12      5827.17
+   ss_cold sample 2  2.47641       2.47617       5824.50      5824.51
+   ss_cold sample 8  1.55985       1.55960       5826.38      5826.39
+   ss_cold sample 9  4.04283       4.04307       5826.94      5826.93
+   ================  ============  ============  ===========  ===========
+
+   At tt the ten samples read the same figures as before and took 169 s of
+   user time against 204 s for the deck before both changes, the two runs
+   side by side.
+
    Two solver options did not pay. With ``itl1=1000`` direct Newton still
    failed and the run took 35 s. With ``noopiter``, which skips the direct
    attempt, it took 21.3 against 21.8 s, and the full-scale charge moved

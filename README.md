@@ -136,16 +136,16 @@ The block benches at tt, also as the user time of `signoff sim BENCH
 | `window` with 3 mismatch samples | 4 | 984 s | 673 s, with 4020 timepoints a sample against 8828 |
 | `window_charge` | 2 (3.0 and 3.6 V) | 520 s | unchanged |
 | `kickback` | 4 (3.0, 3.3 and 3.6 V, and the 13 ns clock high at 3.0 V) | 334 s | unchanged |
-| `trim_reach` | 10 mismatch samples | 252 s | 200 s, with the same figures in every sample |
+| `trim_reach` | 10 mismatch samples | 204 s | 169 s, the two run side by side, with the same figures |
 | `offset` | 10 mismatch samples, 14 steps each | 244 s | 214 s, the two run side by side, with the same figures |
 | `noise` | 1, with several decks | 99 s | unchanged |
 
 A mismatch sample of the window bench is judged on its legs alone, so it
 stops after the measure slot. A trim reach sample solves its code 31
-operating point once, inside the transient, and the offset bisection moves
-its level with `alter` instead of parsing the deck again at every step.
-KLU and shorter window slots were tried and moved the figures, and the
-design notes (Run time) give the measurements.
+operating point once, inside the transient, and the trim reach and offset
+decks change their trim code or level with `alter` instead of parsing the
+deck again at every step. KLU and shorter window slots were tried and
+moved the figures, and the design notes (Run time) give the measurements.
 
 ## Documents
 
