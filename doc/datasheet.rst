@@ -97,7 +97,7 @@ next ``done``, and with ``start`` held high the next conversion begins one
 period after ``done``.
 
 For example, the channel bench at tt (trim code 16, cell and amplifier
-extracted, the clean-clone CI run of commit f89c123) reads 499 for an event
+extracted, the clean-clone CI run of commit 8cc8752) reads 499 for an event
 15.000 ns before a clock edge, 63 for zero and 972 for full.
 
 The zero code comes from two charges, less a third. The placement of VCM
@@ -105,9 +105,10 @@ adds the charge that the search needs beyond the charge from reset to VCM.
 It is a ratio of the plate's parasitics to the cmim units, so it moves with
 the capacitor corner. The zero window adds the charge of the stop path's
 excess, and the switched-off cell's drain takes some back as the plate
-rises to VCM. At trim code 0 the ``model`` bench of commit c3bbba5 put the
-placement at 25 to 38 codes over the corners, the zero window at 33 to 39
-codes (1.1 to 1.5 ns wide) and the drain at 5 to 7 codes (Error model).
+rises to VCM. At trim code 0 the ``model`` bench of the clean-clone CI run
+of commit 8cc8752 put the placement at 25 to 38 codes over the corners, the
+zero window at 33 to 39 codes (1.05 to 1.53 ns wide) and the drain at 5 to
+7 codes (Error model).
 
 Start-up
 --------
@@ -131,23 +132,25 @@ it on the transistors and then converts 15 ns at the final code.
 
 The same procedure run on the error model predicts the code from block runs
 alone, before any conversion. The ``trim`` bench prints that prediction
-(``model_trim_code``) beside the procedure's code. The two agreed at the
-four corners:
+(``model_trim_code``) beside the procedure's code, from its own block runs
+without the comparator's offset, which moves both ends of the span alike.
+The two agreed at tt, ss_cold and ff_cold. At ss_hot the procedure kept
+code 27, whose span of 897 sits within half a step of 900, while the model
+read that span a code lower, tried the neighbour and took 28:
 
 =========  ==================  ================  ==================  ============
 corner     span at code 0,     procedure's code  span at code 0,     model's code
            transistors                           model
 =========  ==================  ================  ==================  ============
-tt         797                 15                797                 15
-ss_hot     726                 27                727                 27
+tt         797                 15                796                 15
+ss_hot     726                 27                725                 28
 ss_cold    723                 28                723                 28
-ff_cold    884                 2                 884                 2
+ff_cold    884                 2                 883                 2
 =========  ==================  ================  ==================  ============
 
-The procedure's figures come from ``signoff sim`` of the ``trim`` bench on
-commit a0b98f5, whose trimmed spans and 15 ns codes are those of the
-clean-clone CI run of f89c123, and the model's from ``signoff sim`` of the
-``model`` bench on commit c3bbba5. The trimmed span and the 15 ns code are
+The codes come from the ``trim`` bench and the spans from the ``model``
+bench, both in the clean-clone CI run of commit 8cc8752. The ``model`` bench,
+with the offset, took 27 at ss_hot as well. The trimmed span and the 15 ns code are
 the ``span_trimmed``, ``interval_15ns_typical`` and
 ``interval_15ns_corners`` rows in Characteristics.
 
@@ -164,7 +167,7 @@ excess, is closed by that same edge and reads below the zero code. One that
 comes later is closed by the next edge and reads near the zero code plus a
 full period. The ``late_event`` bench shows this at ff_cold, where the zero
 code is lowest (trim code 0, cell and amplifier extracted, the clean-clone
-CI run of f89c123):
+CI run of commit 8cc8752):
 
 =====================================  ======
 case                                   code
@@ -282,18 +285,16 @@ Cout(V), cell output capacitance          ``model_cell``, plate ramped at code 1
 Qoff(V), switched-off drain               ``model_cell``, plate ramped, switch off    40.8 fF at VCM
 V(Q) and C(V), plate with the comparator  ``model_array``, charged in 100 fC steps    3.14 pF at reset,
                                           from reset                                  3.22 pF at VCM
-Qcm, charge from reset to VCM             ``model_array``                             480.2 codes
-W0 to W9, charge of each bit              ``model_weights``, plate held at VCM        q = 5.18 fC
+Qcm, charge from reset to VCM             ``model_array``                             479.9 codes
+W0 to W9, charge of each bit              ``model_weights``, plate held at VCM        q = 5.185 fC
 Qzero(n), zero window's charge            ``model_window``, at codes 0 and 31         185 and 200 fC
 Voff, comparator offset                   ``offset``, trip point against VCM          0.59 mV
 noise parts                               ``noise``, ``noise_stages``,                7.58 ps in all (Noise)
                                           ``noise_window``
 ========================================  ==========================================  ==============================
 
-The figures at tt are from ``signoff sim`` of the ``model`` bench on commit
-c3bbba5, before its weights deck stepped the bits 20 ns apart at
-``reltol=1e-6`` (design notes, Bit weights that took the reset's tail). The
-bench prints every parameter at every corner.
+The figures at tt are from the ``model`` bench of the clean-clone CI run of
+commit 8cc8752. The bench prints every parameter at every corner.
 
 The bench compares the model with one transistor conversion of the whole
 channel, zero and full at trim code 0. Its row is the full-period code
@@ -303,14 +304,14 @@ channel, zero and full at trim code 0. Its row is the full-period code
 corner     zero code, model and   full code, model and
            transistors            transistors
 =========  =====================  =====================
-tt         62 and 61              859 and 858
-ss_hot     70 and 71              797 and 797
-ss_cold    71 and 71              794 and 794
-ff_cold    51 and 50              935 and 934
+tt         61 and 61              857 and 858
+ss_hot     70 and 71              795 and 797
+ss_cold    70 and 71              793 and 794
+ff_cold    51 and 50              934 and 934
 =========  =====================  =====================
 
-The model is within one code of the transistors, the rounding of one
-conversion, at every corner. Earlier versions of the model missed by up to
+The model is within two codes of the transistors at every corner, and its
+span at trim code 0 within one. Earlier versions of the model missed by up to
 21 codes, and the design notes (Model) have the charge run, the
 switched-off drain and the zero window that closed the gap.
 
@@ -346,37 +347,34 @@ The specification's limit is a DNL within ±0.9 LSB in every sample, with
 (``dnl_lsb``), its sign and code, the largest INL magnitude (``inl_lsb``),
 the missing codes, the trim code, and the LSB half's weight against 31/32
 of an MSB unit (``lsb_half_error_lsb``), which is zero when the bridge is
-exact. The figures below come from ``signoff sim`` of the bench on commit
-b89d097, with the cell and amplifier extracted from their layouts and the
-other blocks schematic, before its weights and charge runs became the
-model's own decks. The corners ran without mismatch and the samples at tt.
-The bench has not been run since.
+exact. The figures below come from the ten mismatch samples at tt of the
+clean-clone CI run of commit 8cc8752, with the cell and amplifier extracted
+from their layouts and the other blocks schematic. signoff runs this row's
+samples at tt only. Without mismatch, an earlier ``signoff sim`` of the
+bench (commit b89d097, with the weights deck of that time) read at most
+0.03 LSB at the four corners.
 
 ==================  ====  ==============  =====  =======  =========
 run                 trim  DNL (code)      INL    missing  LSB half
 ==================  ====  ==============  =====  =======  =========
-tt                  17    -0.018 (288)    0.052  0        +0.018
-ss_hot              29    -0.030 (224)    0.062  0        +0.030
-ss_cold             30    -0.025 (288)    0.040  0        +0.025
-ff_cold             4     +0.014 (48)     0.049  0        +0.006
-tt sample 1         19    -0.209 (512)    0.247  0        -0.077
-tt sample 2         16    -0.177 (512)    0.133  0        -0.048
-tt sample 3         14    -0.143 (256)    0.100  0        +0.022
-tt sample 4         16    -0.159 (384)    0.149  0        +0.069
-tt sample 5         19    +0.086 (768)    0.134  0        +0.038
-tt sample 6         17    +0.164 (896)    0.194  0        +0.032
-tt sample 7         17    -0.189 (512)    0.211  0        +0.025
-tt sample 8         17    -0.344 (512)    0.310  0        +0.137
-tt sample 9         14    -0.454 (512)    0.253  0        +0.125
-tt sample 10        16    -0.207 (256)    0.231  0        +0.041
+tt sample 1         17    -0.209 (512)    0.304  0        -0.077
+tt sample 2         14    -0.177 (512)    0.286  0        -0.048
+tt sample 3         13    -0.143 (768)    0.201  0        +0.022
+tt sample 4         14    -0.160 (896)    0.211  0        +0.069
+tt sample 5         17    +0.086 (256)    0.164  0        +0.038
+tt sample 6         16    +0.164 (128)    0.206  0        +0.032
+tt sample 7         15    -0.189 (512)    0.258  0        +0.025
+tt sample 8         15    -0.344 (512)    0.316  0        +0.137
+tt sample 9         13    -0.454 (512)    0.307  0        +0.125
+tt sample 10        14    -0.207 (768)    0.214  0        +0.041
 ==================  ====  ==============  =====  =======  =========
 
 DNL and INL are in LSB of the mean width, 34.6 to 34.8 ps. In every sample
 the largest DNL is at a multiple of 128, where the larger MSB bits take over
 from the smaller ones and their unit mismatch adds up, and the worst sample
-leaves 0.046 LSB to the stretch. Without mismatch the corners read at most
-0.03 LSB. A second unit on bit 0 of the LSB half, a slip that the
-bench must catch, reads a DNL of -1 at tt with 226 missing codes.
+leaves 0.046 LSB to the stretch. A second unit on bit 0 of the LSB half, a
+slip that the bench must catch, is planted by the CI run and was caught
+there (its ``signoff sim`` at tt read a DNL of -1 with 226 missing codes).
 
 .. image:: linearity_dnl.png
 
@@ -409,9 +407,9 @@ power:
 
 The window's transmission gates and keepers are left out.
 
-The parts below come from the ``model`` bench of commit c3bbba5, which runs
-the same decks and printed the same totals as the ``noise`` bench of the
-clean-clone CI run of f89c123 (``time_noise_stretch``). The budget column
+The parts below come from the ``model`` bench of the clean-clone CI run of
+commit 8cc8752, which runs the same decks and printed the same totals as the
+``noise`` bench of that run (``time_noise_stretch``). The budget column
 is from Rowtick channel architecture (Budgets).
 
 ==========  =====  ======  =======  =======  ======
@@ -446,9 +444,9 @@ with 0.1 ns of margin. The flow stops at the routed database and its final
 report, because its own LVS step fails as installed.
 
 All figures below come from ``signoff sim`` of the ``flow`` bench on commit
-94308a4, and from the final report of that run. ``make flow`` on commit
-c3bbba5, whose figures stand in Characteristics, read the same slacks and
-no violations.
+94308a4, and from the final report of that run. The ``flow`` bench of the
+clean-clone CI run of commit 8cc8752, whose figures stand in
+Characteristics, read the same slacks and no violations.
 
 =============================================  =====  ==========
 cells                                          count  area (um2)

@@ -21,7 +21,7 @@
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``function_corners``
      - 384 to 497 codes
@@ -31,7 +31,7 @@
      - 484
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``charge_power``
      - at most 1.6 mW
@@ -41,7 +41,7 @@
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``zero_code``
      - 10 to 100 codes
@@ -51,7 +51,7 @@
      - 50
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``span_trimmed``
      - 892 to 908 codes
@@ -61,7 +61,7 @@
      - 899
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``interval_15ns_typical``
      - 430 to 434 codes
@@ -71,7 +71,7 @@
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``interval_15ns_corners``
      - 428 to 436 codes
@@ -81,7 +81,7 @@
      - 431.5
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``supply_sensitivity``
      - at most 2 LSB
@@ -91,7 +91,7 @@
      - 0
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``ramp_nonlinearity``
      - at most 1.56 mV
@@ -101,7 +101,7 @@
      - 0.05964
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``boost_stability``
      - at least 60 deg
@@ -111,7 +111,7 @@
      - 67.46
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``startup``
      - at most 2000 ns
@@ -121,7 +121,7 @@
      - 1113
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``model_agreement``
      - at most 3 LSB
@@ -131,7 +131,7 @@
      - 0
      -
      - model against transistors
-     - model d45d9ff
+     - CI 8cc8752
      - met
    * - ``dnl``
      - at most 0.9 LSB
@@ -141,7 +141,7 @@
      -
      - 0.08632 to 0.4536 over 10 runs, worst tt sample 9
      - model
-     - linearity d45d9ff
+     - CI 8cc8752
      - met
    * - ``dnl_stretch`` (stretch)
      - at most 0.5 LSB
@@ -151,7 +151,7 @@
      -
      - 0.08632 to 0.4536 over 10 runs, worst tt sample 9
      - model
-     - linearity d45d9ff
+     - CI 8cc8752
      - met
    * - ``time_noise_stretch`` (stretch)
      - at most 10 ps
@@ -161,7 +161,7 @@
      - 7.654
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``logic_bench``
      - at most 0
@@ -171,7 +171,7 @@
      -
      -
      - RTL
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``logic_reset``
      - at most 0
@@ -181,7 +181,7 @@
      -
      -
      - RTL
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``flow_setup``
      - at least 0 ns
@@ -191,7 +191,7 @@
      -
      -
      - routed logic
-     - flow c3bbba5
+     - CI 8cc8752
      - met
    * - ``flow_hold``
      - at least 0 ns
@@ -201,7 +201,7 @@
      -
      -
      - routed logic
-     - flow c3bbba5
+     - CI 8cc8752
      - met
    * - ``flow_routing``
      - at most 0
@@ -211,7 +211,7 @@
      -
      -
      - routed logic
-     - flow c3bbba5
+     - CI 8cc8752
      - met
 
 .. list-table:: Rows of the project
@@ -235,7 +235,7 @@
      - 1
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``window_legs``
      - -10 to 10 ps
@@ -245,7 +245,7 @@
      -
      - -2.653 to 3.537 over 10 runs, worst tt sample 7
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``window_held_event``
      - at most 0
@@ -255,7 +255,7 @@
      - 0
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``late_event_code``
      - at least 1 code
@@ -265,7 +265,7 @@
      - 32
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``startup_current``
      - -1 to 1 %
@@ -275,7 +275,7 @@
      - -0.1228
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``trim_reach``
      - at least 1 steps
@@ -285,7 +285,7 @@
      -
      - -1.142 to 15.27 over 40 runs, worst ss_cold sample 1
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - unmet in 5 of 40 runs
    * - ``kickback_drift``
      - at most 1 codes
@@ -295,7 +295,7 @@
      - 0
      -
      - schematic
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``clock_high_minimum``
      - at most 0 codes
@@ -305,7 +305,7 @@
      - 0
      -
      - schematic
-     - CI f89c123
+     - CI 8cc8752
      - unmet at ss_cold
    * - ``decision_slack``
      - at least 1 ns
@@ -315,7 +315,7 @@
      - 6.683
      -
      - schematic
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``clock_gate_low``
      - at most 0.5 V
@@ -325,7 +325,7 @@
      - 0.002925
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``comparator_offset``
      - -5 to 5 mV
@@ -335,7 +335,7 @@
      -
      - -0.593 to 1.62 over 10 runs, worst tt sample 6
      - schematic
-     - CI f89c123
+     - CI 8cc8752
      - met
    * - ``window_charge``
      - at most 0.5 LSB
@@ -345,7 +345,7 @@
      -
      - 0.1248 to 0.3048 over 8 runs, worst ss_hot vdd=3.6
      - schematic, charge_cell and boost_amp extracted
-     - CI f89c123
+     - CI 8cc8752
      - met
 
 .. list-table:: Runs
@@ -353,11 +353,5 @@
 
    * - run
      - what ran
-   * - CI f89c123
-     - the clean-clone CI run (bash .ci/run, 8 cores, about 54 minutes) of commit f89c123, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing
-   * - flow c3bbba5
-     - make flow on commit c3bbba5, the flow bench's own script, with its figures read from the flow's reports by rowtick.flow_report
-   * - linearity d45d9ff
-     - signoff sim of the linearity bench on commit d45d9ff, ten mismatch samples at tt, charging cell and boost amplifier extracted, other blocks schematic
-   * - model d45d9ff
-     - signoff sim of the model bench at the four corners on commit d45d9ff, charging cell and boost amplifier extracted, other blocks schematic
+   * - CI 8cc8752
+     - the clean-clone CI run (bash .ci/run, 8 cores, 59 minutes) of commit 8cc8752, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing

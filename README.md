@@ -53,52 +53,52 @@ open are in `signoff/pending` with their reasons and attempts.
 <!-- rows written by doc/results.py -->
 | row (limit) | figures at tt, ss_hot, ss_cold, ff_cold | netlist | run | status |
 |---|---|---|---|---|
-| function_typical (873 to 927 codes) | 909 at tt | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| function_corners (384 to 497 codes) | 436, 396, 396, 484 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| charge_power (at most 1.6 mW) | 1.017 at tt | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| zero_code (10 to 100 codes) | 61, 71, 71, 50 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| span_trimmed (892 to 908 codes) | 901, 897, 901, 899 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| interval_15ns_typical (430 to 434 codes) | 432.5 at tt | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| interval_15ns_corners (428 to 436 codes) | 432.5, 432.4, 431.5, 431.5 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| supply_sensitivity (at most 2 LSB) | 1, 1, 0, 0 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| ramp_nonlinearity (at most 1.56 mV) | 0.06143, 0.5506, 0.297, 0.05964 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| model_agreement (at most 3 LSB) | 1, 2, 1, 0 | model against transistors | model d45d9ff | met |
-| dnl (at most 0.9 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | linearity d45d9ff | met |
-| dnl_stretch (stretch, at most 0.5 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | linearity d45d9ff | met |
-| time_noise_stretch (stretch, at most 10 ps) | 7.582, 7.466, 7.127, 7.654 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| logic_bench (at most 0) | 0 | RTL | CI f89c123 | met |
-| logic_reset (at most 0) | 0 | RTL | CI f89c123 | met |
-| flow_setup (at least 0 ns) | 0.2339 | routed logic | flow c3bbba5 | met |
-| flow_hold (at least 0 ns) | 0.0948 | routed logic | flow c3bbba5 | met |
-| flow_routing (at most 0) | 0 | routed logic | flow c3bbba5 | met |
-| early_event (at least 1) | 1, 1, 1, 1 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| window_legs (-10 to 10 ps) | -2.653 to 3.537 over 10 runs, worst tt sample 7 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| window_held_event (at most 0) | 0, 0, 0, 0 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| late_event_code (at least 1 code) | 32 at ff_cold | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| startup_current (-1 to 1 %) | -0.0632, 0.02639, -0.1851, -0.1228 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| trim_reach (at least 1 steps) | -1.142 to 15.27 over 40 runs, worst ss_cold sample 1 | schematic, charge_cell and boost_amp extracted | CI f89c123 | unmet in 5 of 40 runs |
-| kickback_drift (at most 1 codes) | 0, 0, 1, 0 | schematic | CI f89c123 | met |
-| clock_high_minimum (at most 0 codes) | 0, 0, 1 (unmet), 0 | schematic | CI f89c123 | unmet at ss_cold |
-| decision_slack (at least 1 ns) | 4.104, 1.003, 4.655, 6.683 | schematic | CI f89c123 | met |
-| clock_gate_low (at most 0.5 V) | 0.002503, 0.001749, 0.002516, 0.002925 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
-| comparator_offset (-5 to 5 mV) | -0.593 to 1.62 over 10 runs, worst tt sample 6 | schematic | CI f89c123 | met |
-| window_charge (at most 0.5 LSB) | 0.1248 to 0.3048 over 8 runs, worst ss_hot vdd=3.6 | schematic, charge_cell and boost_amp extracted | CI f89c123 | met |
+| function_typical (873 to 927 codes) | 909 at tt | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| function_corners (384 to 497 codes) | 436, 396, 396, 484 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| charge_power (at most 1.6 mW) | 1.017 at tt | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| zero_code (10 to 100 codes) | 61, 71, 71, 50 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| span_trimmed (892 to 908 codes) | 901, 897, 901, 899 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| interval_15ns_typical (430 to 434 codes) | 432.5 at tt | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| interval_15ns_corners (428 to 436 codes) | 432.5, 432.4, 431.5, 431.5 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| supply_sensitivity (at most 2 LSB) | 1, 1, 0, 0 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| ramp_nonlinearity (at most 1.56 mV) | 0.06143, 0.5506, 0.297, 0.05964 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| model_agreement (at most 3 LSB) | 1, 2, 1, 0 | model against transistors | CI 8cc8752 | met |
+| dnl (at most 0.9 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | CI 8cc8752 | met |
+| dnl_stretch (stretch, at most 0.5 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | CI 8cc8752 | met |
+| time_noise_stretch (stretch, at most 10 ps) | 7.582, 7.466, 7.127, 7.654 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| logic_bench (at most 0) | 0 | RTL | CI 8cc8752 | met |
+| logic_reset (at most 0) | 0 | RTL | CI 8cc8752 | met |
+| flow_setup (at least 0 ns) | 0.2339 | routed logic | CI 8cc8752 | met |
+| flow_hold (at least 0 ns) | 0.0948 | routed logic | CI 8cc8752 | met |
+| flow_routing (at most 0) | 0 | routed logic | CI 8cc8752 | met |
+| early_event (at least 1) | 1, 1, 1, 1 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| window_legs (-10 to 10 ps) | -2.653 to 3.537 over 10 runs, worst tt sample 7 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| window_held_event (at most 0) | 0, 0, 0, 0 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| late_event_code (at least 1 code) | 32 at ff_cold | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| startup_current (-1 to 1 %) | -0.0632, 0.02639, -0.1851, -0.1228 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| trim_reach (at least 1 steps) | -1.142 to 15.27 over 40 runs, worst ss_cold sample 1 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | unmet in 5 of 40 runs |
+| kickback_drift (at most 1 codes) | 0, 0, 1, 0 | schematic | CI 8cc8752 | met |
+| clock_high_minimum (at most 0 codes) | 0, 0, 1 (unmet), 0 | schematic | CI 8cc8752 | unmet at ss_cold |
+| decision_slack (at least 1 ns) | 4.104, 1.003, 4.655, 6.683 | schematic | CI 8cc8752 | met |
+| clock_gate_low (at most 0.5 V) | 0.002503, 0.001749, 0.002516, 0.002925 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| comparator_offset (-5 to 5 mV) | -0.593 to 1.62 over 10 runs, worst tt sample 6 | schematic | CI 8cc8752 | met |
+| window_charge (at most 0.5 LSB) | 0.1248 to 0.3048 over 8 runs, worst ss_hot vdd=3.6 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
 <!-- end of the rows written by doc/results.py -->
 
-The CI run of commit f89c123 ended SIGNOFF OPEN for `signoff/rowtick.toml`,
-with only the rows listed in `signoff/pending` failing, and SIGNOFF PASS for
-`signoff/charge_cell.toml` and `signoff/boost_amp.toml`, whose drawn blocks
-are DRC-clean and LVS-matched, meet their rows extracted at every corner,
-and catch the planted layout fault. The `model`, `linearity` and `flow`
-benches were added after that run, so it did not run them or the
-linearity bench's planted fault. Their rows come from `signoff sim` of the model bench, a `signoff
-sim` of the linearity bench whose weights and charge runs have since become
-the model's own decks, and `make flow`, until the next clean-clone CI run
-replaces them. The datasheet's transfer curve, supply drift and noise parts
-are drawn by `make plots` from one signoff run folder that holds the model
-bench, and have not been drawn yet.
+The CI run of commit 8cc8752 took 59 minutes and ended SIGNOFF OPEN for
+`signoff/rowtick.toml`, with only the rows listed in `signoff/pending`
+failing, and SIGNOFF PASS for `signoff/charge_cell.toml` and
+`signoff/boost_amp.toml`, whose drawn blocks are DRC-clean and LVS-matched,
+meet their rows extracted at every corner, and catch the planted layout
+fault. It ran the `model`, `linearity` and `flow` benches and caught all
+three planted faults of the channel's configuration: the switch level in the
+cell's layout, the saturation flag at one end in the logic, and the doubled
+bit-0 unit of the array, which the linearity row catches. The datasheet's
+plots were drawn by `make plots` from that run's folder. The specification
+aims CI at 30 minutes, and this run took twice that (see Run times and
+`signoff/pending`).
 
 Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
@@ -124,7 +124,7 @@ the number of whole-channel conversions each bench runs there.
 | `model` | 2 (zero and full at trim code 0) | 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
 | `linearity` | none, block runs only | 81 s of wall time a sample beside five other runs (signoff sim of d45d9ff) | tt |
 | `flow` | none | 3.7 to 4.4 minutes on 2 cores (`signoff sim` of the flow bench) | none |
-| `bash .ci/run` on a fresh clone, 8 cores | | 54 minutes for commit f89c123, with the trim reach's samples at every corner (65 minutes for commit 0ccbd38) | all |
+| `bash .ci/run` on a fresh clone, 8 cores | | 59 minutes for commit 8cc8752, with the model, linearity and flow benches and three planted faults (54 minutes for commit f89c123 without them) | all |
 
 The trim and supply counts depend on the neighbour step: 5 when the first
 computed code is kept, 7 when the neighbour is tried and loses, and 8 when it

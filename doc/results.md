@@ -4,7 +4,7 @@ Written by doc/results.py from the values that each run left, kept in doc/result
 
 ## Sign-off corners
 
-Figures from the clean-clone CI run (bash .ci/run, 8 cores, about 54 minutes) of commit f89c123, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing.
+Figures from the clean-clone CI run (bash .ci/run, 8 cores, 59 minutes) of commit 8cc8752, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing.
 A blank cell is a corner the row does not cover or a run that gave no value.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | other runs | netlist |
@@ -20,13 +20,15 @@ A blank cell is a corner the row does not cover or a run that gave no value.
 | ramp_nonlinearity | <= 1.56 | mV | 0.06143 | 0.5506 | 0.297 | 0.05964 |  | schematic |
 | boost_stability | >= 60 | deg | 70.46 | 73.1 | 69.62 | 67.46 |  | schematic |
 | startup | <= 2000 | ns | 1091 | 1257 | 1019 | 1113 |  | schematic |
-| model_agreement | <= 3 | LSB |  |  |  |  |  | not measured |
+| model_agreement | <= 3 | LSB | 1 | 2 | 1 | 0 |  | schematic |
+| dnl | <= 0.9 | LSB |  |  |  |  | 0.08632 to 0.4536 over 10 runs (mismatch samples or supplies), worst tt sample 9 | schematic |
+| dnl_stretch (stretch) | <= 0.5 | LSB |  |  |  |  | 0.08632 to 0.4536 over 10 runs (mismatch samples or supplies), worst tt sample 9 | schematic |
 | time_noise_stretch (stretch) | <= 10 | ps | 7.582 | 7.466 | 7.127 | 7.654 |  | schematic |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | configured |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | configured |
-| flow_setup | >= 0 | ns |  |  |  |  |  | not measured |
-| flow_hold | >= 0 | ns |  |  |  |  |  | not measured |
-| flow_routing | <= 0 | count |  |  |  |  |  | not measured |
+| flow_setup | >= 0 | ns | 0.2339 |  |  |  |  | configured |
+| flow_hold | >= 0 | ns | 0.0948 |  |  |  |  | configured |
+| flow_routing | <= 0 | count | 0 |  |  |  |  | configured |
 | early_event | >= 1 | flag | 1 | 1 | 1 | 1 |  | schematic |
 | window_legs | >= -10 and <= 10 | ps |  |  |  |  | -2.653 to 3.537 over 10 runs (mismatch samples or supplies), worst tt sample 7 | schematic |
 | window_held_event | <= 0 | count | 0 | 0 | 0 | 0 |  | schematic |
