@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import channel, noise_post
-from .measure import crossing
-from .model import BITS, PERIOD, Array, Cell, Channel, Noise, Window
-from .waves import SimulationError, parse_figures, read_wrdata, report, require, require_clean, run_attempts
+from .model import BITS, Array, Cell, Channel, Noise, Window
+from .waves import SimulationError, parse_figures, read_wrdata, report, require, run_with_models
 from .window_charge_post import integral, windows
 
 ROOT = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
@@ -28,19 +27,10 @@ WEIGHT_STEPS = [20e-9 + WEIGHT_SPACING * k for k in range(BITS)]
 # zero window's charge from 5 ns before it opens to 40 ns after it closes
 BEFORE, AFTER = 5e-9, 40e-9
 
-SHUNTS = ("1e12", "1e11", "3e12")
-
-
 def simulate(run_dir, name):
-    """Run one of the model's block decks with the corner's models and cells.
-    A deck with a shunt that loses its operating point is run again with the next."""
-    title, body = Path(ROOT, "benches", f"{name}.sp").read_text().split("\n", 1)
-    text = f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}"
-    shunt = f"rshunt={SHUNTS[0]}"
-    texts = [text.replace(shunt, f"rshunt={other}") for other in SHUNTS] if shunt in text else [text]
-    log, code = run_attempts(run_dir, name, texts)
-    require_clean(log, code, name)
-    return log
+    """Run one of the model's block decks with the corner's models and cells."""
+    return run_with_models(run_dir, Path(ROOT, "benches", f"{name}.sp"),
+                           os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
 
 def cell(run_dir, run=True):

@@ -17,15 +17,12 @@ from pathlib import Path
 import numpy as np
 
 from .measure import crossing
-from .waves import SimulationError, parse_figures, read_wrdata, report, require, require_clean, run_attempts
+from .waves import SimulationError, parse_figures, read_wrdata, report, require, run_with_models
 
 # Each deck holds only the blocks of its own analyses. In one deck, every
 # .noise and .dc solved the window's operating point again, a few seconds each,
 # and the operating point was lost at ss_cold.
 DECKS = ("noise", "noise_stages", "noise_window")
-
-# shunts on every node, the decks' own first
-SHUNTS = ("1e12", "1e11", "3e12")
 
 BOLTZMANN = 1.380649e-23
 WINDOW = 31.25e-9
@@ -156,16 +153,9 @@ def rppd_ratio(run_dir, kelvin):
 
 
 def simulate(run_dir, root, header, netlist):
-    """Run each deck of the bench in run_dir with the corner's models and cells.
-
-    The window's operating point is as fragile here as in the whole channel,
-    so a deck that loses it is run again with the next shunt."""
+    """Run each deck of the bench in run_dir with the corner's models and cells."""
     for name in DECKS:
-        title, body = Path(root, "benches", f"{name}.sp").read_text().split("\n", 1)
-        text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-        shunt = f"rshunt={SHUNTS[0]}"
-        texts = [text.replace(shunt, f"rshunt={other}") for other in SHUNTS] if shunt in text else [text]
-        require_clean(*run_attempts(run_dir, name, texts), name)
+        run_with_models(run_dir, Path(root, "benches", f"{name}.sp"), header, netlist)
 
 
 def printed(run_dir):

@@ -100,6 +100,25 @@ def require_clean(log, code, name):
     check_log(log, name)
 
 
+# shunts on every node, a deck's own first
+SHUNTS = ("1e12", "1e11", "3e12")
+
+
+def run_with_models(workdir, deck, header, netlist):
+    """Run a bench deck (title line first) in workdir with the corner's models
+    and cells, and return its log. The window's operating point is as fragile
+    in a block deck as in the whole channel, so a deck with a shunt that loses
+    it is run again with the next shunt."""
+    deck = Path(deck)
+    title, body = deck.read_text().split("\n", 1)
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    shunt = f"rshunt={SHUNTS[0]}"
+    texts = [text.replace(shunt, f"rshunt={other}") for other in SHUNTS] if shunt in text else [text]
+    log, code = run_attempts(workdir, deck.stem, texts)
+    require_clean(log, code, deck.stem)
+    return log
+
+
 def require(figures, name):
     value = figures.get(name)
     if value is None or not math.isfinite(value):
