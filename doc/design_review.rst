@@ -90,12 +90,12 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
      - high
      - The bridge is one unit plus CpL/31 for an estimated 11 fF, and the
        LSB node carries only the reset switch and short wiring.
-     - ``linearity`` at every corner and in ten mismatch samples at tt, its
+     - ``linearity`` in ten mismatch samples at tt, its
        weights run with the LSB node's 8 fF of wiring and reset switch. The
        LSB half reads -0.077 to +0.137 LSB against 31/32 of an MSB unit
        (``lsb_half_error_lsb``) and the DNL at most 0.454 LSB (``dnl``, tt
-       sample 9, code 512), from ``signoff sim`` of the bench on commit
-       b89d097 with the cell and amplifier extracted.
+       sample 9, code 512), in the clean-clone CI run of commit 8cc8752 with
+       the cell and amplifier extracted.
    * - C1
      - Measure mode fixed r0 at ``start`` and accepted only an event before
        r1, so an echo whose clock period is not known in advance was lost
