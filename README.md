@@ -96,9 +96,11 @@ fault. It ran the `model`, `linearity` and `flow` benches and caught all
 three planted faults of the channel's configuration: the switch level in the
 cell's layout, the saturation flag at one end in the logic, and the doubled
 bit-0 unit of the array, which the linearity row catches. The datasheet's
-plots were drawn by `make plots` from that run's folder. The specification
-aims CI at 30 minutes, and this run took twice that (see Run times and
-`signoff/pending`).
+plots were drawn by `make plots` from that run's folder. A second
+clean-clone CI run, of commit ee6d136, in which the model and noise benches
+run their decks through one shared helper, took 58 minutes, ended the same
+way and wrote the same values. The specification aims CI at 30 minutes, and
+these runs took twice that (see Run times and `signoff/pending`).
 
 Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
