@@ -52,6 +52,15 @@ def _rising(values, name):
     return values
 
 
+def trim_share(codes, code):
+    """The two codes run on either side of a trim code, and the code's share
+    of the way between them in the trim ratio."""
+    codes = sorted(codes)
+    upper = next((k for k in codes[1:] if k >= code), codes[-1])
+    lower = codes[codes.index(upper) - 1]
+    return lower, upper, (ratio(code) - ratio(lower)) / (ratio(upper) - ratio(lower))
+
+
 @dataclass
 class Cell:
     """Cell current into a plate held at each level, at the trim codes run,
@@ -83,10 +92,7 @@ class Cell:
 
     def current(self, code, level):
         """Current at any trim code, linear in the trim ratio between the codes run."""
-        codes = sorted(self.currents)
-        upper = next((k for k in codes[1:] if k >= code), codes[-1])
-        lower = codes[codes.index(upper) - 1]
-        share = (ratio(code) - ratio(lower)) / (ratio(upper) - ratio(lower))
+        lower, upper, share = trim_share(self.currents, code)
         at_lower = np.interp(level, self.levels, self.currents[lower])
         at_upper = np.interp(level, self.levels, self.currents[upper])
         return at_lower + share * (at_upper - at_lower)
@@ -186,10 +192,7 @@ class Window:
 
     @staticmethod
     def _between(table, code):
-        codes = sorted(table)
-        upper = next((k for k in codes[1:] if k >= code), codes[-1])
-        lower = codes[codes.index(upper) - 1]
-        share = (ratio(code) - ratio(lower)) / (ratio(upper) - ratio(lower))
+        lower, upper, share = trim_share(table, code)
         return table[lower] + share * (table[upper] - table[lower])
 
     def charge(self, code):
@@ -246,10 +249,6 @@ class Channel:
         if np.any(interval < 0) or np.any(interval > times[-1]):
             raise SimulationError(f"an interval is outside the charge run's reach ({times[-1]:.4g} s)")
         return np.interp(interval, times, charges)
-
-    def interval(self, charge, code):
-        times, charges = self.law(code)
-        return np.interp(charge, charges, times)
 
     def net(self, charge):
         """A window's charge as the search sees it, with the switched-off

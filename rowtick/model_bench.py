@@ -33,6 +33,19 @@ def simulate(run_dir, name):
                            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
 
+def ramp(path, what):
+    """Current and plate level inside the cell deck's ramp, and its slope."""
+    time, waves = read_wrdata(path, ["current", "level"])
+    keep = (time > RAMP[0] + 1e-9) & (time < RAMP[1] - 1e-9)
+    if np.count_nonzero(keep) < 10:
+        raise SimulationError(f"the {what} ramp record is too short")
+    levels = waves["level"][keep]
+    slope = np.polyfit(time[keep], levels, 1)[0]
+    if slope <= 0:
+        raise SimulationError(f"the {what} ramp does not rise")
+    return levels, waves["current"][keep], slope
+
+
 def cell(run_dir, run=True):
     if run:
         simulate(run_dir, "model_cell")
@@ -40,25 +53,14 @@ def cell(run_dir, run=True):
     for code in TRIM_CODES:
         levels, waves = read_wrdata(run_dir / f"cell_dc_{code}", ["current"])
         currents[code] = waves["current"]
-    time, ramp = read_wrdata(run_dir / "cell_ramp", ["current", "level"])
-    keep = (time > RAMP[0] + 1e-9) & (time < RAMP[1] - 1e-9)
-    if np.count_nonzero(keep) < 10:
-        raise SimulationError("the cell's ramp record is too short")
-    ramp_levels, ramp_current = ramp["level"][keep], ramp["current"][keep]
-    slope = np.polyfit(time[keep], ramp_levels, 1)[0]
-    if slope <= 0:
-        raise SimulationError("the cell's ramp does not rise")
-    inside = np.clip(levels, ramp_levels[0], ramp_levels[-1])
-    lost = np.interp(inside, levels, currents[RAMP_CODE]) - np.interp(inside, ramp_levels, ramp_current)
 
-    time, off = read_wrdata(run_dir / "cell_off", ["current", "level"])
-    keep = (time > RAMP[0] + 1e-9) & (time < RAMP[1] - 1e-9)
-    if np.count_nonzero(keep) < 10:
-        raise SimulationError("the switched-off cell's ramp record is too short")
-    off_levels = off["level"][keep]
-    off_slope = np.polyfit(time[keep], off_levels, 1)[0]
-    drawn = -np.interp(np.clip(levels, off_levels[0], off_levels[-1]), off_levels, off["current"][keep])
-    return Cell(levels, currents, np.maximum(lost / slope, 0.0), np.maximum(drawn / off_slope, 0.0))
+    on_levels, on_current, on_slope = ramp(run_dir / "cell_ramp", "cell's")
+    inside = np.clip(levels, on_levels[0], on_levels[-1])
+    lost = np.interp(inside, levels, currents[RAMP_CODE]) - np.interp(inside, on_levels, on_current)
+
+    off_levels, off_current, off_slope = ramp(run_dir / "cell_off", "switched-off cell's")
+    drawn = -np.interp(np.clip(levels, off_levels[0], off_levels[-1]), off_levels, off_current)
+    return Cell(levels, currents, np.maximum(lost / on_slope, 0.0), np.maximum(drawn / off_slope, 0.0))
 
 
 def array(run_dir, run=True):
@@ -167,6 +169,7 @@ def transistors(vdda, vddd, code=0):
 def figures(run_dir, temperature, vdda, vddd):
     model = fit(run_dir, temperature, vdda)
     predicted = model.point(0)
+    trimmed = model.trim().final.code
     zero, full = transistors(vdda, vddd)
     out = {
         "full_code_error_lsb": abs(predicted.full - full),
@@ -177,8 +180,8 @@ def figures(run_dir, temperature, vdda, vddd):
         "transistor_zero_code": zero,
         "model_span_codes": predicted.span,
         "transistor_span_codes": full - zero,
-        "model_trim_code": model.trim().final.code,
-        "model_noise_codes": model.noise_codes(model.trim().final.code),
+        "model_trim_code": trimmed,
+        "model_noise_codes": model.noise_codes(trimmed),
     }
     out.update(parameters(model))
     return out

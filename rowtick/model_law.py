@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from . import model_bench
-from .model import BITS, PERIOD
+from .model import BITS
 
 TRIM_CODE = 16
 
@@ -35,9 +35,9 @@ def law(model, code=TRIM_CODE):
     inside = interval >= 0
     charges = np.empty_like(LAW_WINDOWS)
     charges[inside] = model.net(model.charge(interval[inside], code)) / step
+    # charge per ns over the first ns of the interval
     first = model.net(model.charge(np.array([0.0, 1e-9]), code)) / step
-    slope = (first[1] - first[0]) / 1.0
-    charges[~inside] = np.maximum(first[0] + slope * interval[~inside] * 1e9, 0.0)
+    charges[~inside] = np.maximum(first[0] + (first[1] - first[0]) * interval[~inside] * 1e9, 0.0)
     return charges
 
 
@@ -55,9 +55,6 @@ def text(model, label):
         f"real model_weights [{BITS}] = '{{{reals(weights)}}};",
         f"localparam real MODEL_START = {start:.6f};",
         f"localparam real MODEL_THRESHOLD = {threshold:.6f};",
-        f"localparam int MODEL_TRIM_CODE = {TRIM_CODE};",
-        f"localparam real MODEL_PERIOD_NS = {PERIOD * 1e9:.4f};",
-        f"localparam real MODEL_ZERO_NS = {model.window.width(TRIM_CODE) * 1e9:.6f};",
         f"localparam int MODEL_LAW_POINTS = {len(LAW_WINDOWS)};",
         f"real model_law_ns [{len(LAW_WINDOWS)}] = '{{{reals(LAW_WINDOWS)}}};",
         f"real model_law_charges [{len(LAW_WINDOWS)}] = '{{{reals(charges)}}};",
