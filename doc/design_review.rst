@@ -62,8 +62,9 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
        charge. The excess is a current-starved stage loaded by a cap_cmim
        and biased from the trimmed mirror, so its charge tracks the cell.
        It is 1.2 ns rather than 0.3 ns (see C4).
-     - ``trim`` (``zero_code``) at every corner. The mismatch run of the zero
-       conversion at ff_cold is not run yet and is listed as pending.
+     - ``trim`` (``zero_code``) at every corner. ``make mismatch-zero``
+       converted a zero interval at ff_cold in ten mismatch samples and read
+       48 to 50 codes (commit ab5b254, cell and amplifier extracted).
    * - R6
      - An event 3 ns before r0 reached the stop latch before the start, so the
        window never opened or ran backwards, with ``no_event`` low.
@@ -239,8 +240,10 @@ them. These are the cases, with what has been done so far.
      - The estimates of ``ns``, ``vcg``, ``top`` and the other routes stay in
        the top level and in the benches, and the charge cell and boost
        amplifier configurations include the blocks that stay schematic.
-     - ``ramp`` and ``boost`` in all three configurations. No block is drawn
-       yet.
+     - ``ramp`` and ``boost`` in all three configurations, with the charging
+       cell and the boost amplifier drawn and extracted. ``ns``, ``vcg`` and
+       ``top`` keep their estimates in ``analog/rowtick.spice`` and in the
+       ``ramp`` and ``boost`` decks.
    * - N1
      - The time-noise estimate left out the window and assumed a 1 ns
        integration time for the comparator.
@@ -267,7 +270,7 @@ with no part in them, who worked cases by reading and hand calculation.
      - Severity
      - Fix
      - Covered by
-   * - W1
+   * - G1
      - The channel bench's early event rose 65 ns before the arming edge
        once arming moved two periods later, so the case could no longer
        fail.
@@ -275,7 +278,7 @@ with no part in them, who worked cases by reading and hand calculation.
      - The event now rises 3 ns before the arming edge and is still high
        across it.
      - ``channel`` (``early_event_no_event``) at every corner.
-   * - W2
+   * - G2
      - The weak tail takes 10.6 ns to decide at ss_hot and 3.0 V. With about
        1 ns more to the output latch, a clock high for less than about 12 ns
        would end the decision early and keep the previous bit, with no flag.
@@ -289,7 +292,7 @@ with no part in them, who worked cases by reading and hand calculation.
        at ss_cold, where the zero charge sits at a code edge and the
        threshold moves with the clock's duty (design notes, Threshold that
        follows the clock's duty).
-   * - W3
+   * - G3
      - An event that lands in the stop latch's setup window can leave
        ``closed`` metastable, and the clock gate, which reads ``closed``,
        could then pass a second stop edge and close the window 2 to 3 ns
@@ -301,7 +304,7 @@ with no part in them, who worked cases by reading and hand calculation.
      - ``window`` (``clock_gate_low``, the clock pin level at every turn-on
        and turn-off of the gate) at every corner. ``late_event`` at ff_cold
        covers the ordinary late events. A metastable latch is not simulated.
-   * - W4
+   * - G4
      - The datasheet still armed at the first falling edge, a design note
        gave the old tail size, and a window comment gave a reason for the
        ungated event buffers that no longer held.
