@@ -1,44 +1,84 @@
-* Rowtick comparator, StrongARM latch with SR output latch
+* Rowtick comparator, preamplifier and StrongARM latch with SR output latch
 .subckt comparator inp inn clk cmp_en out vdda vss
 
 * strobe = clk and cmp_en
-xsa1 nstrobe clk vdda vdda sg13_hv_pmos w=1u l=0.4u              ; small, drives one inverter
-xsa2 nstrobe cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u           ; small, drives one inverter
-xsa3 nstrobe clk nand_mid vss sg13_hv_nmos w=1u l=0.45u          ; small, drives one inverter
-xsa4 nand_mid cmp_en vss vss sg13_hv_nmos w=1u l=0.45u           ; small, drives one inverter
-xsb1 strobe nstrobe vdda vdda sg13_hv_pmos w=8u l=0.4u ng=2      ; lifts the dummy channels within 0.2 ns
-xsb2 strobe nstrobe vss vss sg13_hv_nmos w=3u l=0.45u            ; same edge rate falling
+xsa1 nstrobe clk vdda vdda sg13_hv_pmos w=1u l=0.4u              ; small, drives one inverter and the equalize gate
+xsa2 nstrobe cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u           ; small, drives one inverter and the equalize gate
+xsa3 nstrobe clk nand_mid vss sg13_hv_nmos w=1u l=0.45u          ; small, drives one inverter and the equalize gate
+xsa4 nand_mid cmp_en vss vss sg13_hv_nmos w=1u l=0.45u           ; small, drives one inverter and the equalize gate
+xsb1 strobe nstrobe vdda vdda sg13_hv_pmos w=4u l=0.4u           ; tail switch, four reset devices and the delay
+xsb2 strobe nstrobe vss vss sg13_hv_nmos w=2u l=0.45u            ; same edge rate falling
 
-* input pair and tail switch
-xm1 xp inp tail vss sg13_hv_nmos w=96u l=1.2u ng=8               ; area and length for 1.1 mV offset sigma
-xm2 xn inn tail vss sg13_hv_nmos w=96u l=1.2u ng=8               ; area and length for 1.1 mV offset sigma
-* The pair's drains fall during the decision and pull current out of the top
-* plate through their gate-drain overlap. That current flows through the array's
-* bottom-plate drivers, whose impedance depends on the code and on vdda, and a
-* fast tail turned it into an offset that followed both. A weak tail spreads
-* the drains' fall over several ns, so the drivers hold their plates.
-xmt tail strobe vss vss sg13_hv_nmos w=0.5u l=1u                 ; integrates over 4 to 8 ns
+* The preamplifier's outputs are shorted from each falling strobe edge until
+* about 3 ns later, after the array has switched its next bit. Each search
+* step then starts from a balanced preamplifier, with nothing left of the
+* previous decision, which a 3 to 4 ns output pole could not forget in time.
+xrdl strobe late_rc vss rhigh w=0.5u l=29u                       ; 86 kOhm, with the cap about 3 ns to half swing
+xcdl late_rc vss cap_cmim w=5.8u l=5.8u                          ; 50 fF
+xdl1 late_b late_rc vdda vdda sg13_hv_pmos w=1u l=0.4u           ; minimum, light load on the delay
+xdl2 late_b late_rc vss vss sg13_hv_nmos w=0.5u l=0.45u          ; minimum, light load on the delay
+xdl3 late late_b vdda vdda sg13_hv_pmos w=1u l=0.4u              ; drives one gate
+xdl4 late late_b vss vss sg13_hv_nmos w=0.5u l=0.45u             ; drives one gate
+xeq1 eqb nstrobe vdda vdda sg13_hv_pmos w=1u l=0.4u              ; drives one switch gate
+xeq2 eqb late vdda vdda sg13_hv_pmos w=1u l=0.4u                 ; drives one switch gate
+xeq3 eqb nstrobe eq_mid vss sg13_hv_nmos w=1u l=0.45u            ; drives one switch gate
+xeq4 eq_mid late vss vss sg13_hv_nmos w=1u l=0.45u               ; drives one switch gate
 
-* The input devices take their channel charge from inp and inn as the tail
-* falls. Dummies with their channel on during reset give most of it back at the
-* strobe edge, so the 3 pF top plate and the 10 pF vcm node see no differential
-* kick while the latch decides.
-xd1 strobe inp strobe vss sg13_hv_nmos w=26u l=1.2u ng=8         ; 0.27 x pair, set on the 3 pF testbench
-xd2 strobe inn strobe vss sg13_hv_nmos w=26u l=1.2u ng=8         ; 0.27 x pair, set on the 3 pF testbench
+* preamplifier and latch
+xpre inp inn eqb op om vdda vss comparator_preamp
+xlatch op om strobe out vdda vss comparator_latch
+.ends comparator
 
-* latch
-xm3 dp dn xp vss sg13_hv_nmos w=8u l=1u ng=2                     ; area keeps its share of offset to 0.2 mV
-xm4 dn dp xn vss sg13_hv_nmos w=8u l=1u ng=2                     ; area keeps its share of offset to 0.2 mV
-xm5 dp dn vdda vdda sg13_hv_pmos w=4u l=0.5u                     ; regeneration, 0.1 mV share of offset
-xm6 dn dp vdda vdda sg13_hv_pmos w=4u l=0.5u                     ; regeneration, 0.1 mV share of offset
+* Preamplifier, from the comparator's inputs to the latch's, op rising with inp
+.subckt comparator_preamp inp inn eqb op om vdda vss
 
-* Reset pulls the tail up to vdda as well, so every cycle starts from the same
-* charge on inp and the net charge left per cycle stays near zero.
-xr1 dp strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within the low clock phase
-xr2 dn strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within the low clock phase
-xr3 xp strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within the low clock phase
-xr4 xn strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within the low clock phase
-xr5 tail strobe vdda vdda sg13_hv_pmos w=2u l=0.4u               ; resets within the low clock phase
+* preamplifier bias, about 2.8 uA at 3.3 V through the stack
+xrpb vdda ncas vss rhigh w=0.5u l=160u                           ; 470 kOhm sets the reference
+xnc ncas ncas nbias vss sg13_hv_nmos w=1u l=4u                   ; weak diode lifts the cascode gate to about 2.0 V
+xnb nbias nbias vss vss sg13_hv_nmos w=2u l=2u                   ; reference for the tail and the bleeds
+xcnb nbias vss cap_cmim w=8u l=8u                                ; 96 fF holds the tail through the strobes
+xcnc ncas vss cap_cmim w=8u l=8u                                 ; 96 fF holds the cascodes through the strobes
+
+* The preamplifier stays on between conversions. Switched with cmp_en, its
+* input pair would take a different charge from the top plate at reset than
+* at the search, and the threshold charge would follow the enable's timing.
+xnt ntail nbias vss vss sg13_hv_nmos w=10u l=2u                  ; five times the reference, about 14 uA at 3.3 V
+xn1 cm inp ntail vss sg13_hv_nmos w=48u l=2.4u ng=4              ; area for 0.9 mV offset sigma, narrow for less overlap
+xn2 cp inn ntail vss sg13_hv_nmos w=48u l=2.4u ng=4              ; area for 0.9 mV offset sigma, narrow for less overlap
+
+* The cascodes keep the latch's swing and the output's saturation off the
+* pair's drains, so neither reaches vcm through the pair's overlap. The bleeds
+* keep a cascode on while its input device is off. A floating drain there
+* held a charge on the top plate that depended on the previous conversion.
+xc1 om ncas cm vss sg13_hv_nmos w=8u l=0.45u                     ; short, small capacitance on the output
+xc2 op ncas cp vss sg13_hv_nmos w=8u l=0.45u                     ; short, small capacitance on the output
+xbl1 cm nbias vss vss sg13_hv_nmos w=0.5u l=4u                   ; about 0.35 uA, an eighth of the reference
+xbl2 cp nbias vss vss sg13_hv_nmos w=0.5u l=4u                   ; about 0.35 uA, an eighth of the reference
+
+* Diode loads with a third of their strength cross-coupled give a gain of
+* about 9 at a 3 to 4 ns pole.
+xld1 om om vdda vdda sg13_hv_pmos w=2u l=2u                      ; long, its mismatch refers to 0.6 mV at the input
+xld2 op op vdda vdda sg13_hv_pmos w=2u l=2u                      ; long, its mismatch refers to 0.6 mV at the input
+xlx1 om op vdda vdda sg13_hv_pmos w=0.65u l=2u                   ; a third of the diode, gain about 9
+xlx2 op om vdda vdda sg13_hv_pmos w=0.65u l=2u                   ; a third of the diode, gain about 9
+xsh op eqb om vdda sg13_hv_pmos w=2u l=0.4u                      ; shorts 50 fF within 0.1 ns
+.ends comparator_preamp
+
+* StrongARM latch and its output latch, out high when op is above om at the strobe
+.subckt comparator_latch op om strobe out vdda vss
+
+* tail, pair and regeneration
+xmt tail strobe vss vss sg13_hv_nmos w=2u l=0.45u                ; decides in 0.3 to 0.6 ns at tt
+xm1 xp op tail vss sg13_hv_nmos w=8u l=0.6u                      ; its offset divided by the preamplifier's gain
+xm2 xn om tail vss sg13_hv_nmos w=8u l=0.6u                      ; its offset divided by the preamplifier's gain
+xm3 dp dn xp vss sg13_hv_nmos w=4u l=0.45u                       ; regeneration
+xm4 dn dp xn vss sg13_hv_nmos w=4u l=0.45u                       ; regeneration
+xm5 dp dn vdda vdda sg13_hv_pmos w=4u l=0.4u                     ; regeneration
+xm6 dn dp vdda vdda sg13_hv_pmos w=4u l=0.4u                     ; regeneration
+xr1 dp strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within 1 ns
+xr2 dn strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within 1 ns
+xr3 xp strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within 1 ns
+xr4 xn strobe vdda vdda sg13_hv_pmos w=2u l=0.4u                 ; resets within 1 ns
 
 * equal loads on dp and dn
 xbp1 setp dp vdda vdda sg13_hv_pmos w=1u l=0.4u                  ; light load on dp
@@ -59,4 +99,4 @@ xqb4 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u                    ; minimum, inte
 * output
 xo1 out qb vdda vdda sg13_hv_pmos w=2u l=0.4u                    ; one level_down and 10 fF
 xo2 out qb vss vss sg13_hv_nmos w=1u l=0.45u                     ; one level_down and 10 fF
-.ends comparator
+.ends comparator_latch

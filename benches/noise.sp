@@ -34,17 +34,27 @@ cwt atop 0 50f
 cwl alsb 0 8f
 iprobe 0 atop dc 0 ac 1
 
-* comparator held at the start of its integration: strobe high, inputs at
-* vcm, latch outputs still at vdda
-vcmp_clk cmp_clk 0 {vdd}
+* comparator preamplifier with the clock low and its outputs free, loaded by
+* its latch in reset
 vcm vcm 0 1.224
-vcmp cmp_inp vcm dc 0 ac 1
-xcmp cmp_inp vcm cmp_clk cmp_clk cmp_out vdda 0 comparator
-vlatch_p xcmp.dp 0 {vdd}
-vlatch_n xcmp.dn 0 {vdd}
-ccmp_out cmp_out 0 10f
+vpre_in pre_inp vcm dc 0 ac 1
+veqb pre_eqb 0 {vdd}
+xpre pre_inp vcm pre_eqb pre_op pre_om vdda 0 comparator_preamp
+vpre_strobe pre_strobe 0 0
+xpre_load pre_op pre_om pre_strobe pre_out vdda 0 comparator_latch
+cpre_out pre_out 0 10f
+
+* comparator latch held at the start of its integration: strobe high, inputs
+* at the preamplifier's output level, latch outputs still at vdda
+vlat_level lat_level 0 {vdd-1.3}
+vlat_in lat_op lat_level dc 0 ac 1
+vlat_strobe lat_strobe 0 {vdd}
+xlat lat_op lat_level lat_strobe lat_out vdda 0 comparator_latch
+vlatch_p xlat.dp 0 {vdd}
+vlatch_n xlat.dn 0 {vdd}
+clat_out lat_out 0 10f
 * Its output latch holds either state while dp and dn are high.
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
+.nodeset v(xlat.q)=0 v(xlat.qb)={vdd}
 
 * poly resistor alone, to show that the kit's rppd makes noise
 xrcheck rcheck 0 0 rppd w=0.5u l=30u
@@ -60,7 +70,15 @@ wrdata noise_cell.txt onoise_spectrum
 ac lin 1 10meg 10meg
 let top_pf = imag(1/v(atop))/(2*pi*10e6)*1e12
 echo "top_capacitance_pf = $&top_pf"
-noise v(xcmp.xp,xcmp.xn) vcmp dec 20 1k 1g
+* the latch's inputs at the preamplifier's own output level
+op
+let pre_level = v(pre_op)
+echo "preamp_output_v = $&pre_level"
+alter vlat_level dc = $&pre_level
+noise v(pre_op,pre_om) vpre_in dec 20 1k 10g
+setplot previous
+wrdata noise_preamp.txt onoise_spectrum inoise_spectrum
+noise v(xlat.xp,xlat.xn) vlat_in dec 20 1k 1g
 setplot previous
 wrdata noise_comparator.txt inoise_spectrum
 

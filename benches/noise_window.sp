@@ -26,7 +26,7 @@ vtinp tinp vcm 0.2m
 xcmp_t tinp vcm tclk vdda tout vdda 0 comparator
 ctout tout 0 10f
 * Its output latch holds either state while the strobe is low.
-.nodeset v(xcmp_t.q)=0 v(xcmp_t.qb)={vdd}
+.nodeset v(xcmp_t.xlatch.q)=0 v(xcmp_t.xlatch.qb)={vdd}
 
 * window in measure mode, opened by the event at 20 ns and closed by the
 * clock at 30 ns, for the slope at every crossing of its edges
@@ -49,10 +49,10 @@ cw_wchargeb wchargeb 0 30f
 cw_wtop_rst wtop_rst 0 60f
 
 .control
-save v(wevent) v(xwin.event_in_start) v(xwin.event_start) v(xwin.xstart_mux.joint) v(xwin.xstart_mux.mid) v(xwin.start_clock) v(xwin.xstart.ckb) v(xwin.xstart.slave) v(wopened) v(wchargeb) v(wcharge) v(wclk) v(xwin.clk_in_stop) v(xwin.clk_stop) v(xwin.xstop_mux.joint) v(xwin.xstop_mux.mid) v(xwin.stop_mux) v(xwin.ramp) v(xwin.detect) v(xwin.stop_sharp) v(xwin.stop_clock) v(xwin.xstop.ckb) v(xwin.xstop.slave) v(wclosed) v(xwin.closedb) v(xcmp_t.strobe) v(xcmp_t.dp) v(xcmp_t.dn)
+save v(wevent) v(xwin.event_in_start) v(xwin.event_start) v(xwin.xstart_mux.joint) v(xwin.xstart_mux.mid) v(xwin.start_clock) v(xwin.xstart.ckb) v(xwin.xstart.slave) v(wopened) v(wchargeb) v(wcharge) v(wclk) v(xwin.clk_in_stop) v(xwin.clk_stop) v(xwin.xstop_mux.joint) v(xwin.xstop_mux.mid) v(xwin.stop_mux) v(xwin.ramp) v(xwin.detect) v(xwin.stop_sharp) v(xwin.stop_clock) v(xwin.xstop.ckb) v(xwin.xstop.slave) v(wclosed) v(xwin.closedb) v(xcmp_t.strobe) v(xcmp_t.xlatch.dp) v(xcmp_t.xlatch.dn)
 tran 20p 58n
 wrdata window_edges.txt v(wevent) v(xwin.event_in_start) v(xwin.event_start) v(xwin.xstart_mux.joint) v(xwin.xstart_mux.mid) v(xwin.start_clock) v(xwin.xstart.ckb) v(xwin.xstart.slave) v(wopened) v(wchargeb) v(wcharge) v(wclk) v(xwin.clk_in_stop) v(xwin.clk_stop) v(xwin.xstop_mux.joint) v(xwin.xstop_mux.mid) v(xwin.stop_mux) v(xwin.ramp) v(xwin.detect) v(xwin.stop_sharp) v(xwin.stop_clock) v(xwin.xstop.ckb) v(xwin.xstop.slave) v(wclosed) v(xwin.closedb)
-wrdata comparator_strobe.txt v(xcmp_t.strobe) v(xcmp_t.dp) v(xcmp_t.dn)
+wrdata comparator_strobe.txt v(xcmp_t.strobe) v(xcmp_t.xlatch.dp) v(xcmp_t.xlatch.dn)
 quit
 .endc
 .end

@@ -21,7 +21,7 @@ vclk clk_s 0 pulse(0 {vdd} 20n 0.2n 0.2n 15.425n 31.25n)
 rclk clk_s clk 50
 ven en_s 0 {vdd}
 ren en_s cmp_en 1k
-vrst rst_s 0 pwl(0 {vdd} 14n {vdd} 14.2n 0)
+vrst rst_s 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 rrst rst_s top_rst 50
 
 xdac top lsb 0 0 0 0 0 0 0 0 0 0 top_rst vrefp vrefn vdda 0 cdac
@@ -35,8 +35,10 @@ ccomp comp_l 0 10f
 
 * The reset switch's release moves the top plate by a few mV, so the trip
 * point is taken from the plate itself just before the strobe, not from the
-* level. Each step is a fresh operating point and one strobe. The step moves
-* vrn with alter, because a reset would parse the whole deck again.
+* level. The release comes 16 ns before the strobe, at least as long as the
+* preamplifier has to settle in a search. Each step is a fresh operating
+* point and one strobe. The step moves vrn with alter, because a reset would
+* parse the whole deck again.
 .control
 let low = 1.164
 let high = 1.284

@@ -2,11 +2,13 @@
 
 The cell's current noise is integrated over one full charging window, and the
 reset's kT/C charge and the comparator's input noise are referred to time
-through the ramp. The comparator's white input noise is taken over the
-integration time of its own strobe transient. Each window stage adds its
-input-referred noise at its switching threshold, averaged over its output
-transition and divided by the slope of its input there. The tracking stage
-adds its current noise over the ramp. All parts add in power.
+through the ramp. The comparator's preamplifier adds its output noise as the
+latch sees it, averaged over the latch's integration time from its own strobe
+transient, and the latch adds its white input noise over that time. Both are
+referred to the comparator's input by the preamplifier's gain. Each window
+stage adds its input-referred noise at its switching threshold, averaged over
+its output transition and divided by the slope of its input there. The
+tracking stage adds its current noise over the ramp. All parts add in power.
 """
 
 import math
@@ -27,12 +29,15 @@ DECKS = ("noise", "noise_stages", "noise_window")
 BOLTZMANN = 1.380649e-23
 WINDOW = 31.25e-9
 WHITE_BAND = (10e6, 1e9)
+# well above the flicker corner and below the preamplifier's pole
+GAIN_BAND = (100e3, 1e6)
 
 # The latch's pmos pair takes over once dp and dn have fallen by about one
 # hv pmos threshold, which ends the pair's integration.
 PMOS_THRESHOLD = 0.7
 
-PARTS = ("the cell with its bias, the reset kT/C, the comparator over its own integration time, "
+PARTS = ("the cell with its bias, the reset kT/C, the comparator's preamplifier and latch over the "
+         "latch's own integration time, "
          "and the window's input buffers, multiplexer inverters, tracking stage, detector, latch "
          "clocks, latch outputs and charge gates; the window's transmission gates and keepers "
          "are left out")
@@ -85,6 +90,30 @@ def white_level(frequency, density, band=WHITE_BAND):
     if np.count_nonzero(keep) < 3:
         raise SimulationError("the comparator noise spectrum does not cover its white band")
     return float(np.median(density[keep]))
+
+
+def preamp_gain(frequency, output, referred, band=GAIN_BAND):
+    """Low-frequency gain of the preamplifier, from its output noise and the
+    same noise referred to its input."""
+    keep = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(keep) < 3:
+        raise SimulationError("the preamplifier's noise spectrum does not cover its gain band")
+    gain = float(np.median(output[keep] / referred[keep]))
+    if not 1 < gain < 1000:
+        raise SimulationError(f"a preamplifier gain of {gain:.3g}")
+    return gain
+
+
+def comparator_noise(pre_frequency, pre_output, pre_referred, latch_frequency, latch_density, integration):
+    """Input-referred noise of the comparator (V rms), with the preamplifier's
+    gain and its part and the latch's part, both at the comparator's input.
+
+    The latch averages the preamplifier's output over its integration time,
+    and its own white noise over the same time."""
+    gain = preamp_gain(pre_frequency, pre_output, pre_referred)
+    preamp = window_charge_noise(pre_frequency, pre_output, integration) / integration / gain
+    latch = white_level(latch_frequency, latch_density) / math.sqrt(2 * integration) / gain
+    return math.hypot(preamp, latch), gain, preamp, latch
 
 
 def edge(time, values, level, start):
@@ -187,8 +216,11 @@ def figures(run_dir, temperature, supply):
     time, strobe = read_wrdata(run_dir / "comparator_strobe.txt", ["strobe", "dp", "dn"])
     integration = integration_time(time, strobe["strobe"], strobe["dp"], strobe["dn"], supply)
     decision = decision_time(time, strobe["strobe"], strobe["dp"], strobe["dn"], supply)
-    cmp_frequency, cmp_waves = read_wrdata(run_dir / "noise_comparator.txt", ["density"])
-    comparator_voltage = white_level(cmp_frequency, cmp_waves["density"]) / math.sqrt(2 * integration)
+    pre_frequency, pre_waves = read_wrdata(run_dir / "noise_preamp.txt", ["output", "referred"])
+    latch_frequency, latch_waves = read_wrdata(run_dir / "noise_comparator.txt", ["density"])
+    comparator_voltage, gain, preamp, latch = comparator_noise(
+        pre_frequency, pre_waves["output"], pre_waves["referred"],
+        latch_frequency, latch_waves["density"], integration)
     cell = window_charge_noise(frequency, waves["density"]) / current
     reset = math.sqrt(BOLTZMANN * kelvin * capacitance) / current
     comparator = comparator_voltage * capacitance / current
@@ -219,6 +251,9 @@ def figures(run_dir, temperature, supply):
         "reset_noise_ps": reset * 1e12,
         "comparator_noise_ps": comparator * 1e12,
         "comparator_noise_uv": comparator_voltage * 1e6,
+        "comparator_preamp_uv": preamp * 1e6,
+        "comparator_latch_uv": latch * 1e6,
+        "comparator_preamp_gain": gain,
         "comparator_integration_ns": integration * 1e9,
         "comparator_decision_ns": decision * 1e9,
         "window_noise_ps": window * 1e12,

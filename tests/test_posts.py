@@ -226,3 +226,43 @@ def test_noise_deck_that_never_converges_fails(tmp_path, monkeypatch):
                         lambda workdir, name: ("Error: Transient op failed, timestep too small", 1))
     with pytest.raises(SimulationError):
         noise_post.simulate(tmp_path, root, "header.spice", "cells.spice")
+
+
+def preamp_spectrum(gain, level=100e-9, corner=1e8):
+    # white output noise up to a brick-wall corner, referred to the input by a flat gain
+    f = np.logspace(3, 10, 7001)
+    output = np.where(f <= corner, level, 0.0)
+    return f, output, output / gain
+
+
+def test_comparator_noise_from_preamp_and_latch():
+    # 100 nV/sqrt(Hz) to 100 MHz is 1 mV at the output, 0.1 mV in at a gain of 10;
+    # 1 nV/sqrt(Hz) over 0.1 ns is 70.7 uV at the latch, 7.07 uV in
+    f, output, referred = preamp_spectrum(10.0)
+    latch = np.full_like(f, 1e-9)
+    total, gain, preamp, own = noise_post.comparator_noise(f, output, referred, f, latch, 1e-10)
+    assert gain == pytest.approx(10.0)
+    assert preamp == pytest.approx(1e-4, rel=0.01)
+    assert own == pytest.approx(7.07e-6, rel=0.01)
+    assert total == pytest.approx(math.hypot(1e-4, 7.07e-6), rel=0.01)
+
+
+def test_comparator_noise_falls_with_the_gain():
+    f, output, referred = preamp_spectrum(20.0)
+    latch = np.full_like(f, 1e-9)
+    _, gain, preamp, own = noise_post.comparator_noise(f, output, referred, f, latch, 1e-10)
+    assert gain == pytest.approx(20.0)
+    assert preamp == pytest.approx(5e-5, rel=0.01)
+    assert own == pytest.approx(3.54e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_preamp_gain_refuses_a_garbled_spectrum(swap):
+    f, output, referred = preamp_spectrum(10.0)
+    if swap:
+        # output and referred columns swapped: a gain of 0.1
+        with pytest.raises(SimulationError, match="gain of 0.1"):
+            noise_post.preamp_gain(f, referred, output)
+    else:
+        with pytest.raises(SimulationError, match="gain band"):
+            noise_post.preamp_gain(f[f > 1e7], output[f > 1e7], referred[f > 1e7])
