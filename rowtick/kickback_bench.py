@@ -1,4 +1,5 @@
-"""Kickback bench: the comparator's net charge from the top plate over a search."""
+"""Kickback and clock-high benches: the comparator's net charge from the top
+plate over a search, and its decisions with the shortest clock high."""
 
 import os
 import sys
@@ -31,7 +32,7 @@ MAX_STEP = 1e-9
 CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 SAVED = ["i(vsense)", "done", "saturated"] + CODE_BITS
 # the comparator's strobe, its output latch's set inputs, and what the logic samples
-DECISION = ["v(xcmp.strobe)", "v(xcmp.setp)", "v(xcmp.setn)", "comp_l", "clk_l"]
+DECISION = ["v(xcmp.strobe)", "v(xcmp.xlatch.setp)", "v(xcmp.xlatch.setn)", "comp_l", "clk_l"]
 
 
 def integral(time, values, start, stop):
@@ -186,7 +187,7 @@ def decision_slack(time, waves, vdda, vddd):
     the next one counts from that next strobe, so it reads far below zero.
     """
     strobe, logic_clock, output = waves["v(xcmp.strobe)"], waves["clk_l"], waves["comp_l"]
-    latch_set = np.maximum(waves["v(xcmp.setp)"], waves["v(xcmp.setn)"])
+    latch_set = np.maximum(waves["v(xcmp.xlatch.setp)"], waves["v(xcmp.xlatch.setn)"])
     edges = []
     t = None
     while (t := crossing(time, strobe, vdda / 2, start=t)) is not None:
@@ -217,6 +218,17 @@ def decision_slack(time, waves, vdda, vddd):
     return slack, delay
 
 
+def supply_figures(result, vdda):
+    """Codes and net charges of one supply's searches, named by the supply."""
+    tag = f"{vdda:.1f}".replace(".", "v")
+    out = {}
+    for label, (code, charge) in result.items():
+        out[f"{label}_code_{tag}"] = code
+        out[f"{label}_charge_{tag}_fc"] = charge * 1e15
+    out[f"difference_{tag}_lsb"] = (result["interval"][1] - result["zero"][1]) / LSB_CHARGE
+    return out
+
+
 def figures(vddd, workdir, root):
     by_supply = {}
     for vdda in SUPPLIES:
@@ -224,11 +236,7 @@ def figures(vddd, workdir, root):
         by_supply[vdda] = searches(time, waves, vddd)
     out = {}
     for vdda, result in by_supply.items():
-        tag = f"{vdda:.1f}".replace(".", "v")
-        for label, (code, charge) in result.items():
-            out[f"{label}_code_{tag}"] = code
-            out[f"{label}_charge_{tag}_fc"] = charge * 1e15
-        out[f"difference_{tag}_lsb"] = (result["interval"][1] - result["zero"][1]) / LSB_CHARGE
+        out.update(supply_figures(result, vdda))
     low, high = by_supply[SUPPLIES[0]], by_supply[SUPPLIES[-1]]
     out["difference_drift_lsb"] = ((high["interval"][1] - high["zero"][1])
                                    - (low["interval"][1] - low["zero"][1])) / LSB_CHARGE
@@ -236,14 +244,19 @@ def figures(vddd, workdir, root):
     # with the array, the comparator and the logic.
     differences = [result["interval"][0] - result["zero"][0] for result in by_supply.values()]
     out["code_difference_drift"] = max(differences) - min(differences)
+    return out
 
-    # the shortest clock high at the lowest supply, where the comparator is slowest
+
+def short_high_figures(vddd, workdir, root):
+    """The shortest clock high at the lowest supply, where the comparator is
+    slowest, against the same charges at that supply and the usual duty."""
+    time, waves = simulate(SUPPLIES[0], vddd, workdir, root)
+    low = searches(time, waves, vddd)
+    out = supply_figures(low, SUPPLIES[0])
     time, waves = simulate(SUPPLIES[0], vddd, workdir, root, high=SHORT_HIGH)
     short = searches(time, waves, vddd)
     for label, (code, _) in short.items():
         out[f"{label}_code_short_high"] = code
-    # The codes can still move by one: the clock low is longer, so VCM
-    # recovers further from the comparator's reset kick (design notes).
     out["short_high_code_change"] = max(abs(code - low[label][0]) for label, (code, _) in short.items())
     slack, delay = decision_slack(time, waves, SUPPLIES[0], vddd)
     out["short_high_decision_slack_ns"] = slack * 1e9
@@ -251,9 +264,17 @@ def figures(vddd, workdir, root):
     return out
 
 
-def main():
+BENCHES = {"kickback": figures, "clock_high": short_high_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    name = argv[0] if argv else "kickback"
+    if name not in BENCHES:
+        print(f"unknown bench {name}; one of {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
     root = Path(os.environ.get("ROWTICK_ROOT", Path(__file__).resolve().parent.parent))
-    return report("kickback", lambda: figures(float(os.environ["SIGNOFF_VDDD"]),
+    return report(name, lambda: BENCHES[name](float(os.environ["SIGNOFF_VDDD"]),
                                               Path(os.environ["SIGNOFF_DIR"]), root))
 
 

@@ -68,7 +68,7 @@ def decision_record(decisions, path=1e-9, high=13e-9):
                 level = 1.2 - level
                 output[time >= t0 + delay + path] = level
                 output[(time < t0 + delay + path) & (time >= t0)] = 1.2 - level
-    waves = {"v(xcmp.strobe)": strobe, "v(xcmp.setp)": latch_set, "v(xcmp.setn)": np.zeros_like(time),
+    waves = {"v(xcmp.strobe)": strobe, "v(xcmp.xlatch.setp)": latch_set, "v(xcmp.xlatch.setn)": np.zeros_like(time),
              "comp_l": output, "clk_l": clock}
     return time, waves
 
