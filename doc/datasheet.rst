@@ -188,16 +188,15 @@ Clock duty
 
 The comparator decides within the clock high, and the logic takes each
 decision at the falling edge. With the shortest high of 13 ns at 3.0 V, the
-``kickback`` bench measures how long before that edge the slowest decision
-reaches the logic (``decision_slack``). The comparator's reset kicks VCM by
-about 8 mV, and VCM recovers through its source during the clock low, so
-the threshold depends on the clock's duty. A sweep of the zero charge at
-ff_cold and 3.0 V found the code edge half an LSB lower with a 13 ns high
-than at 49 % duty (design notes, Threshold that follows the clock's duty).
-The zero code must therefore be taken with the clock of the measurements,
-which the trim procedure and the zero conversion do. A charge that sits at
-a code edge can still read one code apart between the two duties, which the
-``clock_high_minimum`` row counts.
+``clock_high`` bench measures how long before that edge the slowest decision
+reaches the logic (``decision_slack``), also in ten mismatch samples at
+ss_hot. A preamplifier ahead of the latch keeps the latch's kick off VCM
+and the top plate, and its outputs are shorted for about 3 ns after each
+strobe, so every decision starts from a balanced preamplifier that has the
+rest of the clock low to settle. The same charges then read the same codes
+with the 13 ns high as at 49 % duty at tt and ss_hot (``clock_high``,
+schematic), but at ss_cold the 15 ns charge still read 473 against 474,
+which the ``clock_high_minimum`` row counts.
 
 Characteristics
 ---------------
@@ -399,8 +398,10 @@ power:
 - the cell with its bias, as current noise integrated over one full
   31.25 ns window and divided by the cell current
 - the reset's kT/C charge on the top plate
-- the comparator's white input noise over its own integration time, from
-  the strobe until the latch's pmos pair takes over
+- the comparator: its preamplifier's output noise averaged over the
+  latch's integration time, from the strobe until the latch's pmos pair
+  takes over, and the latch's white input noise over that time, both
+  referred to the input by the preamplifier's gain
 - the window, each stage of the start and stop paths by its input-referred
   noise at its switching threshold over the slope of its input there, and
   the tracking stage's current noise over the ramp
@@ -464,9 +465,9 @@ Every register takes the falling edge, so the flip-flops are clocked through
 
 The constraints count every port's budget from the clock edge that uses it.
 ``comp`` and ``closed`` must reach their registers by the falling edge, and
-both are given until 1.0 ns before it, which is when the comparator's slowest
-decision arrives with a 13 ns clock high at 3.0 V and ss_hot
-(``decision_slack``). The outputs leave at the falling edge, and the logic
+both are given until 1.0 ns before it, the floor of ``decision_slack``. The
+comparator's slowest decision arrives 11.4 ns before the edge with a 13 ns
+clock high at 3.0 V and ss_hot (``clock_high``, schematic). The outputs leave at the falling edge, and the logic
 gets the first 3 ns of the clock low for them.
 
 ==========  ==================  =================  ======================
@@ -478,12 +479,12 @@ fast        0.642               0.095              ``closed`` to ``done``
 
 The path from ``comp`` into the bottom-plate register leaves 0.29 ns at the
 slow corner, so the logic's own input path and the clock uncertainty use
-about 0.7 ns of the nanosecond that ``decision_slack`` keeps for the
-clock's edges and the comparator's mismatch. The outputs reach their pins 1.2 ns after the falling
-edge at the slow corner (slack 1.69 ns). The whole-channel benches
-co-simulate the logic with about 0.3 ns from the falling edge to its
-outputs, so the routed logic switches the plates about 0.9 ns later than
-they do, with about 14 ns of a 50 % clock's low still left to settle.
+about 0.7 ns of the nanosecond that ``decision_slack`` keeps. The outputs
+reach their pins 1.2 ns after the falling edge at the slow corner (slack
+1.69 ns). The whole-channel benches co-simulate the logic with about 0.3 ns
+from the falling edge to its outputs, so the routed logic switches the
+plates about 0.9 ns later than they do, with about 14 ns of a 50 % clock's
+low still left to settle.
 
 The router used Metal2 to Metal5 for 8254 um of wire and 2090 vias, and
 left 0 violations after its fourth iteration, with no antenna violations.

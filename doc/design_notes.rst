@@ -387,6 +387,49 @@ Threshold that follows the clock's duty
    4.65 ns at ss_cold (schematic, clean-clone CI run of f89c123). The code
    row stays open.
 
+Threshold that followed the bit, the code and the duty
+   The StrongARM's pair kicked VCM by 10 to 14 mV at every strobe and reset,
+   and VCM recovered through its 1 kOhm, 10 pF source while the top plate
+   floated, so code 511 was about 0.33 LSB wide and 512 about 1.5 LSB at tt
+   (Design review, Third round, W1). An always-on cascoded nmos preamplifier
+   with a gain of about 9 now sits ahead of a latch with a normal tail. In
+   the kickback deck at tt, 3.0 V and 13 ns high (scratch run, schematic),
+   VCM stood within 0.14 mV of its source at every strobe but the second
+   after a 0.43 V step (0.32 mV), and decisions took 0.25 to 0.53 ns. The
+   ``channel`` bench at tt then took 269 s of CPU against 563 s.
+
+Preamplifier that remembered the last decision
+   A first preamplifier with diode loads took 6.5 ns after a step from
+   -100 mV to +0.3 mV to cross zero, and far longer with cross-coupled loads
+   (scratch deck of the preamplifier alone, tt, 3.3 V), because the load of a
+   starved side turns off. Its outputs are now shorted by a pmos switch from
+   each falling strobe until about 3 ns later (an rhigh and cap_cmim delay),
+   after the array has switched, so each step starts from balance.
+
+Zero code raised by the preamplifier's input
+   A pmos pair (48/1.2 um) is on while the plate rises from VREFN to VCM and
+   added about 190 fC to the charge that reaches VCM. ``kickback`` read a zero
+   code of 97 against 60 at tt and 3.0 V (scratch run), too close to the
+   zero_code row's 100 at the slow corners. An nmos pair is off over that
+   range, and the zero code reads 77 (``kickback``, tt, schematic).
+
+Charge held by a floating cascode source
+   With the cascodes in, an input device that turned off left its cascode's
+   source floating, and its overlap held a charge on the top plate that
+   depended on the previous conversion. ``kickback`` found 9.7 fC taken over
+   the zero search and a 15 ns minus zero difference of 436 against 434 (tt,
+   3.0 V, scratch run). A 0.35 uA bleed on each cascode source keeps it on,
+   and the net charge reads under 0.4 fC at tt, ss_hot and ss_cold.
+
+Offset spread at its budget
+   The ``offset`` bench with ten mismatch samples at tt read -2.81 to
+   2.11 mV, a sample sigma of 1.55 mV against the architecture's 1.5 mV
+   (signoff sim of commit c7dad68, schematic). The comparator_offset row
+   holds. The estimate from the kit's mismatch is 0.9 mV from the pair and
+   about 0.6 mV each from the loads and the latch, so larger loads or a
+   larger latch pair are the next step, at the cost of the preamplifier's
+   pole. It is not done yet.
+
 Level shifters
 --------------
 

@@ -119,7 +119,7 @@ the number of whole-channel conversions each bench runs there.
 
 | bench | conversions | CPU | corner |
 |---|---|---|---|
-| `channel` | 4 (zero, full, 15 ns, early event) | 563 s, against 626 s before KLU and the shorter gaps, the two run side by side | tt |
+| `channel` | 4 (zero, full, 15 ns, early event) | 269 s with the preamplified comparator (signoff sim of commit c7dad68), against 563 s before it and 626 s before KLU and the shorter gaps | tt |
 | `trim` | 5, 7 or 8, from 5 or 8 (8 at tt, where the neighbour wins) | 1311 s, with no earlier figure | tt |
 | `supply` | 9, 11 or 12, from 9 or 12 (12 at tt) | 1974 s, against about 30 min before on a quieter machine | tt |
 | `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
@@ -155,7 +155,8 @@ The block benches at tt, also as the user time of `signoff sim BENCH
 | `window` | 1, and one more for each mismatch sample | 288 s | 238 s, with 1.6 % fewer timepoints, so most of the gain is the machine's load |
 | `window` with 3 mismatch samples | 4 | 984 s | 673 s, with 4020 timepoints a sample against 8828 |
 | `window_charge` | 2 (3.0 and 3.6 V) | 520 s | unchanged |
-| `kickback` | 4 (3.0, 3.3 and 3.6 V, and the 13 ns clock high at 3.0 V) | 334 s | unchanged |
+| `kickback` | 3 (3.0, 3.3 and 3.6 V), 4 before the clock-high runs moved to `clock_high` | 334 s with the old comparator | not measured |
+| `clock_high` | 2 (3.0 V at 49 % duty and with the 13 ns high), and 2 more for each mismatch sample | none | not measured |
 | `trim_reach` | 10 mismatch samples | 204 s | 169 s, the two run side by side, with the same figures |
 | `offset` | 10 mismatch samples, 14 steps each | 244 s | 214 s, the two run side by side, with the same figures |
 | `noise` | 1, with several decks | 99 s | unchanged |
