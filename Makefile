@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup cosim layout layout-images test unit rtl-test signoff channel model-law plots crossings mismatch-zero results flow gates clean
+.PHONY: all setup cosim layout layout-images test unit rtl-test signoff channel model-law trim-law plots crossings mismatch-zero results flow gates clean
 
 all: cosim layout
 
@@ -67,6 +67,11 @@ MODEL_RUN = build/signoff/rowtick.sim.model/spec/model/tt
 model-law: setup all
 	signoff sim signoff/rowtick.toml model --corner tt
 	$(PYTHON) -m rowtick.model_law $(MODEL_RUN) "the model bench's run at tt (cell and boost amplifier extracted, other blocks schematic)" > tests/rtl/model_law.svh
+
+# the trim mirror's ratio at every code at tt, from which the trim
+# procedure's table in rowtick/trim.py is written
+trim-law: setup all
+	signoff sim signoff/trim_law/rowtick.toml trim_law --corner tt --out build/trim_law
 
 # datasheet plots, from what the benches left in one signoff run folder
 PLOT_RUN ?= build/signoff/rowtick
