@@ -128,7 +128,7 @@ def figures(run_dir, label):
     # Without the zero window every code of the period sits about 37 codes
     # lower, and no code's width changes, so its block run is left out.
     model = Channel(cell, array, None, offset)
-    trim_code = model.trim().final.code
+    trim_code = model.trim().code
 
     edges = code_edges(lambda interval: model.code(interval, trim_code), 0.0, PERIOD)
     write_edges(run_dir / EDGES_FILE, edges, trim_code, label)

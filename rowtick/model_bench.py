@@ -169,7 +169,7 @@ def transistors(vdda, vddd, code=0):
 def figures(run_dir, temperature, vdda, vddd):
     model = fit(run_dir, temperature, vdda)
     predicted = model.point(0)
-    trimmed = model.trim().final.code
+    trimmed = model.trim().code
     zero, full = transistors(vdda, vddd)
     out = {
         "full_code_error_lsb": abs(predicted.full - full),

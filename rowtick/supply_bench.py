@@ -3,31 +3,31 @@
 import os
 import sys
 
-from . import channel
 from .trim import trim
-from .trim_bench import INTERVAL, Channel
-from .waves import SimulationError, report
+from .trim_bench import Channel
+from .waves import report
 
 TRIM_SUPPLY = 3.3
-SUPPLIES = (3.0, 3.6)
+SUPPLIES = (3.0, 3.3, 3.6)
 
 
-def interval_at(vdda, vddd, code):
-    zero, interval = channel.run([channel.Request("zero"), channel.Request("measure", INTERVAL)],
-                                 code, vdda, vddd, f"supply_{vdda:.1f}".replace(".", "v"))
-    for result in (zero, interval):
-        if result.saturated or result.no_event:
-            raise SimulationError(f"a conversion at {vdda} V failed")
-    return interval.code - zero.code
+def label(vdda):
+    return f"supply_{vdda:.1f}".replace(".", "v")
 
 
 def figures(vddd):
-    bench = Channel(TRIM_SUPPLY, vddd, "supply_trim")
-    final = trim(bench.measure).final
-    raw = {TRIM_SUPPLY: bench.interval_code(final.code) - final.zero}
-    for vdda in SUPPLIES:
-        raw[vdda] = interval_at(vdda, vddd, final.code)
-    out = {"drift_lsb": max(raw.values()) - min(raw.values()), "trim_code": final.code}
+    trimmed = Channel(TRIM_SUPPLY, vddd, "supply_trim")
+    code = trim(trimmed.measure).code
+    benches = [trimmed if vdda == TRIM_SUPPLY else Channel(vdda, vddd, label(vdda)) for vdda in SUPPLIES]
+
+    raw = {}
+    for vdda, bench in zip(SUPPLIES, benches):
+        zero, interval = bench.read(("zero", "measure"), code)
+        raw[vdda] = interval - zero
+
+    out = {"drift_lsb": max(raw.values()) - min(raw.values()), "trim_code": code,
+           "conversions": sum(bench.conversions for bench in benches),
+           "simulations": sum(bench.simulations for bench in benches)}
     for vdda, value in sorted(raw.items()):
         out[f"interval_15ns_raw_{vdda:.1f}".replace(".", "v")] = value
     return out

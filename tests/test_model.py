@@ -99,7 +99,7 @@ def test_lsb_half_error_sees_a_doubled_bit_zero():
 def test_model_trim_lands_near_the_target():
     model = channel(current=142e-6, zero_charge=38e-15)
     result = model.trim()
-    assert abs(result.final.span - 900) <= 4
+    assert abs(model.point(result.code).span - 900) <= 4
 
 
 def test_noise_adds_in_power():
