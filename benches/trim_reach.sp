@@ -48,6 +48,7 @@ rb1 bits b1 1k
 rb0 bits b0 1k
 
 .control
+save i(vtop) i(vdac) v(vdda)
 op
 let current_low_ua = i(vtop)*1e6
 echo "current_low_ua = $&current_low_ua"

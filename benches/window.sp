@@ -98,7 +98,8 @@ cw_clk clk 0 45f
 cw_event event 0 20f
 
 * A mismatch sample is judged on the legs alone, and its run stops at
-* {t0+(a1+4)*tper}, after the measure slot, with no clock gate measures.
+* {t0+(a1+4)*tper}, after the measure slot, with no clock gate measures or
+* saves.
 .tran 0.5n {t0+(a3+4)*tper}
 
 * clock level where the window's clock gate turns on and off, low every time

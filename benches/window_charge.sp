@@ -119,9 +119,9 @@ cw_event event 0 20f
 
 .tran 2n {te(b5+13)}
 .control
-save i(vsense) v(von) v(charge) v(xcell.nx)
+save i(vsense) v(von) v(charge)
 run
-wrdata window_charge_out.txt i(vsense) v(von) v(charge) v(xcell.nx)
+wrdata window_charge_out.txt i(vsense) v(von) v(charge)
 quit
 .endc
 .end

@@ -13,9 +13,11 @@ GATE = ["gate_on_clock_zero", "gate_on_clock_measure", "gate_on_clock_full", "ga
         "gate_clock_max"]
 
 # A mismatch sample is judged on the legs alone, so its run stops after the
-# measure slot and leaves out the clock gate's measures.
+# measure slot and leaves out the clock gate's measures and signals.
 FULL_STOP = ".tran 0.5n {t0+(a3+4)*tper}"
 LEGS_STOP = ".tran 0.5n {t0+(a1+4)*tper}"
+FULL_SAVE = "save v(charge) v(chargeb) v(opened) v(closed) v(clk) v(xwin.clock_on)"
+LEGS_SAVE = "save v(charge) v(chargeb) v(opened) v(closed)"
 
 
 def sampled(header):
@@ -28,10 +30,10 @@ def sampled(header):
 
 def deck(text, header, netlist, legs_only):
     title, body = text.split("\n", 1)
-    if body.count(FULL_STOP) != 1:
-        raise SimulationError("the window deck's stop time is not the one this bench shortens")
+    if body.count(FULL_STOP) != 1 or body.count(FULL_SAVE) != 1:
+        raise SimulationError("the window deck's stop time or saves are not the ones this bench shortens")
     if legs_only:
-        body = body.replace(FULL_STOP, LEGS_STOP)
+        body = body.replace(FULL_STOP, LEGS_STOP).replace(FULL_SAVE, LEGS_SAVE)
         body = "\n".join(line for line in body.splitlines() if not line.startswith(".meas"))
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 

@@ -78,8 +78,7 @@ def zero_error(nominal, charges):
 
 
 def figures(run_dir):
-    time, waves = read_wrdata(Path(run_dir) / "window_charge_out.txt",
-                              ["current", "von", "charge", "nx"])
+    time, waves = read_wrdata(Path(run_dir) / "window_charge_out.txt", ["current", "von", "charge"])
     current, von = waves["current"], waves["von"]
     edges = windows(time, waves["charge"])
     if len(edges) != len(NOMINAL):

@@ -31,5 +31,7 @@ def test_a_sample_run_stops_after_the_measure_slot_without_gate_measures():
     assert window_bench.FULL_STOP in nominal and window_bench.LEGS_STOP not in nominal
     assert ".meas" not in legs
     assert window_bench.LEGS_STOP in legs and window_bench.FULL_STOP not in legs
+    assert "xwin.clock_on" in nominal and "xwin.clock_on" not in legs
+    assert window_bench.LEGS_SAVE in legs
     with pytest.raises(SimulationError, match="stop time"):
         window_bench.deck(text.replace(window_bench.FULL_STOP, ".tran 0.5n 1u"), "h", "n", False)

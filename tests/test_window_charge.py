@@ -26,7 +26,7 @@ def write_run(path, zero_extra=0.0, von_kicks=None, nominal=window_charge_post.N
         if von_kicks is not None:
             von[time >= opening] += von_kicks[k]
     with open(path / "window_charge_out.txt", "w") as out:
-        for row in zip(time, current, von, charge, von + 0.7):
+        for row in zip(time, current, von, charge):
             out.write(" ".join(f"{row[0]:.6e} {value:.9e}" for value in row[1:]) + "\n")
 
 
