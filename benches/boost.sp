@@ -5,7 +5,7 @@
 * blocks that stay schematic when this bench judges a drawn one
 .include $ROOT/analog/bias.spice
 .include $ROOT/analog/charge_cell.spice
-.param code=31
+.param code=31 switch_on=1
 
 vdda vdda 0 {vdd}
 iiref 0 iref 10u
@@ -30,21 +30,16 @@ cwn ns 0 20f
 cwg vcg 0 20f
 cstop vbn_stop 0 50f
 
-vchg charge 0 {vdd}
-vchgb chargeb 0 0
+vchg charge 0 {vdd*switch_on}
+vchgb chargeb 0 {vdd*(1-switch_on)}
 
-* The switch is turned off with alter on its drive sources, because a reset
-* would parse the whole deck again.
 .control
-save v(ns) v(ns_amp)
 ac dec 40 1k 10g
 let tre = real(-v(ns)/v(ns_amp))
 let tim = imag(-v(ns)/v(ns_amp))
 wrdata boost_on.txt tre tim
-let high = @vchg[dc]
-set high = "$&high"
-alter vchg dc = 0
-alter vchgb dc = $high
+alterparam switch_on=0
+reset
 ac dec 40 1k 10g
 let tre = real(-v(ns)/v(ns_amp))
 let tim = imag(-v(ns)/v(ns_amp))

@@ -35,11 +35,9 @@ ccomp comp_l 0 10f
 
 * The reset switch's release moves the top plate by a few mV, so the trip
 * point is taken from the plate itself just before the strobe, not from the
-* level. Each step is a fresh operating point and one strobe, and stops where
-* the decision is read. The step moves vrn with alter, because a reset would
-* parse the whole deck again.
+* level. Each step is a fresh operating point and one strobe. The step moves
+* vrn with alter, because a reset would parse the whole deck again.
 .control
-save v(top) v(vcm) v(comp) v(vdda)
 let low = 1.164
 let high = 1.284
 let low_top = 0
@@ -50,7 +48,7 @@ let step = 0
 while step < 14
   let middle = (low + high) / 2
   alter vrn dc = $&middle
-  tran 0.1n 33n
+  tran 0.1n 34n
   meas tran plate find v(top) at=19.8n
   meas tran threshold find v(vcm) at=19.8n
   meas tran decision find v(comp) at=33n
