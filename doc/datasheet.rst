@@ -124,19 +124,30 @@ Trim
 ----
 
 The trim sets the cell current to 150 uA x (0.88 + code x 0.24/31). The
-procedure converts zero and full at code 0, where no corner saturates,
-computes the code that brings the span to 900, converts again at that code,
-and tries the neighbouring code when the span is off by more than half a
-step. It is product code in ``rowtick/trim.py``, and the ``trim`` bench runs
-it on the transistors and then converts 15 ns at the final code.
+procedure converts zero and full at code 0, where no corner saturates, and
+sets the code whose span, the span at code 0 times the mirror's ratio at that
+code, comes nearest 900. The ratios are those of the mirror as drawn, from the
+``trim_law`` bench at tt (``make trim-law``), and they run below the linear
+law by up to 1.2 codes of a span near 900 at the top codes. Since the span at
+code 0 comes from two rounded codes, the procedure allows one code for it.
+Where the span it predicts at the set code is then still within half a step
+of 900, the code is final. Otherwise it converts zero and full at that code,
+and tries the neighbouring code when the span there is off by more than half
+a step. For example, a span of 797 at code 0 predicts 901.4 at code 15, 1.4
+codes off with 1.1 allowed for rounding, inside half a step of 3.6, so code 15
+is set at once. The procedure is product code in ``rowtick/trim.py``. The
+``trim`` bench runs it on the transistors and reads zero, full and 15 ns at
+the final code, converting only those that the procedure has not.
 
 The same procedure run on the error model predicts the code from block runs
-alone, before any conversion. The ``trim`` bench prints that prediction
-(``model_trim_code``) beside the procedure's code, from its own block runs
-without the comparator's offset, which moves both ends of the span alike.
-The two agreed at tt, ss_cold and ff_cold. At ss_hot the procedure kept
-code 27, whose span of 897 sits within half a step of 900, while the model
-read that span a code lower, tried the neighbour and took 28:
+alone, before any conversion. The ``model`` bench prints that prediction
+(``model_trim_code``) from its own fit. In the clean-clone CI run of commit
+8cc8752 the ``trim`` bench also fitted the model, without the comparator's
+offset, which moves both ends of the span alike, and printed the same figure
+beside the procedure's code. The two agreed at tt, ss_cold and ff_cold. At
+ss_hot the procedure kept code 27, whose span of 897 sits within half a step
+of 900, while the model read that span a code lower, tried the neighbour and
+took 28:
 
 =========  ==================  ================  ==================  ============
 corner     span at code 0,     procedure's code  span at code 0,     model's code
@@ -149,9 +160,9 @@ ff_cold    884                 2                 883                 2
 =========  ==================  ================  ==================  ============
 
 The codes come from the ``trim`` bench and the spans from the ``model``
-bench, both in the clean-clone CI run of commit 8cc8752. The ``model`` bench,
-with the offset, took 27 at ss_hot as well. The trimmed span and the 15 ns code are
-the ``span_trimmed``, ``interval_15ns_typical`` and
+bench, both in that run, with the linear law then in the procedure. The
+``model`` bench, with the offset, took 27 at ss_hot. The trimmed span and the
+15 ns code are the ``span_trimmed``, ``interval_15ns_typical`` and
 ``interval_15ns_corners`` rows in Characteristics.
 
 Events near the window's edges

@@ -919,3 +919,93 @@ Trim reach solved one operating point twice
    failed and the run took 35 s. With ``noopiter``, which skips the direct
    attempt, it took 21.3 against 21.8 s, and the full-scale charge moved
    from 5304.96 to 5305.03 fC.
+
+Neighbour step and model fit in the trim bench
+   The README counted eight conversions for the ``trim`` bench at tt, with
+   the neighbour step winning, in 1311 s of CPU. That run came before the
+   trim mirror went back on its law (see Trim step from code 15 to 16
+   backwards). The mirror then ran at 0.854 and 1.137 of code 16 at codes 0
+   and 31, against the law's 0.877 and 1.116, so the law's steps were short
+   and the computed code missed by more than half a step. With the mirror
+   back on the law, the computed code was kept at all four corners of the
+   clean-clone CI run of commit 8cc8752 (codes 15, 27, 28 and 2 with spans of
+   901, 897, 901 and 899). ``signoff sim`` of the bench at tt on commit
+   2133356 converted five times and read zero 61, 797 codes at code 0, 901
+   at code 15 and 432.52 for 15 ns, in 429 s of user time. Of that, the
+   model's cell, array, weights and zero-window decks took 68 s of wall time,
+   run only to print ``model_trim_code``, which the ``model`` bench prints as
+   well from its own fit of the same model.
+
+   The law still sits above the mirror as drawn. The ``trim_law`` bench
+   (``make trim-law``, an operating point at each code with the cell and
+   amplifier extracted, 36 s at tt on commit 9b2d3d7) puts the current at
+   every code over that at code 0 below the law by up to 1.2 codes of a span
+   near 900, 0.8 at code 15. Scaled by those ratios, the spans at code 0 of
+   the CI run predict 901.4, 897.5, 900.1 and 899.3 codes at the codes set,
+   against 901, 897, 901 and 899 measured, within the codes' rounding. The
+   law predicts 902.2, 898.4, 901.1 and 899.6.
+
+   The procedure now takes the mirror's ratios from that bench and sets the
+   code whose predicted span is nearest 900. It converts at that code only
+   where the prediction, with one code allowed for the rounding of the span
+   at code 0, may be more than half a step off, and tries the neighbour as
+   before when the span converted there is off by more than half a step.
+   The ``trim`` bench reads zero, full and 15 ns at the final code and
+   converts only what the procedure has not, so it converts five times
+   where the code is kept, and seven or eight with a neighbour. It fits no
+   model, and ``model_trim_code`` is the ``model`` bench's figure alone.
+
+   At tt the bench then read the same figures in 365 s against 429 s, five
+   conversions in both (``signoff sim`` of commit 9b2d3d7). The run before
+   had the ``supply`` bench beside it and the run after a block bench, with
+   other simulations on the machine throughout. At ss_hot, 726 codes at code 0 put code 27
+   at 897.5, too near the half step of 3.2 codes to skip the check, so the
+   bench converted zero, full and 15 ns at code 27, read a span of 897 and
+   kept it. It read zero 71 and 432.44 for 15 ns, the figures of the CI run,
+   in five conversions and 322 s (``signoff sim`` of commit 9b2d3d7).
+
+Supply bench converted a full period its rows do not read
+   ``signoff sim`` of the ``supply`` bench at tt on commit 2133356 converted
+   nine times in four runs: zero and full at code 0, zero, full and 15 ns at
+   code 15, and zero and 15 ns at 3.0 and 3.6 V. The full period at code 15
+   served only the procedure's check of the code it had set. With the
+   mirror's ratios the procedure skips that check where the law lands, and
+   the bench reads zero and 15 ns at 3.3 V at the set code from the
+   procedure's own run where there is one. It converts eight times in four
+   runs where the law lands, nine where the set code is checked and kept,
+   and eleven or twelve with a neighbour. The 15 ns conversion at a checked
+   code goes into the check's run, so it is left unread only when the
+   neighbour wins. At tt the bench read the same figures (code 15, 432, 433
+   and 432 codes at 3.0, 3.3 and 3.6 V, 1 LSB of drift) in 547 s against
+   648 s, eight conversions against nine (``signoff sim`` of commit 9b2d3d7,
+   with a block bench beside it, and the ``trim`` bench beside the run
+   before).
+
+Block benches past their last figure
+   We ran the block benches at tt one at a time, with other simulations on
+   the machine (``signoff sim`` of commit 2133356). In user time, ``ramp`` took 7.5 s,
+   ``boost`` 5.5 s, ``offset`` with its ten samples 84 s, ``trim_reach``
+   with its ten samples 67 s, ``window_charge`` at both supplies 240 s and
+   ``window`` with two samples 189 s. Each of their runs ends within half a
+   period of the last point its post reads, with three exceptions that stay.
+   ``ramp`` runs 4.6 ns of its 75 ns past the window's close, and its
+   printed ``ramp_end_v`` is the plate's highest level over the whole run.
+   ``startup`` takes its final current from the end of its 4 us record, so a
+   shorter record would move the figure it settles to. The ``noise`` window
+   deck runs 18 ns past its comparator's strobe, which must cover the
+   slowest decision of any corner.
+
+   Five changes were measured on commit 9b2d3d7. The ``offset`` steps saved
+   only their four signals and stopped at 33 ns, where the decision is
+   read, and took 86 s, with the low decision level printed at 0.74 nV
+   against 0.77 nV. The ``boost`` bench turned its switch off with ``alter``
+   instead of a reset and took 5.9 s. Neither paid, and both decks are as
+   they were. ``trim_reach`` saving only the two currents and the supply
+   it reads took 70 s, ``window_charge`` without the cascode drain that no
+   post reads 248 s, and the two ``window`` samples without the clock
+   gate's signals 175 s.
+   Each read exactly the same figures, and the saves are kept because
+   nothing reads what they left out. The earlier CPU figures of these
+   benches in the README came from a loaded machine, and little time is left
+   outside the periods that their figures come from (see Where the block
+   benches spend their time).

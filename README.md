@@ -120,18 +120,23 @@ the number of whole-channel conversions each bench runs there.
 | bench | conversions | CPU | corner |
 |---|---|---|---|
 | `channel` | 4 (zero, full, 15 ns, early event) | 563 s, against 626 s before KLU and the shorter gaps, the two run side by side | tt |
-| `trim` | 5, 7 or 8, from 5 or 8 (8 at tt, where the neighbour wins) | 1311 s, with no earlier figure | tt |
-| `supply` | 9, 11 or 12, from 9 or 12 (12 at tt) | 1974 s, against about 30 min before on a quieter machine | tt |
+| `trim` | 5, or 7 or 8 with a neighbour (5 at tt) | 365 s without the model's block runs, against 429 s (`signoff sim` of 9b2d3d7 and 2133356) | tt |
+| `trim` | 5 (the set code checked and kept) | 322 s, with no earlier figure (`signoff sim` of 9b2d3d7) | ss_hot |
+| `supply` | 8, 9 where the set code is checked, or 11 or 12 with a neighbour (8 at tt) | 547 s, against 648 s for 9 conversions (`signoff sim` of 9b2d3d7 and 2133356) | tt |
 | `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
 | `model` | 2 (zero and full at trim code 0) | 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
 | `linearity` | none, block runs only | 81 s of wall time a sample beside five other runs (signoff sim of d45d9ff) | tt |
 | `flow` | none | 3.7 to 4.4 minutes on 2 cores (`signoff sim` of the flow bench) | none |
 | `bash .ci/run` on a fresh clone, 8 cores | | 59 minutes for commit 8cc8752, with the model, linearity and flow benches and three planted faults (54 minutes for commit f89c123 without them) | all |
 
-The trim and supply counts depend on the neighbour step: 5 when the first
-computed code is kept, 7 when the neighbour is tried and loses, and 8 when it
-wins and its 15 ns interval is converted on its own. The supply bench adds
-zero and 15 ns at 3.0 and 3.6 V.
+The trim procedure converts zero and full at code 0 and sets the code from
+the trim mirror's ratios. Only where the span it predicts there may miss 900
+by more than half a step does it convert zero and full at that code, and
+then the neighbouring code too when the span there is off by more than half
+a step. The trim bench reads zero, full and 15 ns at the final code and the
+supply bench zero and 15 ns at 3.0, 3.3 and 3.6 V, each converting only
+what the procedure has not. Neither fits the error model, which is the
+model bench's own.
 
 A conversion is held to 60 s of CPU by aim and still misses it, which is
 listed in `signoff/pending`. The old channel deck took 450 s on a quieter
@@ -154,10 +159,13 @@ The block benches at tt, also as the user time of `signoff sim BENCH
 |---|---|---|---|
 | `window` | 1, and one more for each mismatch sample | 288 s | 238 s, with 1.6 % fewer timepoints, so most of the gain is the machine's load |
 | `window` with 3 mismatch samples | 4 | 984 s | 673 s, with 4020 timepoints a sample against 8828 |
-| `window_charge` | 2 (3.0 and 3.6 V) | 520 s | unchanged |
+| `window` with 2 mismatch samples | 3 | 189 s (2133356) | 175 s without the unread clock gate signals in the samples (9b2d3d7) |
+| `window_charge` | 2 (3.0 and 3.6 V) | 520 s, and 240 s on 2133356 | 248 s without the unread cascode drain (9b2d3d7) |
 | `kickback` | 4 (3.0, 3.3 and 3.6 V, and the 13 ns clock high at 3.0 V) | 334 s | unchanged |
-| `trim_reach` | 10 mismatch samples | 204 s | 169 s, the two run side by side, with the same figures |
-| `offset` | 10 mismatch samples, 14 steps each | 244 s | 214 s, the two run side by side, with the same figures |
+| `trim_reach` | 10 mismatch samples | 204 s | 169 s, the two run side by side, with the same figures; 67 s on 2133356 and 70 s saving only what it reads (9b2d3d7) |
+| `offset` | 10 mismatch samples, 14 steps each | 244 s | 214 s, the two run side by side, with the same figures; 84 s on 2133356 |
+| `ramp` | 1 | 7.5 s (2133356) | unchanged |
+| `boost` | 1, with two loop analyses | 5.5 s (2133356) | unchanged |
 | `noise` | 1, with several decks | 99 s | unchanged |
 
 A mismatch sample of the window bench is judged on its legs alone, so it
@@ -166,6 +174,10 @@ operating point once, inside the transient, and the trim reach and offset
 decks change their trim code or level with `alter` instead of parsing the
 deck again at every step. KLU and shorter window slots were tried and
 moved the figures, and the design notes (Run time) give the measurements.
+The runs on commits 2133356 and 9b2d3d7 were `signoff sim` of one bench at
+a time, with other simulations on the machine, and read the same figures
+before and after. The offset steps cut at their decision and the boost loop
+switched with `alter` saved nothing there and were not kept.
 
 ## Documents
 
@@ -200,6 +212,7 @@ the others keep the records that CI does not make:
 | `make test` | the same set-up, then the unit tests of the measurement and trim code, the RTL testbench in Icarus, and `signoff run` on each configuration in `signoff/` |
 | `make crossings` | each block's short bench at the crossings of the ranges, recorded in `doc/results/crossings.csv` |
 | `make mismatch-zero` | the zero conversion at ff_cold in ten mismatch samples, recorded in `doc/results/mismatch.csv` |
+| `make trim-law` | the trim mirror's cell current at every code at tt, from which the trim procedure's ratios in `rowtick/trim.py` are written |
 | `make flow` | the logic through the OpenROAD flow into `build/flow/` (about 4 minutes on 2 cores), as the `flow` bench runs it |
 | `make gates` | the RTL testbench in Icarus on the flow's synthesised and routed netlists, recorded in `doc/results/gates.csv` |
 | `make results RUN="..." VALUES=...` | keeps a whole run's values as `doc/results/ci.csv` and writes `doc/results.md`, the datasheet's rows and the README's results table |
