@@ -953,7 +953,10 @@ Neighbour step and model fit in the trim bench
    The ``trim`` bench reads zero, full and 15 ns at the final code and
    converts only what the procedure has not, so it converts five times
    where the code is kept, and seven or eight with a neighbour. It fits no
-   model, and ``model_trim_code`` is the ``model`` bench's figure alone.
+   model, and ``model_trim_code`` is the ``model`` bench's figure alone. That
+   bench at tt then read code 15, as the trim bench's fit did in the CI run,
+   and the full code 1 LSB from the transistors', in 260 s (``signoff sim``
+   of commit 6e3a29a).
 
    At tt the bench then read the same figures in 365 s against 429 s, five
    conversions in both (``signoff sim`` of commit 9b2d3d7). The run before
@@ -980,6 +983,16 @@ Supply bench converted a full period its rows do not read
    648 s, eight conversions against nine (``signoff sim`` of commit 9b2d3d7,
    with a block bench beside it, and the ``trim`` bench beside the run
    before).
+
+   At ss_hot the trim at 3.3 V moved from code 27 to 28, and the drift from
+   1 to 0 LSB (``signoff sim`` of commits 2133356 and 6e3a29a, nine
+   conversions in 586 and 606 s). Both runs read 725 codes at code 0, which
+   sits almost midway between two codes. The linear law put code 27 nearest,
+   and its span of 898 was kept. The mirror's ratios predict 896.2 at code
+   27 and 902.6 at code 28, so the procedure checked code 28, read 903 and
+   kept it. Both spans are within half a step of 900 (3.2 codes there). At
+   code 27 the 15 ns interval read 431, 431 and 430 codes at 3.0, 3.3 and
+   3.6 V, and at code 28 it read 433 at all three.
 
 Block benches past their last figure
    We ran the block benches at tt one at a time, with other simulations on

@@ -123,8 +123,9 @@ the number of whole-channel conversions each bench runs there.
 | `trim` | 5, or 7 or 8 with a neighbour (5 at tt) | 365 s without the model's block runs, against 429 s (`signoff sim` of 9b2d3d7 and 2133356) | tt |
 | `trim` | 5 (the set code checked and kept) | 322 s, with no earlier figure (`signoff sim` of 9b2d3d7) | ss_hot |
 | `supply` | 8, 9 where the set code is checked, or 11 or 12 with a neighbour (8 at tt) | 547 s, against 648 s for 9 conversions (`signoff sim` of 9b2d3d7 and 2133356) | tt |
+| `supply` | 9 (the set code checked and kept), as before | 606 s, against 586 s, with the trim at code 28 against 27 and the drift at 0 against 1 LSB (`signoff sim` of 6e3a29a and 2133356) | ss_hot |
 | `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
-| `model` | 2 (zero and full at trim code 0) | 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
+| `model` | 2 (zero and full at trim code 0) | 260 s (`signoff sim` of 6e3a29a), and 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
 | `linearity` | none, block runs only | 81 s of wall time a sample beside five other runs (signoff sim of d45d9ff) | tt |
 | `flow` | none | 3.7 to 4.4 minutes on 2 cores (`signoff sim` of the flow bench) | none |
 | `bash .ci/run` on a fresh clone, 8 cores | | 59 minutes for commit 8cc8752, with the model, linearity and flow benches and three planted faults (54 minutes for commit f89c123 without them) | all |
