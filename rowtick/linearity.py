@@ -119,7 +119,9 @@ def read_edges(path):
     return Edges(int(codes[0]) - 1, int(codes[-1]), codes, positions, missing)
 
 
-def figures(run_dir, label):
+def figures(run_dir, label, thresholds=None):
+    """thresholds is the model's per-bit term, in codes with bit 0 first,
+    as measured_bit_terms makes it from the code-edge bench."""
     run_dir = Path(run_dir)
     cell = model_bench.cell(run_dir)
     array = model_bench.array(run_dir)
@@ -127,7 +129,7 @@ def figures(run_dir, label):
 
     # Without the zero window every code of the period sits about 37 codes
     # lower, and no code's width changes, so its block run is left out.
-    model = Channel(cell, array, None, offset)
+    model = Channel(cell, array, None, offset, thresholds=thresholds)
     trim_code = model.trim().final.code
 
     edges = code_edges(lambda interval: model.code(interval, trim_code), 0.0, PERIOD)

@@ -22,6 +22,17 @@ the register, so with binary weights of one step q
 
     code = floor((Qnet + (511 q - Qcm) - Voff C(VCM)) / q) + 1, within 0 and 1023.
 
+The comparator's threshold need not be the same at every strobe, because its
+kick on VCM has not recovered by the later ones. The decision on bit k is
+taken against its own threshold
+
+    Qth(k) = Qcm + Voff C(VCM) + d(k) q,
+
+where d(k) is zero by default, so that the edge of code e, decided by the
+lowest set bit k of e, lies at Qth(k) + (e - 512) q. A raised d(9) moves the
+edge of 512 up, which widens code 511 and narrows 512 by the same amount.
+The code-edge bench measures d(k) against d(9) at the major transitions.
+
 Time noise adds the cell's, the reset's kT/C, the comparator's and the
 window's in power.
 """
@@ -59,6 +70,80 @@ def trim_share(codes, code):
     upper = next((k for k in codes[1:] if k >= code), codes[-1])
     lower = codes[codes.index(upper) - 1]
     return lower, upper, (ratio(code) - ratio(lower)) / (ratio(upper) - ratio(lower))
+
+
+def deciding_bit(code):
+    """Bit whose decision separates code - 1 from code: the lowest set bit."""
+    if not 0 < code <= FULL_SCALE:
+        raise SimulationError(f"code {code} has no lower edge")
+    return (code & -code).bit_length() - 1
+
+
+def bit_terms(thresholds):
+    """Per-bit thresholds d(k) in codes, bit 0 first, zero when not given."""
+    if thresholds is None:
+        return np.zeros(BITS)
+    terms = np.asarray(thresholds, dtype=float)
+    if terms.shape != (BITS,) or not np.all(np.isfinite(terms)):
+        raise SimulationError("per-bit thresholds: not ten finite values")
+    return terms
+
+
+def edge_thresholds(positions):
+    """Thresholds against bit 9's that a set of code edges resolve.
+
+    positions maps codes to their lower edges in any unit of charge. One code
+    is the mean width between the lowest and highest edges decided by bit 0,
+    and the threshold behind the edge of code e, in codes, is how far it
+    stands from the edge of 512 moved by e - 512 codes. Returns the code's
+    width and the threshold of every edge but 512's.
+    """
+    if MID_SCALE not in positions:
+        raise SimulationError("the edges leave out code 512, the reference")
+    codes = sorted(positions)
+    values = np.array([positions[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise SimulationError("an edge is not a finite number")
+    if np.any(np.diff(values) < 0):
+        raise SimulationError("edges fall as the code rises")
+    lowest = [code for code in codes if deciding_bit(code) == 0]
+    if len(lowest) < 2:
+        raise SimulationError("fewer than two edges decided by bit 0")
+    step = (positions[lowest[-1]] - positions[lowest[0]]) / (lowest[-1] - lowest[0])
+    if not step > 0:
+        raise SimulationError("the edges decided by bit 0 have no spread")
+    reference = positions[MID_SCALE]
+    return step, {code: (positions[code] - reference) / step - (code - MID_SCALE)
+                  for code in codes if code != MID_SCALE}
+
+
+def measured_bit_terms(measured, array=None):
+    """Per-bit thresholds d(k), bit 0 first, from the code-edge bench's.
+
+    measured maps codes to the thresholds that their edges resolve, as
+    edge_thresholds gives them. With the array's model, the thresholds its
+    own edges would show are taken off first, so that its weights are not
+    counted twice. Bits with several edges take their mean, and a bit
+    without one is interpolated in bit order between its neighbours; bit 9
+    is the reference and stays at zero.
+    """
+    if not measured:
+        raise SimulationError("no measured thresholds")
+    measured = {int(code): float(value) for code, value in measured.items()}
+    if not all(np.isfinite(value) for value in measured.values()):
+        raise SimulationError("a measured threshold is not a finite number")
+    if MID_SCALE in measured:
+        raise SimulationError("code 512 is the reference and has no threshold of its own")
+    if array is not None:
+        _, own = edge_thresholds({code: array.edge(code) for code in [*measured, MID_SCALE]})
+        measured = {code: value - own[code] for code, value in measured.items()}
+    by_bit = {BITS - 1: 0.0}
+    for bit in {deciding_bit(code) for code in measured}:
+        if bit == BITS - 1:
+            raise SimulationError("an edge other than 512's is decided by bit 9")
+        by_bit[bit] = float(np.mean([value for code, value in measured.items() if deciding_bit(code) == bit]))
+    known = sorted(by_bit)
+    return np.interp(np.arange(BITS), known, [by_bit[bit] for bit in known])
 
 
 @dataclass
@@ -151,18 +236,28 @@ class Array:
             total = total + weight * ((register >> (BITS - 1 - position)) & 1)
         return total
 
-    def convert(self, charge, offset=0.0):
-        """Codes of the search for window charges, with the comparator's offset in V."""
+    def convert(self, charge, offset=0.0, thresholds=None):
+        """Codes of the search for window charges, with the comparator's
+        offset in V and the per-bit thresholds d(k) in codes, bit 0 first."""
         charge = np.atleast_1d(np.asarray(charge, dtype=float))
         threshold = self.threshold + offset * float(self.capacitance(self.vcm))
+        terms = bit_terms(thresholds) * self.step
         start = float(self.dac(MID_SCALE))
         register = np.full(charge.shape, MID_SCALE, dtype=np.int64)
         for bit in range(BITS - 1, -1, -1):
-            above = charge + self.dac(register) - start > threshold
+            above = charge + self.dac(register) - start > threshold + terms[bit]
             register = np.where(above, register & ~(1 << bit), register)
             if bit:
                 register = register | (1 << (bit - 1))
         return (~register) & FULL_SCALE
+
+    def edge(self, code, offset=0.0, thresholds=None):
+        """Charge at which the search goes from code - 1 to code."""
+        if not 0 < code <= FULL_SCALE:
+            raise SimulationError(f"code {code} has no lower edge")
+        threshold = self.threshold + offset * float(self.capacitance(self.vcm))
+        term = bit_terms(thresholds)[deciding_bit(code)] * self.step
+        return threshold + term + float(self.dac(MID_SCALE) - self.dac((1 << BITS) - code))
 
     def placement_codes(self):
         """Codes that VCM's place adds to a zero charge."""
@@ -225,6 +320,7 @@ class Channel:
     window: Window = None
     offset: float = 0.0
     noise: Noise = None
+    thresholds: np.ndarray = None
     _laws: dict = field(default_factory=dict, repr=False)
 
     def law(self, code):
@@ -257,7 +353,7 @@ class Channel:
         return charge - self.cell.off_charge(self.array.vcm) + self.cell.off_charge(end)
 
     def code(self, interval, code):
-        return self.array.convert(self.net(self.charge(interval, code)), self.offset)
+        return self.array.convert(self.net(self.charge(interval, code)), self.offset, self.thresholds)
 
     def point(self, code):
         zero, full = self.code([0.0, PERIOD], code)

@@ -70,9 +70,11 @@ def check_log(text, source="ngspice"):
                 raise SimulationError(f"{source}: {line.strip()}")
 
 
-def run_deck(workdir, name):
-    """Run NAME.sp in workdir with ngspice, keep NAME.log there, and return the log and exit code."""
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+def run_deck(workdir, name, variables=None):
+    """Run NAME.sp in workdir with ngspice, keep NAME.log there, and return the
+    log and exit code. variables are set in the deck's control block (-D)."""
+    defines = [f"-D{key}={value}" for key, value in (variables or {}).items()]
+    result = subprocess.run(["ngspice", "-b", *defines, f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     Path(workdir, f"{name}.log").write_text(log)
     return log, result.returncode
@@ -82,12 +84,12 @@ def run_deck(workdir, name):
 OPERATING_POINT_LOST = "transient op failed"
 
 
-def run_attempts(workdir, name, texts):
+def run_attempts(workdir, name, texts, variables=None):
     """Write and run each deck text as NAME.sp in turn, until one keeps its
     operating point or none is left; return the last log and exit code."""
     for text in texts:
         Path(workdir, f"{name}.sp").write_text(text)
-        log, code = run_deck(workdir, name)
+        log, code = run_deck(workdir, name, variables) if variables else run_deck(workdir, name)
         if OPERATING_POINT_LOST not in log.lower():
             break
     return log, code
@@ -104,18 +106,19 @@ def require_clean(log, code, name):
 SHUNTS = ("1e12", "1e11", "3e12")
 
 
-def run_with_models(workdir, deck, header, netlist):
+def run_with_models(workdir, deck, header, netlist, name=None, variables=None):
     """Run a bench deck (title line first) in workdir with the corner's models
     and cells, and return its log. The window's operating point is as fragile
     in a block deck as in the whole channel, so a deck with a shunt that loses
-    it is run again with the next shunt."""
+    it is run again with the next shunt. name sets the run's own file names."""
     deck = Path(deck)
     title, body = deck.read_text().split("\n", 1)
     text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     shunt = f"rshunt={SHUNTS[0]}"
     texts = [text.replace(shunt, f"rshunt={other}") for other in SHUNTS] if shunt in text else [text]
-    log, code = run_attempts(workdir, deck.stem, texts)
-    require_clean(log, code, deck.stem)
+    name = name or deck.stem
+    log, code = run_attempts(workdir, name, texts, variables)
+    require_clean(log, code, name)
     return log
 
 

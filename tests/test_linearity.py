@@ -140,3 +140,14 @@ def test_failed_block_run_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(linearity.model_bench, "cell", fail)
     assert linearity.main() == 1
+
+
+def test_per_bit_threshold_shows_at_the_msb_transition():
+    # every decision after the first 0.6 LSB higher, as a kicked vcm gives
+    model = channel()
+    model.thresholds = np.array([0.6] * 9 + [0.0])
+    edges = linearity.code_edges(lambda interval: model.code(interval, 16), 0.0, PERIOD)
+    result = linearity.analyse(edges)
+    assert dnl_of(result, 511) == pytest.approx(-0.6, abs=0.01)
+    assert dnl_of(result, 512) == pytest.approx(0.6, abs=0.01)
+    assert abs(dnl_of(result, 300)) < 0.01
