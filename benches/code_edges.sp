@@ -1,9 +1,9 @@
 * Rowtick code edges: array, comparator, shifters and logic on bench charges
 .include $ROOT/rtl/sar_ctrl.spice
-* Trapezoidal integration as in the kickback bench, which reads the same
-* comparator's charge. With XSPICE devices present ngspice cuts trtol to 1, so
-* it is set back as in the channel deck.
-.option method=trap reltol=1e-4 xtrtol=7
+* Gear as in the channel deck: under trapezoidal integration a search at tt
+* stopped with a time step too small. With XSPICE devices present ngspice cuts
+* trtol to 1, so it is set back as in the channel deck.
+.option method=gear reltol=1e-4 xtrtol=7
 
 * Every slot is one zero-mode conversion of its own charge. The charge ends
 * 2 ns before closed rises, on the rising edge before the logic first looks

@@ -18,6 +18,7 @@ OUTPUT = "code_edges_out.txt"
 RECORD = "code_edges_conversions.txt"
 SAVED = ["done", "saturated"] + CODE_BITS
 SLOTS = 15
+CURRENT = 150e-6
 
 # lower code of each transition; its edges are those of codes c, c + 1 and c + 2
 TRANSITIONS = (63, 255, 511, 767, 959)
@@ -163,7 +164,7 @@ def search(convert, transitions=TRANSITIONS, steps=STEPS):
     of every edge; the second brackets each transition's edges, and every
     later step converts the middle of each bracket still too wide. Returns
     each transition's conversions and the width of one code from the first
-    step, and the number of steps taken."""
+    step."""
     widths = [FIRST_SCALE * (transition + 1 - NOMINAL_ZERO) * NOMINAL_LSB for transition in transitions]
     first = list(zip(widths, convert(widths)))
     lsb = lsb_from(first)
@@ -208,7 +209,7 @@ def figures(workdir):
     for bit in sorted({deciding_bit(edge) for edge in thresholds}, reverse=True):
         values = [value for edge, value in thresholds.items() if deciding_bit(edge) == bit]
         out[f"bit{bit}_threshold_lsb"] = float(np.mean(values))
-    out["lsb_fc"] = lsb * 150e-6 * 1e15
+    out["lsb_fc"] = lsb * CURRENT * 1e15
     out["resolution_lsb"] = max(span for _, span in edges.values()) / lsb
     out["steps"] = bench.steps
     out["conversions"] = bench.conversions

@@ -72,9 +72,12 @@ def check_log(text, source="ngspice"):
 
 def run_deck(workdir, name, variables=None):
     """Run NAME.sp in workdir with ngspice, keep NAME.log there, and return the
-    log and exit code. variables are set in the deck's control block (-D)."""
-    defines = [f"-D{key}={value}" for key, value in (variables or {}).items()]
-    result = subprocess.run(["ngspice", "-b", *defines, f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+    log and exit code. variables go to the deck's control block (-D), and
+    the command that set them is kept as NAME.cmd."""
+    command = ["ngspice", "-b", *(f"-D{key}={value}" for key, value in (variables or {}).items()), f"{name}.sp"]
+    if variables:
+        Path(workdir, f"{name}.cmd").write_text(" ".join(command) + "\n")
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     Path(workdir, f"{name}.log").write_text(log)
     return log, result.returncode
