@@ -123,6 +123,7 @@ the number of whole-channel conversions each bench runs there.
 | `trim` | 5, 7 or 8, from 5 or 8 (8 at tt, where the neighbour wins) | 1311 s, with no earlier figure | tt |
 | `supply` | 9, 11 or 12, from 9 or 12 (12 at tt) | 1974 s, against about 30 min before on a quieter machine | tt |
 | `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
+| `code_edges` | 101 on bench charges into the array and comparator, in 9 runs of up to 15 | 1334 s, beside one other run, against an aim of a few minutes | tt |
 | `model` | 2 (zero and full at trim code 0) | 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
 | `linearity` | none, block runs only | 81 s of wall time a sample beside five other runs (signoff sim of d45d9ff) | tt |
 | `flow` | none | 3.7 to 4.4 minutes on 2 cores (`signoff sim` of the flow bench) | none |
