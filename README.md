@@ -125,6 +125,7 @@ the number of whole-channel conversions each bench runs there.
 | `supply` | 8, 9 where the set code is checked, or 11 or 12 with a neighbour (8 at tt) | 547 s, against 648 s for 9 conversions (`signoff sim` of 9b2d3d7 and 2133356) | tt |
 | `supply` | 9 (the set code checked and kept), as before | 606 s, against 586 s, with the trim at code 28 against 27 and the drift at 0 against 1 LSB (`signoff sim` of 6e3a29a and 2133356) | ss_hot |
 | `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
+| `code_edges` | 101 on bench charges into the array and comparator, in 9 runs of up to 15 | 1334 s, beside one other run, against an aim of a few minutes | tt |
 | `model` | 2 (zero and full at trim code 0) | 260 s (`signoff sim` of 6e3a29a), and 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
 | `linearity` | none, block runs only | 81 s of wall time a sample beside five other runs (signoff sim of d45d9ff) | tt |
 | `flow` | none | 3.7 to 4.4 minutes on 2 cores (`signoff sim` of the flow bench) | none |
