@@ -1,34 +1,30 @@
 * Rowtick comparator, preamplifier and StrongARM latch with SR output latch
 .subckt comparator inp inn clk cmp_en out vdda vss
 
-* The preamplifier's outputs are shorted for the whole clock low, while the
-* array switches its next bit and the top plate settles, and the strobe
-* follows the rising clock edge by about 4 ns, so each decision comes from a
-* balanced start and a settled input. Released earlier, the preamplifier
-* followed the plate's 3 ns settling tail and could not forget it by the
-* strobe through its 3 to 4 ns output pole.
-xrdl clk late_rc vss rhigh w=0.5u l=29u                          ; 86 kOhm, with the cap about 4 ns to half swing
-xcdl late_rc vss cap_cmim w=6.7u l=6.7u                          ; 68 fF
+* strobe = clk and cmp_en
+xsa1 nstrobe clk vdda vdda sg13_hv_pmos w=1u l=0.4u              ; small, drives one inverter and the equalize gate
+xsa2 nstrobe cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u           ; small, drives one inverter and the equalize gate
+xsa3 nstrobe clk nand_mid vss sg13_hv_nmos w=1u l=0.45u          ; small, drives one inverter and the equalize gate
+xsa4 nand_mid cmp_en vss vss sg13_hv_nmos w=1u l=0.45u           ; small, drives one inverter and the equalize gate
+xsb1 strobe nstrobe vdda vdda sg13_hv_pmos w=4u l=0.4u           ; tail switch, four reset devices and the delay
+xsb2 strobe nstrobe vss vss sg13_hv_nmos w=2u l=0.45u            ; same edge rate falling
+
+* The preamplifier's outputs are shorted from each falling strobe edge until
+* about 7 ns later, after the array has switched its next bit and the top
+* plate has settled. Each search step then starts from a balanced
+* preamplifier and a settled input, with nothing left of the previous
+* decision or of the plate's settling tail, which a 3 to 4 ns output pole
+* could not forget in time.
+xrdl strobe late_rc vss rhigh w=0.5u l=29u                       ; 86 kOhm, with the cap about 7 ns to half swing
+xcdl late_rc vss cap_cmim w=8.8u l=8.8u                          ; 118 fF
 xdl1 late_b late_rc vdda vdda sg13_hv_pmos w=1u l=0.4u           ; minimum, light load on the delay
 xdl2 late_b late_rc vss vss sg13_hv_nmos w=0.5u l=0.45u          ; minimum, light load on the delay
 xdl3 late late_b vdda vdda sg13_hv_pmos w=1u l=0.4u              ; drives one gate
 xdl4 late late_b vss vss sg13_hv_nmos w=0.5u l=0.45u             ; drives one gate
-xeq1 clkb clk vdda vdda sg13_hv_pmos w=1u l=0.4u                 ; small, one inverter on the clock
-xeq2 clkb clk vss vss sg13_hv_nmos w=0.5u l=0.45u                ; small, one inverter on the clock
-xeq3 eqb clkb vdda vdda sg13_hv_pmos w=1u l=0.4u                 ; drives one switch gate
-xeq4 eqb clkb vss vss sg13_hv_nmos w=0.5u l=0.45u                ; drives one switch gate
-
-* strobe = clk and delayed clk and cmp_en
-* The undelayed clock ends the strobe at the falling edge, and keeps a cmp_en
-* that rises in the clock low from strobing before the next rising edge.
-xsa1 nstrobe late vdda vdda sg13_hv_pmos w=1u l=0.4u             ; small, drives one inverter
-xsa2 nstrobe cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u           ; small, drives one inverter
-xsa3 nstrobe clk vdda vdda sg13_hv_pmos w=1u l=0.4u              ; small, drives one inverter
-xsa4 nstrobe late nand_mid vss sg13_hv_nmos w=1.5u l=0.45u       ; three in series, half as wide again
-xsa5 nand_mid cmp_en nand_low vss sg13_hv_nmos w=1.5u l=0.45u    ; three in series, half as wide again
-xsa6 nand_low clk vss vss sg13_hv_nmos w=1.5u l=0.45u            ; three in series, half as wide again
-xsb1 strobe nstrobe vdda vdda sg13_hv_pmos w=4u l=0.4u           ; tail switch and four reset devices
-xsb2 strobe nstrobe vss vss sg13_hv_nmos w=2u l=0.45u            ; same edge rate falling
+xeq1 eqb nstrobe vdda vdda sg13_hv_pmos w=1u l=0.4u              ; drives one switch gate
+xeq2 eqb late vdda vdda sg13_hv_pmos w=1u l=0.4u                 ; drives one switch gate
+xeq3 eqb nstrobe eq_mid vss sg13_hv_nmos w=1u l=0.45u            ; drives one switch gate
+xeq4 eq_mid late vss vss sg13_hv_nmos w=1u l=0.45u               ; drives one switch gate
 
 * preamplifier and latch
 xpre inp inn eqb op om vdda vss comparator_preamp
@@ -68,6 +64,13 @@ xld2 op op vdda vdda sg13_hv_pmos w=2u l=2u                      ; long, its mis
 xlx1 om op vdda vdda sg13_hv_pmos w=0.65u l=2u                   ; a third of the diode, gain about 9
 xlx2 op om vdda vdda sg13_hv_pmos w=0.65u l=2u                   ; a third of the diode, gain about 9
 xsh op eqb om vdda sg13_hv_pmos w=2u l=0.4u                      ; shorts 50 fF within 0.1 ns
+* The pair's drains are shorted with the outputs. An input device that was
+* off through a large step leaves its drain high, and that drain took longer
+* to come back than the short lasted, so at -40 C the preamplifier read a
+* 1 mV input with the sign of the previous step.
+xeqi eq eqb vdda vdda sg13_hv_pmos w=1u l=0.4u                   ; small, one switch gate
+xeqn eq eqb vss vss sg13_hv_nmos w=0.5u l=0.45u                  ; small, one switch gate
+xshd cm eq cp vss sg13_hv_nmos w=2u l=0.45u                      ; shorts the drains within the equalize
 .ends comparator_preamp
 
 * StrongARM latch and its output latch, out high when op is above om at the strobe

@@ -22,9 +22,10 @@ the register, so with binary weights of one step q
 
     code = floor((Qnet + (511 q - Qcm) - Voff C(VCM)) / q) + 1, within 0 and 1023.
 
-The comparator's threshold need not be the same at every strobe, because its
-kick on VCM has not recovered by the later ones. The decision on bit k is
-taken against its own threshold
+The comparator's threshold need not be the same at every strobe: a kick on
+VCM that has not recovered, or a preamplifier that has not settled from the
+last decision, moves it. The decision on bit k is taken against its own
+threshold
 
     Qth(k) = Qcm + Voff C(VCM) + d(k) q,
 
