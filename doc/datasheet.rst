@@ -202,12 +202,14 @@ decision at the falling edge. With the shortest high of 13 ns at 3.0 V, the
 ``clock_high`` bench measures how long before that edge the slowest decision
 reaches the logic (``decision_slack``), also in ten mismatch samples at
 ss_hot. A preamplifier ahead of the latch keeps the latch's kick off VCM
-and the top plate, and its outputs are shorted for about 3 ns after each
-strobe, so every decision starts from a balanced preamplifier that has the
-rest of the clock low to settle. The same charges then read the same codes
-with the 13 ns high as at 49 % duty at tt and ss_hot (``clock_high``,
-schematic), but at ss_cold the 15 ns charge still read 473 against 474,
-which the ``clock_high_minimum`` row counts.
+and the top plate. Its outputs are shorted for about 7 ns after each
+strobe, until the array has switched its next bit and the top plate has
+settled, so every decision starts from a balanced preamplifier and a
+settled input, with about 8 ns of the clock low left to amplify. The
+same charges read the same codes with the 13 ns high as at 49 % duty at
+every corner, and the slowest decision reaches the logic 11.4 ns before the
+falling edge at ss_hot, 11.3 ns in the worst of the ten samples (clean-clone
+CI run of commit d398115, schematic).
 
 Characteristics
 ---------------
@@ -285,6 +287,17 @@ Here n is the trim code, V(Q) the plate's level against its charge from
 reset, Qoff the charge that the switched-off drain holds at a level, and
 Vend the level at the window's end. The cell current and the zero window
 are taken linear in the trim ratio between the codes that were run.
+
+The model can also give each bit's decision its own threshold, d(k) codes
+above the common one (``Qcm + Voff C(VCM) + d(k) q``), for a comparator
+whose threshold follows the bit. The ``code_edges`` bench measures the
+thresholds of bits 8, 6 and 0 against bit 9's on transistors. With the
+preamplified comparator bit 8's still sits about 0.2 LSB above bit 9's
+(0.22 LSB at ss_hot, signoff sim of commit ca4e054, schematic), so the
+``code_edges`` row is open. The ``model`` and ``linearity`` benches keep
+d(k) at zero, because each linearity sample would need a code-edge search
+of its own, about a quarter of an hour of CPU, and the DNL they print
+leaves that term out.
 
 ========================================  ==========================================  ==============================
 parameter                                 block run (deck of the ``model`` bench)     tt
@@ -419,23 +432,24 @@ power:
 
 The window's transmission gates and keepers are left out.
 
-The parts below come from the ``model`` bench of the clean-clone CI run of
-commit 8cc8752, which runs the same decks and printed the same totals as the
-``noise`` bench of that run (``time_noise_stretch``). The budget column
-is from Rowtick channel architecture (Budgets).
+The parts below come from the ``noise`` bench of the clean-clone CI run of
+commit d398115 (``time_noise_stretch``), with the preamplified comparator.
+The budget column is from Rowtick channel architecture (Budgets).
 
 ==========  =====  ======  =======  =======  ======
 part (ps)   tt     ss_hot  ss_cold  ff_cold  budget
 ==========  =====  ======  =======  =======  ======
 cell        7.32   7.04    6.87     7.49     6
 reset       0.74   0.87    0.68     0.62     1
-comparator  1.60   2.05    1.49     1.27     5
+comparator  3.54   4.48    3.65     2.76     5
 window      0.89   1.10    0.95     0.69     2
-total       7.58   7.47    7.13     7.65     8
+total       8.21   8.46    7.87     8.04     8
 ==========  =====  ======  =======  =======  ======
 
-The cell and its mirror make 93 % of the noise power at tt, and at the
-trimmed code the total is 0.21 to 0.22 codes rms. The stretch row allows
+The cell and its mirror make 79 % of the noise power at tt, and at the
+trimmed code the total is 0.23 to 0.24 codes rms (``model``, same run). The
+comparator's part is its preamplifier's noise, 150 to 202 uV rms at its
+input over the latch's integration time, and the stretch row allows
 10 ps.
 
 .. image:: noise_parts.png

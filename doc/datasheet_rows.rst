@@ -15,83 +15,83 @@
      - status
    * - ``function_typical``
      - 873 to 927 codes
-     - 909
+     - 908
      -
      -
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``function_corners``
      - 384 to 497 codes
      - 436
+     - 397
      - 396
-     - 396
-     - 484
+     - 483
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``charge_power``
      - at most 1.6 mW
-     - 1.017
+     - 1.071
      -
      -
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``zero_code``
      - 10 to 100 codes
-     - 61
+     - 79
+     - 86
+     - 87
      - 71
-     - 71
-     - 50
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``span_trimmed``
      - 892 to 908 codes
-     - 901
+     - 900
      - 897
      - 901
-     - 899
+     - 898
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``interval_15ns_typical``
      - 430 to 434 codes
-     - 432.5
+     - 432
      -
      -
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``interval_15ns_corners``
      - 428 to 436 codes
+     - 432
+     - 431.4
      - 432.5
-     - 432.4
-     - 431.5
-     - 431.5
+     - 432
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``supply_sensitivity``
      - at most 2 LSB
-     - 1
+     - 0
      - 1
      - 0
      - 0
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``ramp_nonlinearity``
      - at most 1.56 mV
@@ -101,7 +101,7 @@
      - 0.05964
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``boost_stability``
      - at least 60 deg
@@ -111,7 +111,7 @@
      - 67.46
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``startup``
      - at most 2000 ns
@@ -121,17 +121,17 @@
      - 1113
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``model_agreement``
      - at most 3 LSB
      - 1
      - 2
      - 1
-     - 0
+     - 1
      -
      - model against transistors
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``dnl``
      - at most 0.9 LSB
@@ -139,9 +139,9 @@
      -
      -
      -
-     - 0.08632 to 0.4536 over 10 runs, worst tt sample 9
+     - 0.08635 to 0.4535 over 10 runs, worst tt sample 9
      - model
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``dnl_stretch`` (stretch)
      - at most 0.5 LSB
@@ -149,19 +149,19 @@
      -
      -
      -
-     - 0.08632 to 0.4536 over 10 runs, worst tt sample 9
+     - 0.08635 to 0.4535 over 10 runs, worst tt sample 9
      - model
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``time_noise_stretch`` (stretch)
      - at most 10 ps
-     - 7.582
-     - 7.466
-     - 7.127
-     - 7.654
+     - 8.212
+     - 8.465
+     - 7.868
+     - 8.037
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``logic_bench``
      - at most 0
@@ -171,7 +171,7 @@
      -
      -
      - RTL
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``logic_reset``
      - at most 0
@@ -181,7 +181,7 @@
      -
      -
      - RTL
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``flow_setup``
      - at least 0 ns
@@ -191,7 +191,7 @@
      -
      -
      - routed logic
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``flow_hold``
      - at least 0 ns
@@ -201,7 +201,7 @@
      -
      -
      - routed logic
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``flow_routing``
      - at most 0
@@ -211,7 +211,7 @@
      -
      -
      - routed logic
-     - CI 8cc8752
+     - CI d398115
      - met
 
 .. list-table:: Rows of the project
@@ -235,7 +235,7 @@
      - 1
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``window_legs``
      - -10 to 10 ps
@@ -245,7 +245,7 @@
      -
      - -2.653 to 3.537 over 10 runs, worst tt sample 7
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``window_held_event``
      - at most 0
@@ -255,17 +255,17 @@
      - 0
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``late_event_code``
      - at least 1 code
      -
      -
      -
-     - 32
+     - 54
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``startup_current``
      - -1 to 1 %
@@ -275,7 +275,7 @@
      - -0.1228
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``trim_reach``
      - at least 1 steps
@@ -285,37 +285,47 @@
      -
      - -1.142 to 15.27 over 40 runs, worst ss_cold sample 1
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - unmet in 5 of 40 runs
    * - ``kickback_drift``
      - at most 1 codes
+     - 1
      - 0
      - 0
      - 1
-     - 0
      -
      - schematic
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``clock_high_minimum``
      - at most 0 codes
      - 0
      - 0
-     - 1 (unmet)
+     - 0
      - 0
      -
      - schematic
-     - CI 8cc8752
-     - unmet at ss_cold
+     - CI d398115
+     - met
    * - ``decision_slack``
      - at least 1 ns
-     - 4.104
-     - 1.003
-     - 4.655
-     - 6.683
+     - 11.87
+     - 11.42
+     - 11.83
+     - 12.15
      -
      - schematic
-     - CI 8cc8752
+     - CI d398115
+     - met
+   * - ``decision_slack_mismatch``
+     - at least 1 ns
+     -
+     -
+     -
+     -
+     - 11.33 to 11.49 over 10 runs, worst ss_hot sample 10
+     - schematic
+     - CI d398115
      - met
    * - ``clock_gate_low``
      - at most 0.5 V
@@ -325,7 +335,7 @@
      - 0.002925
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``comparator_offset``
      - -5 to 5 mV
@@ -333,9 +343,9 @@
      -
      -
      -
-     - -0.593 to 1.62 over 10 runs, worst tt sample 6
+     - -2.699 to 1.928 over 10 runs, worst tt sample 9
      - schematic
-     - CI 8cc8752
+     - CI d398115
      - met
    * - ``window_charge``
      - at most 0.5 LSB
@@ -343,15 +353,25 @@
      -
      -
      -
-     - 0.1248 to 0.3048 over 8 runs, worst ss_hot vdd=3.6
+     - 0.06528 to 0.3173 over 8 runs, worst ss_hot vdd=3.6
      - schematic, charge_cell and boost_amp extracted
-     - CI 8cc8752
+     - CI d398115
      - met
+   * - ``code_edges``
+     - at most 0.2 LSB
+     - 0.3593 (unmet)
+     - 0.2967 (unmet)
+     - 0.7185 (unmet)
+     - 0.4533 (unmet)
+     -
+     - schematic
+     - CI d398115
+     - unmet in 4 of 4 runs
 
 .. list-table:: Runs
    :header-rows: 1
 
    * - run
      - what ran
-   * - CI 8cc8752
-     - the clean-clone CI run (bash .ci/run, 8 cores, 59 minutes) of commit 8cc8752, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing
+   * - CI d398115
+     - the clean-clone CI run (bash .ci/run, 8 cores, 82 minutes) of commit d398115, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing

@@ -385,7 +385,7 @@ Threshold that follows the clock's duty
    bench now also prints the time left between the slowest decision and the
    falling edge that takes it (``decision_slack``): 1.00 ns at ss_hot and
    4.65 ns at ss_cold (schematic, clean-clone CI run of f89c123). The code
-   row stays open.
+   row stayed open until the preamplifier below took the kick off VCM.
 
 Threshold that followed the bit, the code and the duty
    The StrongARM's pair kicked VCM by 10 to 14 mV at every strobe and reset,
@@ -405,6 +405,30 @@ Preamplifier that remembered the last decision
    starved side turns off. Its outputs are now shorted by a pmos switch from
    each falling strobe until about 3 ns later (an rhigh and cap_cmim delay),
    after the array has switched, so each step starts from balance.
+
+Preamplifier released before the plate settled
+   ``code_edges`` read code 767 about two LSB wide and 768 and 769 narrow at
+   tt with a 3 ns short (signoff sim of commit 518c84c, schematic). In a
+   scratch copy of its deck the plate still sat 45 to 8 mV below VCM when
+   the short let go, since it settles over about 3 ns after the MSB's plate
+   falls and bit 8's rises through its slower up-shifter, and the
+   preamplifier was still at -23 mV at the next strobe with the plate 1.2 mV
+   above VCM. A short through the whole clock low with the strobe 4 ns after
+   the edge fixed the decisions but lost the time step at its delay in the
+   gear decks, so the short now lasts about 7 ns and the strobe stays on the
+   clock edge.
+
+Preamplifier that kept the sign of a large step
+   With the 7 ns short ``code_edges`` at ss_cold read codes 253 and 255 for
+   charges 6 LSB apart (signoff sim of commit c831c04, schematic). After an
+   MSB decision at -433 mV the preamplifier read a -1.3 mV plate as -185 mV
+   and a +3.2 mV one as -50 mV, against a DC gain of 8.5 (scratch runs at
+   ss_cold), because the input device that was off held its drain high for
+   longer than the short. A switch now shorts the two drains with the
+   outputs, and the same charges read 255 and 257 (scratch run). The
+   bench then read 0.297 LSB at ss_hot, bit 8 still 0.22 LSB above bit 9
+   (signoff sim of commit ca4e054), and ``clock_high`` read the same codes
+   at both duties at every corner, ss_cold included.
 
 Zero code raised by the preamplifier's input
    A pmos pair (48/1.2 um) is on while the plate rises from VREFN to VCM and

@@ -37,8 +37,8 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
      - IREF enters a cascoded NMOS diode stack at VSS (pin near 1.6 V). The
        NMOS transfer to the PMOS mirror is cascoded, so its output does not
        follow VDDA.
-     - ``supply`` at every corner. It reads 2 LSB at ss_hot but 3 LSB at tt,
-       so the row is open.
+     - ``supply`` at every corner, 0, 1, 0 and 0 LSB at tt, ss_hot, ss_cold
+       and ff_cold (clean-clone CI run of commit d398115, schematic, cell and amplifier extracted).
    * - R3
      - With the switch gate at VSS the switch leaves saturation above about
        1.1 V and the cascode drain follows the top plate.
@@ -82,9 +82,9 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
        resistor until a timer started by the bias lets go, 680 to 790 ns
        after ``en``, and a start-up branch that copies the reference ten
        times over, trim included, charges the filter meanwhile.
-     - ``noise`` and ``startup`` at every corner. ``noise`` estimates 8.3 to
-       8.9 ps (8.58 ps at tt with the present branch). ``startup`` settles in
-       0.70 to 1.19 us.
+     - ``noise`` and ``startup`` at every corner. ``noise`` estimates 7.87
+       to 8.46 ps and ``startup`` settles in 1.02 to 1.26 us (clean-clone CI run of commit d398115, schematic, cell and
+       amplifier extracted).
    * - R8
      - A parasitic CpL on the LSB-half node adds CpL/Cu to every step at an
        MSB-half boundary.
@@ -311,3 +311,97 @@ with no part in them, who worked cases by reading and hand calculation.
      - low
      - Corrected.
      - Documents.
+
+Third round: the built specification at the transistor level
+-------------------------------------------------------------
+
+Once every row of the specification was built, the design was read again as
+a designer reads it at a review: the netlists, the waveforms of the cell's
+edges and of the SAR search, conversions the project had not run, and the
+documents. These are the findings on the comparator and on CI's cost, with
+their fixes. The figures of the failing cases come from the design as it
+stood before them (cell and amplifier extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Array, comparator, shifters and logic at tt with charges stepped by
+       1/6 LSB: code 511 about 0.33 LSB wide and 512 about 1.5 LSB. The
+       comparator kicked ``vcm`` by 10 to 14 mV at every strobe and reset,
+       and ``vcm`` recovered through its 1 kOhm, 10 pF source while the top
+       plate floated, so the threshold followed the bit, the code and the
+       clock's duty. The model applied one offset to every decision, so the
+       ``dnl`` row could not see it.
+     - high
+     - An always-on cascoded nmos preamplifier (gain about 9) ahead of the
+       StrongARM keeps the latch's kick off both inputs. Its outputs are
+       shorted for about 7 ns after each strobe, until the plate has settled
+       on its next bit. The model takes a threshold for each bit, zero
+       unless a run sets it (see the datasheet, Error model).
+     - ``code_edges`` (new row, 0.2 LSB at every corner), ``kickback``,
+       ``clock_high``. Codes 511 and 512 read within 0.11 LSB of one LSB,
+       but the row reads 0.36, 0.30, 0.72 and 0.45 LSB at tt, ss_hot,
+       ss_cold and ff_cold, worst at code 768, and stays open with its
+       attempts in ``signoff/pending`` (clean-clone CI run of commit d398115, schematic).
+   * - W2
+     - The comparator's tail was starved to 0.5/1 um to spread the kick:
+       decisions took 4.6 to 8.2 ns at tt, ``decision_slack`` read 1.003 ns
+       at ss_hot against its 1 ns floor, the tail's own mismatch was not
+       sampled, and the decisions set half of a conversion's time steps.
+     - high
+     - The latch behind the preamplifier has a normal 2/0.45 um tail and
+       decides in 0.25 to 0.53 ns at tt.
+     - ``clock_high`` at every corner (``decision_slack``) and in ten
+       mismatch samples at ss_hot (``decision_slack_mismatch``).
+       ``decision_slack`` read 11.87, 11.42, 11.83 and 12.15 ns at tt,
+       ss_hot, ss_cold and ff_cold, and 11.33 to 11.49 ns in the ten samples
+       at ss_hot, and every corner read the same codes at both duties
+       (clean-clone CI run of commit d398115, schematic).
+   * - W6
+     - The clean-clone CI run took 10,050 s of CPU and 33 minutes on 8
+       cores, ``supply`` 1,050 to 1,110 s and ``trim`` 670 to 770 s at each
+       corner, which on 2 cores is at least 84 of CI's 120 minutes.
+     - medium
+     - Faster decisions (W2). The trim sets its code from the trim mirror's
+       ratios and converts at that code only where the span may miss by half
+       a step, the supply bench converts nothing twice, the trim bench no
+       longer fits the model, and block runs save only what they read.
+     - README run-time table and ``ci-time`` in ``signoff/pending``.
+       The clean-clone CI run of commit d398115 took 82 minutes and 20,759 s
+       of user time on 8 cores. Its runs add up to about 19,900 s, 7,856 s of
+       them in the new code-edge bench, and to about 12,100 s without it,
+       against 24,343 s before. Both CI figures stay open.
+   * - T1
+     - ``vcm`` sampled onto a plain capacitor with a normal tail: the pair's
+       falling drains pull charge through their overlap from both inputs,
+       but the top plate reaches ground only through the bottom-plate
+       drivers, whose resistance follows vdda and the register.
+     - high
+     - No hold capacitor. The preamplifier's cascodes keep the latch's
+       swing off its pair, so neither input is kicked, and the kick that the
+       driver path would turn into a code- and supply-dependent offset does
+       not arise.
+     - ``supply`` at every corner, ``offset`` driven from the array,
+       ``code_edges`` with the transitions near both ends of a period's
+       codes (63/64 and 959/960). ``supply`` read 0, 1, 0 and 0 LSB and
+       ``offset`` -2.70 to 1.93 mV over ten samples at tt (clean-clone CI run of commit d398115, schematic).
+   * - T3
+     - Extraction keeps every finger as a device, and a code-edge bench
+       that bisects 4 transitions by 3 edges in 4 steps costs about 48
+       searches a corner.
+     - medium
+     - ``code_edges`` runs its charges on the array, comparator, shifters
+       and logic alone, 15 conversions a transient, and its bisection is
+       bounded to ten runs a corner. The second channel stays out of this
+       configuration.
+     - README run-time table. The bench took 100 conversions in 9 runs at
+       every corner, 26 to 45 minutes of one core each (clean-clone CI run of commit d398115, schematic), so it is
+       the longest bench of CI and over the 12 minutes allowed at a corner
+       (``ci-time`` in ``signoff/pending``).

@@ -41,146 +41,124 @@ production trim of the cell current.
 
 ## Results
 
-Every row below comes from the last clean-clone CI run (`bash .ci/run`)
-that measured it, at the specification's corners (tt, ss_hot, ss_cold,
-ff_cold), and otherwise from a run of its bench outside CI. The run column
-names which, and the datasheet (Characteristics) lists each run in full and
-gives each corner a column. A row that no kept run measured reads "not
-measured". The logic's rows have no analog corner. The table is written by
-`doc/results.py` from the values kept in `doc/results/`, and the rows still
-open are in `signoff/pending` with their reasons and attempts.
+The last clean-clone CI run, of commit d398115 (`bash .ci/run` in a fresh
+clone beside a copy of `shared/`, with an empty HOME, on 8 cores), took
+82 minutes and 20,759 s of user time. It ended SIGNOFF PASS for
+`signoff/charge_cell.toml` and `signoff/boost_amp.toml`, and SIGNOFF OPEN
+for `signoff/rowtick.toml`, where 30 of 32 rows passed. The two that
+failed are open in `signoff/pending`: `trim_reach` (5 of 40 mismatch
+samples short of one trim step) and `code_edges` (0.30 to 0.72 LSB against
+0.2 LSB). The three planted faults were caught.
+
+Every row below comes from that run, at the specification's corners (tt,
+ss_hot, ss_cold, ff_cold), and otherwise from a run of its bench outside CI.
+The run column names which, and the datasheet (Characteristics) lists each
+run in full and gives each corner a column. A row that no kept run measured
+reads "not measured". The logic's rows have no analog corner. The table is
+written by `doc/results.py` from the values kept in `doc/results/`.
 
 <!-- rows written by doc/results.py -->
 | row (limit) | figures at tt, ss_hot, ss_cold, ff_cold | netlist | run | status |
 |---|---|---|---|---|
-| function_typical (873 to 927 codes) | 909 at tt | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| function_corners (384 to 497 codes) | 436, 396, 396, 484 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| charge_power (at most 1.6 mW) | 1.017 at tt | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| zero_code (10 to 100 codes) | 61, 71, 71, 50 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| span_trimmed (892 to 908 codes) | 901, 897, 901, 899 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| interval_15ns_typical (430 to 434 codes) | 432.5 at tt | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| interval_15ns_corners (428 to 436 codes) | 432.5, 432.4, 431.5, 431.5 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| supply_sensitivity (at most 2 LSB) | 1, 1, 0, 0 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| ramp_nonlinearity (at most 1.56 mV) | 0.06143, 0.5506, 0.297, 0.05964 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| model_agreement (at most 3 LSB) | 1, 2, 1, 0 | model against transistors | CI 8cc8752 | met |
-| dnl (at most 0.9 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | CI 8cc8752 | met |
-| dnl_stretch (stretch, at most 0.5 LSB) | 0.08632 to 0.4536 over 10 runs, worst tt sample 9 | model | CI 8cc8752 | met |
-| time_noise_stretch (stretch, at most 10 ps) | 7.582, 7.466, 7.127, 7.654 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| logic_bench (at most 0) | 0 | RTL | CI 8cc8752 | met |
-| logic_reset (at most 0) | 0 | RTL | CI 8cc8752 | met |
-| flow_setup (at least 0 ns) | 0.2339 | routed logic | CI 8cc8752 | met |
-| flow_hold (at least 0 ns) | 0.0948 | routed logic | CI 8cc8752 | met |
-| flow_routing (at most 0) | 0 | routed logic | CI 8cc8752 | met |
-| early_event (at least 1) | 1, 1, 1, 1 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| window_legs (-10 to 10 ps) | -2.653 to 3.537 over 10 runs, worst tt sample 7 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| window_held_event (at most 0) | 0, 0, 0, 0 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| late_event_code (at least 1 code) | 32 at ff_cold | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| startup_current (-1 to 1 %) | -0.0632, 0.02639, -0.1851, -0.1228 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| trim_reach (at least 1 steps) | -1.142 to 15.27 over 40 runs, worst ss_cold sample 1 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | unmet in 5 of 40 runs |
-| kickback_drift (at most 1 codes) | 0, 0, 1, 0 | schematic | CI 8cc8752 | met |
-| clock_high_minimum (at most 0 codes) | 0, 0, 1 (unmet), 0 | schematic | CI 8cc8752 | unmet at ss_cold |
-| decision_slack (at least 1 ns) | 4.104, 1.003, 4.655, 6.683 | schematic | CI 8cc8752 | met |
-| clock_gate_low (at most 0.5 V) | 0.002503, 0.001749, 0.002516, 0.002925 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
-| comparator_offset (-5 to 5 mV) | -0.593 to 1.62 over 10 runs, worst tt sample 6 | schematic | CI 8cc8752 | met |
-| window_charge (at most 0.5 LSB) | 0.1248 to 0.3048 over 8 runs, worst ss_hot vdd=3.6 | schematic, charge_cell and boost_amp extracted | CI 8cc8752 | met |
+| function_typical (873 to 927 codes) | 908 at tt | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| function_corners (384 to 497 codes) | 436, 397, 396, 483 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| charge_power (at most 1.6 mW) | 1.071 at tt | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| zero_code (10 to 100 codes) | 79, 86, 87, 71 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| span_trimmed (892 to 908 codes) | 900, 897, 901, 898 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| interval_15ns_typical (430 to 434 codes) | 432 at tt | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| interval_15ns_corners (428 to 436 codes) | 432, 431.4, 432.5, 432 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| supply_sensitivity (at most 2 LSB) | 0, 1, 0, 0 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| ramp_nonlinearity (at most 1.56 mV) | 0.06143, 0.5506, 0.297, 0.05964 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| model_agreement (at most 3 LSB) | 1, 2, 1, 1 | model against transistors | CI d398115 | met |
+| dnl (at most 0.9 LSB) | 0.08635 to 0.4535 over 10 runs, worst tt sample 9 | model | CI d398115 | met |
+| dnl_stretch (stretch, at most 0.5 LSB) | 0.08635 to 0.4535 over 10 runs, worst tt sample 9 | model | CI d398115 | met |
+| time_noise_stretch (stretch, at most 10 ps) | 8.212, 8.465, 7.868, 8.037 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| logic_bench (at most 0) | 0 | RTL | CI d398115 | met |
+| logic_reset (at most 0) | 0 | RTL | CI d398115 | met |
+| flow_setup (at least 0 ns) | 0.2339 | routed logic | CI d398115 | met |
+| flow_hold (at least 0 ns) | 0.0948 | routed logic | CI d398115 | met |
+| flow_routing (at most 0) | 0 | routed logic | CI d398115 | met |
+| early_event (at least 1) | 1, 1, 1, 1 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| window_legs (-10 to 10 ps) | -2.653 to 3.537 over 10 runs, worst tt sample 7 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| window_held_event (at most 0) | 0, 0, 0, 0 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| late_event_code (at least 1 code) | 54 at ff_cold | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| startup_current (-1 to 1 %) | -0.0632, 0.02639, -0.1851, -0.1228 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| trim_reach (at least 1 steps) | -1.142 to 15.27 over 40 runs, worst ss_cold sample 1 | schematic, charge_cell and boost_amp extracted | CI d398115 | unmet in 5 of 40 runs |
+| kickback_drift (at most 1 codes) | 1, 0, 0, 1 | schematic | CI d398115 | met |
+| clock_high_minimum (at most 0 codes) | 0, 0, 0, 0 | schematic | CI d398115 | met |
+| decision_slack (at least 1 ns) | 11.87, 11.42, 11.83, 12.15 | schematic | CI d398115 | met |
+| decision_slack_mismatch (at least 1 ns) | 11.33 to 11.49 over 10 runs, worst ss_hot sample 10 | schematic | CI d398115 | met |
+| clock_gate_low (at most 0.5 V) | 0.002503, 0.001749, 0.002516, 0.002925 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| comparator_offset (-5 to 5 mV) | -2.699 to 1.928 over 10 runs, worst tt sample 9 | schematic | CI d398115 | met |
+| window_charge (at most 0.5 LSB) | 0.06528 to 0.3173 over 8 runs, worst ss_hot vdd=3.6 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
+| code_edges (at most 0.2 LSB) | 0.3593 (unmet), 0.2967 (unmet), 0.7185 (unmet), 0.4533 (unmet) | schematic | CI d398115 | unmet in 4 of 4 runs |
 <!-- end of the rows written by doc/results.py -->
 
-The CI run of commit 8cc8752 took 59 minutes and ended SIGNOFF OPEN for
-`signoff/rowtick.toml`, with only the rows listed in `signoff/pending`
-failing, and SIGNOFF PASS for `signoff/charge_cell.toml` and
-`signoff/boost_amp.toml`, whose drawn blocks are DRC-clean and LVS-matched,
-meet their rows extracted at every corner, and catch the planted layout
-fault. It ran the `model`, `linearity` and `flow` benches and caught all
-three planted faults of the channel's configuration: the switch level in the
-cell's layout, the saturation flag at one end in the logic, and the doubled
-bit-0 unit of the array, which the linearity row catches. The datasheet's
-plots were drawn by `make plots` from that run's folder. A second
-clean-clone CI run, of commit ee6d136, in which the model and noise benches
-run their decks through one shared helper, took 58 minutes, ended the same
-way and wrote the same values. The specification aims CI at 30 minutes, and
-these runs took twice that (see Run times and `signoff/pending`).
+In that run the drawn charging cell and boost amplifier are DRC-clean and
+LVS-matched and meet their rows extracted at every corner, and every bench
+of the channel simulates them extracted, with the other blocks schematic.
+The planted faults are the switch level in the cell's layout (caught by
+`ramp_nonlinearity`), the saturation flag at one end in the logic (caught
+by `logic_bench`) and the doubled bit-0 unit of the array (caught by `dnl`).
+The datasheet's plots were drawn by `make plots` from that run's folder.
 
 Two runs are kept outside CI and recorded in `doc/results.md`: `make
 crossings` runs each block's short bench at the crossings of the ranges that
 the sign-off corners leave out, and `make mismatch-zero` converts a zero
 interval at ff_cold with mismatch in ten samples (design review R5).
 The crossings ran on commit eae0d20 and the mismatch run on commit ab5b254,
-both with the cell and amplifier extracted. The mismatch run read zero codes
-of 48 to 50. The crossings met every row except the short clock high at fast
-devices, -40 C and slow passives, where the 15 ns charge sits at a code edge
-(see `signoff/pending`).
+both with the cell and amplifier extracted and before the comparator got
+its preamplifier, so neither has run on today's comparator (see
+`signoff/pending`). The mismatch run read zero codes of 48 to 50. The
+crossings met every row except the short clock high at fast devices, -40 C
+and slow passives, where the 15 ns charge sat at a code edge.
 
 ## Run times
 
-User time of `signoff sim BENCH --corner CORNER -j 1` at one corner, with
-the number of whole-channel conversions each bench runs there.
+Each bench run of the clean-clone CI run of commit d398115, as the time
+from its first file to its last in the run's folder, with 8 runs at once on
+8 cores and one thread each. A mismatch sample is a run of its own. The
+whole-channel benches run the top level with the logic co-simulated.
 
-| bench | conversions | CPU | corner |
-|---|---|---|---|
-| `channel` | 4 (zero, full, 15 ns, early event) | 269 s with the preamplified comparator (signoff sim of commit c7dad68), against 563 s before it and 626 s before KLU and the shorter gaps | tt |
-| `trim` | 5, or 7 or 8 with a neighbour (5 at tt) | 365 s without the model's block runs, against 429 s (`signoff sim` of 9b2d3d7 and 2133356) | tt |
-| `trim` | 5 (the set code checked and kept) | 322 s, with no earlier figure (`signoff sim` of 9b2d3d7) | ss_hot |
-| `supply` | 8, 9 where the set code is checked, or 11 or 12 with a neighbour (8 at tt) | 547 s, against 648 s for 9 conversions (`signoff sim` of 9b2d3d7 and 2133356) | tt |
-| `supply` | 9 (the set code checked and kept), as before | 606 s, against 586 s, with the trim at code 28 against 27 and the drift at 0 against 1 LSB (`signoff sim` of 6e3a29a and 2133356) | ss_hot |
-| `late_event` | 4, from 5 | 633 s, against 807 s | ff_cold |
-| `code_edges` | 101 on bench charges into the array and comparator, in 9 runs of up to 15 | 1334 s, beside one other run, against an aim of a few minutes | tt |
-| `model` | 2 (zero and full at trim code 0) | 260 s (`signoff sim` of 6e3a29a), and 645 s of wall time beside five other runs on 8 cores, 285 s of it in the block runs (signoff sim of d45d9ff) | tt |
-| `linearity` | none, block runs only | 81 s of wall time a sample beside five other runs (signoff sim of d45d9ff) | tt |
-| `flow` | none | 3.7 to 4.4 minutes on 2 cores (`signoff sim` of the flow bench) | none |
-| `bash .ci/run` on a fresh clone, 8 cores | | 59 minutes for commit 8cc8752, with the model, linearity and flow benches and three planted faults (54 minutes for commit f89c123 without them) | all |
+| bench | runs and conversions at a corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `code_edges` | 9 runs, 100 conversions on bench charges | 1682 s | 1558 s | 2678 s | 1938 s |
+| `supply` | 4 runs, 8 conversions (9 at ss_hot, where the set code is checked) | 612 s | 654 s | 652 s | 648 s |
+| `trim` | 2 runs, 5 conversions (4 runs and 8 at ss_hot) | 386 s | 572 s | 398 s | 419 s |
+| `channel` | 1 run, 4 conversions | 260 s | 267 s | 274 s | 300 s |
+| `model` | block runs, then 2 conversions at trim code 0 | 270 s | 242 s | 258 s | 281 s |
+| `late_event` | 1 run, 4 conversions | | | | 352 s |
+| `window_charge` | 1 run at 3.0 V and 1 at 3.6 V | 148, 156 s | 137, 143 s | 148, 154 s | 149, 152 s |
+| `kickback` | 3 supplies, 2 searches each | 144 s | 139 s | 287 s | 167 s |
+| `clock_high` | 2 runs, and 10 mismatch samples at ss_hot (932 s in all) | 88 s | 89 s | 180 s | 111 s |
+| `window` | 1 run, and 10 mismatch samples at tt (465 s in all) | 88 s | 85 s | 93 s | 100 s |
+| `noise` | several .noise decks and two short transients | 40 s | 32 s | 38 s | 44 s |
+| `linearity` | 10 mismatch samples at tt, block runs only | 356 s in all | | | |
+| `trim_reach` | 10 mismatch samples at every corner | 269 s in all | | | |
+| `offset` | 10 mismatch samples at tt | 150 s in all | | | |
+| `flow` | the OpenROAD flow, no analog corner | 83 s | | | |
+| `startup`, `ramp`, `boost` | 1 run | 10, 5, 4 s | 11, 5, 3 s | 11, 9, 4 s | 11, 6, 3 s |
 
-The trim procedure converts zero and full at code 0 and sets the code from
-the trim mirror's ratios. Only where the span it predicts there may miss 900
-by more than half a step does it convert zero and full at that code, and
-then the neighbouring code too when the span there is off by more than half
-a step. The trim bench reads zero, full and 15 ns at the final code and the
-supply bench zero and 15 ns at 3.0, 3.3 and 3.6 V, each converting only
-what the procedure has not. Neither fits the error model, which is the
-model bench's own.
+The runs add up to about 19,900 s, of which `code_edges` takes 7,856 s,
+and the whole run took 20,759 s of user time, against the 10,000 s and 25
+minutes on 8 cores that CI aims at. Without the code-edge bench the runs
+would add up to about 12,100 s, against 24,343 s in the clean-clone CI run
+of commit 8cc8752. The code-edge bench needs about 100 conversions to place
+15 edges to 1/16 LSB, about 16 to 27 s of CPU each, and it is the only
+bench over 12 minutes at a corner. Both figures stay open in
+`signoff/pending` (`ci-time`).
 
-A conversion is held to 60 s of CPU by aim and still misses it, which is
-listed in `signoff/pending`. The old channel deck took 450 s on a quieter
-machine (112 s a conversion) and 626 s beside the new one, so a conversion
-now takes about 100 s on the quieter machine. Most of the time goes into
-evaluating the 466 MOS devices at each Newton iteration. In the search the
-comparator limits half of the time steps over its strobe, its 4 to 8 ns
-decision and its reset, and every clock edge costs about 40 timepoints in
-the clock's down-shifter and gates. A looser `reltol` (2e-4 or 5e-4) held
-every code at tt and ss_cold for 16 to 43 % less CPU, but moved a window's
-charge by up to 0.079 LSB against the 0.05 LSB we allow, so the decks keep
-1e-4. The design notes (Run time) have the measurements. The CPU figures
-were taken with other simulations running on the machine, so they are
-approximate.
-
-The block benches at tt, also as the user time of `signoff sim BENCH
---corner tt -j 1`, with every run that a bench makes there:
-
-| bench | runs at tt | CPU before | CPU after |
-|---|---|---|---|
-| `window` | 1, and one more for each mismatch sample | 288 s | 238 s, with 1.6 % fewer timepoints, so most of the gain is the machine's load |
-| `window` with 3 mismatch samples | 4 | 984 s | 673 s, with 4020 timepoints a sample against 8828 |
-| `window` with 2 mismatch samples | 3 | 189 s (2133356) | 175 s without the unread clock gate signals in the samples (9b2d3d7) |
-| `window_charge` | 2 (3.0 and 3.6 V) | 520 s, and 240 s on 2133356 | 248 s without the unread cascode drain (9b2d3d7) |
-| `trim_reach` | 10 mismatch samples | 204 s | 169 s, the two run side by side, with the same figures; 67 s on 2133356 and 70 s saving only what it reads (9b2d3d7) |
-| `kickback` | 3 (3.0, 3.3 and 3.6 V), 4 before the clock-high runs moved to `clock_high` | 334 s with the old comparator | not measured |
-| `clock_high` | 2 (3.0 V at 49 % duty and with the 13 ns high), and 2 more for each mismatch sample | none | not measured |
-| `offset` | 10 mismatch samples, 14 steps each | 244 s | 214 s, the two run side by side, with the same figures; 84 s on 2133356 |
-| `ramp` | 1 | 7.5 s (2133356) | unchanged |
-| `boost` | 1, with two loop analyses | 5.5 s (2133356) | unchanged |
-| `noise` | 1, with several decks | 99 s | unchanged |
-
-A mismatch sample of the window bench is judged on its legs alone, so it
-stops after the measure slot. A trim reach sample solves its code 31
-operating point once, inside the transient, and the trim reach and offset
-decks change their trim code or level with `alter` instead of parsing the
-deck again at every step. KLU and shorter window slots were tried and
-moved the figures, and the design notes (Run time) give the measurements.
-The runs on commits 2133356 and 9b2d3d7 were `signoff sim` of one bench at
-a time, with other simulations on the machine, and read the same figures
-before and after. The offset steps cut at their decision and the boost loop
-switched with `alter` saved nothing there and were not kept.
+A whole-channel conversion now takes about 65 s of CPU at tt (the
+`channel` bench's 260 s for four), against 60 s by aim and about 100 s with
+the comparator's old starved tail, whose 4 to 8 ns decisions set half of a
+search's time steps (`channel-cpu` in `signoff/pending`). The trim sets its
+code from the trim mirror's ratios (`make trim-law`) and converts zero and
+full at that code only where the span it predicts may miss 900 by more than
+half a step, and the supply bench converts only what the procedure has not.
+Neither fits the error model, which is the model bench's own. The design
+notes (Run time) have the measurements behind each change.
 
 ## Documents
 
