@@ -6,12 +6,15 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+BOUNDS = ("latest", "earliest")
 
 PLATFORM_PATH = Path("ihp-sg13g2") / "sar_ctrl" / "base"
 CORNER_REPORT = "6_corner_slack.rpt"
+OUTPUT_REPORT = "6_output_delay.rpt"
 ROUTE_LOG = "5_2_route.log"
 
 SLACK_LINE = re.compile(r"^(\w+) (setup|hold) slack (-?\d+(?:\.\d+)?)$")
+OUTPUT_LINE = re.compile(r"^(\w+) (latest|earliest) output (-?\d+(?:\.\d+)?)$")
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 
@@ -20,28 +23,41 @@ class FlowReportError(Exception):
     pass
 
 
-def corner_slacks(text):
-    """Slack of each (corner, check) in the final report's per-corner lines.
+def corner_values(text, pattern, kinds, what):
+    """Value of each (corner, kind) in a per-corner report whose lines match
+    pattern, with the corner, kind and value as its groups.
 
-    Every line must read, and every corner must give both checks once.
+    Every line must read, and every corner must give every kind once.
     """
-    slacks = {}
+    values = {}
     for line in text.splitlines():
         line = line.strip()
         if not line:
             continue
-        match = SLACK_LINE.match(line)
+        match = pattern.match(line)
         if match is None:
-            raise FlowReportError(f"unreadable slack line: {line!r}")
-        corner, check, value = match.group(1), match.group(2), float(match.group(3))
-        if (corner, check) in slacks:
-            raise FlowReportError(f"{corner} {check} slack given twice")
-        slacks[corner, check] = value
-    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS
-               if (corner, check) not in slacks]
+            raise FlowReportError(f"unreadable {what} line: {line!r}")
+        corner, kind, value = match.group(1), match.group(2), float(match.group(3))
+        if (corner, kind) in values:
+            raise FlowReportError(f"{corner} {kind} {what} given twice")
+        values[corner, kind] = value
+    missing = [f"{corner} {kind}" for corner in CORNERS for kind in kinds if (corner, kind) not in values]
     if missing:
-        raise FlowReportError(f"no slack for {', '.join(missing)}")
-    return slacks
+        raise FlowReportError(f"no {what} for {', '.join(missing)}")
+    return values
+
+
+def corner_slacks(text):
+    """Slack of each (corner, check) in the final report's per-corner lines."""
+    return corner_values(text, SLACK_LINE, CHECKS, "slack")
+
+
+def output_delays(text):
+    """Latest and earliest arrival at the shifted outputs after the clock's
+    falling edge, over both corners."""
+    delays = corner_values(text, OUTPUT_LINE, BOUNDS, "output delay")
+    return (max(delays[corner, "latest"] for corner in CORNERS),
+            min(delays[corner, "earliest"] for corner in CORNERS))
 
 
 def worst_slacks(text):
@@ -63,11 +79,13 @@ def route_violations(text):
 def figures(work):
     """The bench's figures from a flow run in the folder work."""
     work = Path(work)
-    corner_text = (work / "reports" / PLATFORM_PATH / CORNER_REPORT).read_text()
+    reports = work / "reports" / PLATFORM_PATH
     route_text = (work / "logs" / PLATFORM_PATH / ROUTE_LOG).read_text()
-    setup, hold = worst_slacks(corner_text)
+    setup, hold = worst_slacks((reports / CORNER_REPORT).read_text())
+    latest, earliest = output_delays((reports / OUTPUT_REPORT).read_text())
     return {"setup_slack_ns": setup, "hold_slack_ns": hold,
-            "route_violations": route_violations(route_text)}
+            "route_violations": route_violations(route_text),
+            "output_latest_ns": latest, "output_earliest_ns": earliest}
 
 
 def main(argv):

@@ -13,7 +13,8 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def lay_out_run(work, corner_case="corner_slack_met.rpt", route_case="route_clean.log"):
+def lay_out_run(work, corner_case="corner_slack_met.rpt", route_case="route_clean.log",
+                output_case="output_delay.rpt"):
     # the flow's folders as run.sh leaves them
     reports = work / "reports" / flow_report.PLATFORM_PATH
     logs = work / "logs" / flow_report.PLATFORM_PATH
@@ -23,6 +24,8 @@ def lay_out_run(work, corner_case="corner_slack_met.rpt", route_case="route_clea
         shutil.copy(CASES / corner_case, reports / flow_report.CORNER_REPORT)
     if route_case:
         shutil.copy(CASES / route_case, logs / flow_report.ROUTE_LOG)
+    if output_case:
+        shutil.copy(CASES / output_case, reports / flow_report.OUTPUT_REPORT)
 
 
 def test_known_slacks_take_setup_from_slow_and_hold_from_fast():
@@ -65,20 +68,38 @@ def test_unfinished_or_garbled_route_log_fails(name):
         flow_report.route_violations(case(name))
 
 
-def test_bench_prints_its_three_figures(tmp_path, capsys):
+def test_output_delays_take_the_latest_from_slow_and_the_earliest_from_fast():
+    assert flow_report.output_delays(case("output_delay.rpt")) == (1.2068, 0.3425)
+
+
+def test_output_delays_come_from_whichever_corner_holds_them():
+    assert flow_report.output_delays(case("output_delay_swapped.rpt")) == (1.31, 0.25)
+
+
+@pytest.mark.parametrize("name", ["output_delay_no_path.rpt", "output_delay_one_corner.rpt",
+                                  "corner_slack_met.rpt"])
+def test_unreadable_or_incomplete_output_report_fails(name):
+    with pytest.raises(FlowReportError):
+        flow_report.output_delays(case(name))
+
+
+def test_bench_prints_its_five_figures(tmp_path, capsys):
     lay_out_run(tmp_path, "corner_slack_negative.rpt", "route_left.log")
     assert flow_report.main(["flow_report", str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "setup_slack_ns = -0.4312", "hold_slack_ns = -0.0470", "route_violations = 2"]
+        "setup_slack_ns = -0.4312", "hold_slack_ns = -0.0470", "route_violations = 2",
+        "output_latest_ns = 1.2068", "output_earliest_ns = 0.3425"]
 
 
-@pytest.mark.parametrize("corner_case, route_case", [
-    (None, "route_clean.log"),
-    ("corner_slack_met.rpt", None),
-    ("corner_slack_garbled.rpt", "route_clean.log"),
-    ("corner_slack_met.rpt", "route_unfinished.log"),
+@pytest.mark.parametrize("corner_case, route_case, output_case", [
+    (None, "route_clean.log", "output_delay.rpt"),
+    ("corner_slack_met.rpt", None, "output_delay.rpt"),
+    ("corner_slack_met.rpt", "route_clean.log", None),
+    ("corner_slack_garbled.rpt", "route_clean.log", "output_delay.rpt"),
+    ("corner_slack_met.rpt", "route_unfinished.log", "output_delay.rpt"),
+    ("corner_slack_met.rpt", "route_clean.log", "output_delay_no_path.rpt"),
 ])
-def test_bench_fails_without_printing_a_figure(tmp_path, capsys, corner_case, route_case):
-    lay_out_run(tmp_path, corner_case, route_case)
+def test_bench_fails_without_printing_a_figure(tmp_path, capsys, corner_case, route_case, output_case):
+    lay_out_run(tmp_path, corner_case, route_case, output_case)
     assert flow_report.main(["flow_report", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
