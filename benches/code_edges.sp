@@ -162,10 +162,14 @@ xlogic clk_l rst_n start mode1 mode0 comp_l closed arm sel_clk stop_en win_rst c
 * Steps of up to 1 ns between edges, as in the kickback bench.
 .tran 0.2n {close0+(slots-1)*span+hold+10n} 0 1n
 
-* The bench passes a step's widths as variables (ngspice -D), which are set
-* here before the circuit is built again: the co-simulation cannot restart,
-* so a step is one run.
+* The bench passes a step's widths and the logic's output delay as variables
+* (ngspice -D), which are set here before the circuit is built again: the
+* co-simulation cannot restart, so a step is one run.
 .control
+if $?logic_delay
+  alterparam logic_delay = $logic_delay
+  set rebuild
+end
 if $?slots
   alterparam slots = $slots
   alterparam width0 = $width0
@@ -183,6 +187,9 @@ if $?slots
   alterparam width12 = $width12
   alterparam width13 = $width13
   alterparam width14 = $width14
+  set rebuild
+end
+if $?rebuild
   reset
 end
 save v(done) v(saturated) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -147,11 +147,15 @@ def link_image(workdir, root):
         link.symlink_to(Path(root) / IMAGE)
 
 
+def logic_netlist(root):
+    """The logic's co-simulation subcircuit, reaching its image through the run's link."""
+    return Path(root, "rtl/sar_ctrl.spice").read_text().replace(f"$ROOT/{IMAGE}", f"./{Path(IMAGE).name}")
+
+
 def deck(requests, trim, vdda, vddd, header, netlist, root, name, shunt=ATTEMPTS[0][0],
          solver=ATTEMPTS[0][1], tail=0):
     body, stop = stimulus(requests, trim, vdda, vddd, tail)
-    top = "\n".join(Path(root, part).read_text() for part in ("analog/rowtick.spice", "rtl/sar_ctrl.spice"))
-    top = top.replace(f"$ROOT/{IMAGE}", f"./{Path(IMAGE).name}")
+    top = Path(root, "analog/rowtick.spice").read_text() + "\n" + logic_netlist(root)
     saved = " ".join(f"v({node})" for node in OUTPUTS)
     return f"""* Rowtick channel run {name}
 .include {header}

@@ -115,8 +115,9 @@ def edges_of(observations, transition):
 class Bench:
     """One transient of up to SLOTS conversions a step, in the run's folder."""
 
-    def __init__(self, workdir):
+    def __init__(self, workdir, logic_delay):
         self.workdir = Path(workdir)
+        self.logic_delay = logic_delay
         self.steps = 0
         self.conversions = 0
         # ngspice finds the included logic through $ROOT in the environment,
@@ -133,7 +134,7 @@ class Bench:
         if min(widths) <= 0:
             raise SimulationError("a charge width is not positive")
         padded = list(widths) + [widths[-1]] * (SLOTS - len(widths))
-        variables = {"slots": len(widths)}
+        variables = {"slots": len(widths), "logic_delay": self.logic_delay}
         variables.update({f"width{k}": f"{width:.6e}" for k, width in enumerate(padded)})
         name = f"code_edges_{self.steps}"
         output = self.workdir / OUTPUT
@@ -184,8 +185,8 @@ def search(convert, transitions=TRANSITIONS, steps=STEPS):
     raise SimulationError(f"the edges are not within {RESOLUTION:g} LSB after {steps} steps")
 
 
-def figures(workdir):
-    bench = Bench(workdir)
+def figures(workdir, logic_delay):
+    bench = Bench(workdir, logic_delay)
     seen, _ = search(bench.convert)
     edges = {}
     for transition, observations in seen.items():
@@ -221,7 +222,7 @@ def figures(workdir):
 
 
 def main():
-    return report("code_edges", lambda: figures(os.environ["SIGNOFF_DIR"]))
+    return report("code_edges", lambda: figures(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_LOGIC_DELAY"]))
 
 
 if __name__ == "__main__":

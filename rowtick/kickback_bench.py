@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import EDGE, FIRST_EDGE, IMAGE, PERIOD, WARM, falling, link_image, pwl, rising, supplies
+from .channel import EDGE, FIRST_EDGE, PERIOD, WARM, falling, link_image, logic_netlist, pwl, rising, supplies
 from .measure import conversions, crossing
 from .waves import SimulationError, read_wrdata, report, require_clean, run_deck
 
@@ -46,14 +46,15 @@ def integral(time, values, start, stop):
 
 
 def search_times(slot, window):
-    """Opening of a slot's charge window, and the span from before its first
-    strobe until the comparator and the plates are back in reset after its
-    last one. The search starts at the first falling edge after closed rises."""
+    """Opening of a slot's charge window, and the span from before the
+    comparator's input joins the plate until the comparator and the plates
+    are back in reset after its last strobe. The search starts at the first
+    falling edge after closed rises, which also enables the comparator."""
     arm = FIRST_ARM + SLOT * slot + WARM
     t_open = rising(arm + 1)
     t_closed = t_open + window + 2e-9
     enable = next(k for k in range(arm + 1, arm + SLOT) if falling(k) > t_closed + 1e-9)
-    return t_open, t_closed, rising(enable + 1) - 4e-9, falling(enable + STROBES) + 10e-9
+    return t_open, t_closed, falling(enable) - 1e-9, falling(enable + STROBES) + 10e-9
 
 
 def stimulus(vdda, vddd, high=PERIOD / 2):
@@ -97,32 +98,18 @@ vclosed closed 0 pwl({pwl(closed)})
 vm1 mode1 0 0
 vm0 mode0 0 {vddd}
 
-ain [clk_l rst_n start mode1 mode0 comp_l closed]
-+ [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed] to_logic
-.model to_logic adc_bridge (in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=100p fall_delay=100p)
-acore [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed]
-+ [d_arm d_sel_clk d_stop_en d_win_run d_cmp_en
-+ d_bot9 d_bot8 d_bot7 d_bot6 d_bot5 d_bot4 d_bot3 d_bot2 d_bot1 d_bot0
-+ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_done d_no_event d_saturated] cosim
-.model cosim d_cosim simulation="ivlng" sim_args=["./{Path(IMAGE).name}"] delay=100p
+xlogic clk_l rst_n start mode1 mode0 comp_l closed arm sel_clk stop_en win_rst cmp_en
++ bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done no_event saturated vddd 0 sar_ctrl
 
 * The array's drivers and the strobe gate take vdda levels, which the
 * channel's own up-shifters make from the logic's vddd outputs.
-ahigh [d_cmp_en d_bot9 d_bot8 d_bot7 d_bot6 d_bot5 d_bot4 d_bot3 d_bot2 d_bot1 d_bot0]
-+ [a_cmp_en a_bot9 a_bot8 a_bot7 a_bot6 a_bot5 a_bot4 a_bot3 a_bot2 a_bot1 a_bot0] to_level
-.model to_level dac_bridge (out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=100p t_fall=100p)
-rcmp_en a_cmp_en cmp_en 1k
 xup_cmp cmp_en cmp_en_h vddd vdda 0 level_up
-""" + "".join(f"rbot{k} a_bot{k} bot{k} 1k\nxup_b{k} bot{k} bot{k}_h vddd vdda 0 level_up\n" for k in range(10)) + f"""
-alow [d_done d_saturated d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [done saturated code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] to_vddd
-.model to_vddd dac_bridge (out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=100p t_fall=100p)
-"""
+""" + "".join(f"xup_b{k} bot{k} bot{k}_h vddd vdda 0 level_up\n" for k in range(10))
     return text, stop
 
 
-def deck(vdda, vddd, header, netlist, name, max_step=MAX_STEP, high=PERIOD / 2, saved=SAVED):
+def deck(vdda, vddd, header, netlist, root, name, max_step=MAX_STEP, high=PERIOD / 2, saved=SAVED):
     body, stop = stimulus(vdda, vddd, high)
     saved = " ".join(saved)
     return f"""* Rowtick comparator kickback run {name}
@@ -134,6 +121,7 @@ def deck(vdda, vddd, header, netlist, name, max_step=MAX_STEP, high=PERIOD / 2, 
 * out of the input.
 .option method=trap reltol=1e-4
 {body}
+{logic_netlist(root)}
 .tran 0.2n {stop * 1e9:.3f}n 0 {max_step * 1e9:g}n
 .control
 save {saved}
@@ -152,7 +140,7 @@ def simulate(vdda, vddd, workdir, root, high=PERIOD / 2):
         name += f"_high_{high * 1e9:g}ns".replace(".", "v")
         saved = SAVED + DECISION
     link_image(workdir, root)
-    text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], name,
+    text = deck(vdda, vddd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, name,
                 high=high, saved=saved)
     (workdir / f"{name}.sp").write_text(text)
     require_clean(*run_deck(workdir, name), name)

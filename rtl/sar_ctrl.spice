@@ -1,5 +1,9 @@
 * sar_ctrl as Icarus co-simulation behind XSPICE bridges
 
+* Clock pin to output pins, the routed logic's latest at its slow corner
+* (flow bench, output_latest_ns). The two bridges add 0.2 ns of it.
+.param logic_delay=1.21n
+
 .subckt sar_ctrl clk rst_n start mode1 mode0 comp closed arm sel_clk stop_en win_rst cmp_en bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done no_event saturated vddd vss
 
 * inputs
@@ -20,7 +24,7 @@ acore [d_clk d_rst_n d_start d_mode1 d_mode0 d_comp d_closed]
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_done d_no_event d_saturated] cosim
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl_cosim"]
-+ delay=100p
++ delay={logic_delay-0.2n}
 
 * window reset back to its own polarity
 awin_rst d_win_run d_win_rst restore
