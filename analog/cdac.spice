@@ -74,23 +74,25 @@ xl0_1 lsb p0 cap_cmim w=7.7u l=7.7u
 xrst_top top top_rst vrefn vss sg13_hv_nmos w=4u l=0.45u      ; 3 pF settles in a few ns
 xrst_lsb lsb top_rst vrefn vss sg13_hv_nmos w=1u l=0.45u      ; small, its junction is part of CpL
 
-* bottom-plate drivers between vrefp and vrefn, sized by weight
-xd9 p9 b9 vrefp vrefn vdda vss cdac_driver wn=8u wp=16u
-xd8 p8 b8 vrefp vrefn vdda vss cdac_driver wn=4u wp=8u
-xd7 p7 b7 vrefp vrefn vdda vss cdac_driver wn=2u wp=4u
-xd6 p6 b6 vrefp vrefn vdda vss cdac_driver wn=1u wp=2u
-xd5 p5 b5 vrefp vrefn vdda vss cdac_driver wn=0.5u wp=1u
-xd4 p4 b4 vrefp vrefn vdda vss cdac_driver wn=8u wp=16u
-xd3 p3 b3 vrefp vrefn vdda vss cdac_driver wn=4u wp=8u
-xd2 p2 b2 vrefp vrefn vdda vss cdac_driver wn=2u wp=4u
-xd1 p1 b1 vrefp vrefn vdda vss cdac_driver wn=1u wp=2u
-xd0 p0 b0 vrefp vrefn vdda vss cdac_driver wn=0.5u wp=1u
+* Bottom-plate drivers between vrefp and vrefn, sized by weight, each with an
+* input inverter a quarter of its size. The plates must settle within the
+* comparator's short after the slowest logic edge at ss and -40 C.
+xd9 p9 b9 vrefp vrefn vdda vss cdac_driver wn=16u wp=32u wni=4u wpi=8u
+xd8 p8 b8 vrefp vrefn vdda vss cdac_driver wn=8u wp=16u wni=2u wpi=4u
+xd7 p7 b7 vrefp vrefn vdda vss cdac_driver wn=4u wp=8u wni=1u wpi=2u
+xd6 p6 b6 vrefp vrefn vdda vss cdac_driver wn=2u wp=4u wni=0.5u wpi=1u
+xd5 p5 b5 vrefp vrefn vdda vss cdac_driver wn=1u wp=2u wni=0.5u wpi=1u
+xd4 p4 b4 vrefp vrefn vdda vss cdac_driver wn=16u wp=32u wni=4u wpi=8u
+xd3 p3 b3 vrefp vrefn vdda vss cdac_driver wn=8u wp=16u wni=2u wpi=4u
+xd2 p2 b2 vrefp vrefn vdda vss cdac_driver wn=4u wp=8u wni=1u wpi=2u
+xd1 p1 b1 vrefp vrefn vdda vss cdac_driver wn=2u wp=4u wni=0.5u wpi=1u
+xd0 p0 b0 vrefp vrefn vdda vss cdac_driver wn=1u wp=2u wni=0.5u wpi=1u
 .ends cdac
 
 * one bit: bit high puts the plate at vrefp
-.subckt cdac_driver plate bit vrefp vrefn vdda vss wn=1u wp=2u
-xi_p bitb bit vdda vdda sg13_hv_pmos w=1u l=0.4u
-xi_n bitb bit vss vss sg13_hv_nmos w=0.5u l=0.45u
+.subckt cdac_driver plate bit vrefp vrefn vdda vss wn=1u wp=2u wni=0.5u wpi=1u
+xi_p bitb bit vdda vdda sg13_hv_pmos w={wpi} l=0.4u
+xi_n bitb bit vss vss sg13_hv_nmos w={wni} l=0.45u
 xo_p plate bitb vrefp vdda sg13_hv_pmos w={wp} l=0.4u
 xo_n plate bitb vrefn vss sg13_hv_nmos w={wn} l=0.45u
 .ends cdac_driver

@@ -26,8 +26,57 @@ xeq2 eqb late vdda vdda sg13_hv_pmos w=1u l=0.4u                 ; drives one sw
 xeq3 eqb nstrobe eq_mid vss sg13_hv_nmos w=1u l=0.45u            ; drives one switch gate
 xeq4 eq_mid late vss vss sg13_hv_nmos w=1u l=0.45u               ; drives one switch gate
 
+* Between searches the preamplifier's plate input is parked on vcm and
+* vcm is sampled onto a hold capacitor, both with the pair balanced. When
+* cmp_en rises the hold lets go and the plate is switched onto the input.
+* Neither input then has a resistive path, so the charge that the pair's
+* gates take or give back during a large step returns as the step settles,
+* and every decision sees the same threshold. The plate also sees no input
+* device while the window charges it.
+xed1 en_b cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u              ; one inverter and a cap
+xed2 en_b cmp_en vss vss sg13_hv_nmos w=0.5u l=0.45u             ; one inverter and a cap
+xed3 en_d en_b vdda vdda sg13_hv_pmos w=1u l=0.4u                ; two gates and the cap
+xed4 en_d en_b vss vss sg13_hv_nmos w=0.5u l=0.45u               ; two gates and the cap
+xced en_d vss cap_cmim w=4u l=4u                                 ; 24 fF, about 0.5 ns of break before make
+
+* conn = cmp_en and en_d
+xcn1 conn_b cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u            ; drives two switch gates
+xcn2 conn_b en_d vdda vdda sg13_hv_pmos w=1u l=0.4u              ; drives two switch gates
+xcn3 conn_b cmp_en cn_mid vss sg13_hv_nmos w=1u l=0.45u          ; drives two switch gates
+xcn4 cn_mid en_d vss vss sg13_hv_nmos w=1u l=0.45u               ; drives two switch gates
+xcn5 conn conn_b vdda vdda sg13_hv_pmos w=2u l=0.4u              ; drives the input switch
+xcn6 conn conn_b vss vss sg13_hv_nmos w=1u l=0.45u               ; drives the input switch
+
+* park = neither cmp_en nor en_d
+xpk1 pk_mid cmp_en vdda vdda sg13_hv_pmos w=2u l=0.4u            ; stacked pair, twice the single
+xpk2 park en_d pk_mid vdda sg13_hv_pmos w=2u l=0.4u              ; stacked pair, twice the single
+xpk3 park cmp_en vss vss sg13_hv_nmos w=0.5u l=0.45u             ; minimum
+xpk4 park en_d vss vss sg13_hv_nmos w=0.5u l=0.45u               ; minimum
+xpk5 park_b park vdda vdda sg13_hv_pmos w=2u l=0.4u              ; drives two switch gates
+xpk6 park_b park vss vss sg13_hv_nmos w=1u l=0.45u               ; drives two switch gates
+
+* plate onto the preamplifier during the search
+xsi1 inp conn pin vss sg13_hv_nmos w=2u l=0.45u                  ; under 2 kOhm with the pmos, to 0.3 pF of input
+xsi2 inp conn_b pin vdda sg13_hv_pmos w=4u l=0.4u                ; under 2 kOhm with the nmos, to 0.3 pF of input
+
+* input parked on vcm, vcm held for the search
+xsp1 pin park inn vss sg13_hv_nmos w=1u l=0.45u                  ; settles 0.3 pF between searches
+xsp2 pin park_b inn vdda sg13_hv_pmos w=2u l=0.4u                ; settles 0.3 pF between searches
+xsh1 hold park inn vss sg13_hv_nmos w=1u l=0.45u                 ; small, its charge is under 0.1 mV on the hold
+xsh2 hold park_b inn vdda sg13_hv_pmos w=2u l=0.4u               ; small, its charge is under 0.1 mV on the hold
+xch hold vss cap_cmim w=45u l=45u                                ; 3.0 pF, about the plate at vcm
+
+* An empty unit joins the plate with the input and holds one unit's charge
+* at vcm from then on, 21 codes that an input device on the plate used to
+* take while the window charged it. It keeps the zero code mid-range at
+* every corner, since it tracks the array's units.
+xcx offset vss cap_cmim w=7.7u l=7.7u                            ; one array unit
+xsx1 offset park vss vss sg13_hv_nmos w=0.5u l=0.45u             ; empties it between searches
+xsx2 offset conn pin vss sg13_hv_nmos w=1u l=0.45u               ; joins it in a few ns
+xsx3 offset conn_b pin vdda sg13_hv_pmos w=2u l=0.4u             ; joins it in a few ns
+
 * preamplifier and latch
-xpre inp inn eqb op om vdda vss comparator_preamp
+xpre pin hold eqb op om vdda vss comparator_preamp
 xlatch op om strobe out vdda vss comparator_latch
 .ends comparator
 
@@ -41,10 +90,10 @@ xnb nbias nbias vss vss sg13_hv_nmos w=2u l=2u                   ; reference for
 xcnb nbias vss cap_cmim w=8u l=8u                                ; 96 fF holds the tail through the strobes
 xcnc ncas vss cap_cmim w=8u l=8u                                 ; 96 fF holds the cascodes through the strobes
 
-* The preamplifier stays on between conversions. Switched with cmp_en, its
-* input pair would take a different charge from the top plate at reset than
-* at the search, and the threshold charge would follow the enable's timing.
-xnt ntail nbias vss vss sg13_hv_nmos w=10u l=2u                  ; five times the reference, about 14 uA at 3.3 V
+* The preamplifier stays on between conversions, so its pair is balanced on
+* vcm when the hold lets go. At ss and -40 C half this tail left a 0.4 LSB
+* threshold after the MSB's step, because the outputs forgot slowly.
+xnt ntail nbias vss vss sg13_hv_nmos w=20u l=2u                  ; ten times the reference, 12 uA at ss and -40 C
 xn1 cm inp ntail vss sg13_hv_nmos w=48u l=2.4u ng=4              ; area for 0.9 mV offset sigma, narrow for less overlap
 xn2 cp inn ntail vss sg13_hv_nmos w=48u l=2.4u ng=4              ; area for 0.9 mV offset sigma, narrow for less overlap
 

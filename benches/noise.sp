@@ -56,6 +56,14 @@ clat_out lat_out 0 10f
 * Its output latch holds either state while dp and dn are high.
 .nodeset v(xlat.q)=0 v(xlat.qb)={vdd}
 
+* comparator in a search, for its hold capacitance, which keeps the kT/C of
+* vcm's sample; 1 TOhm gives the held node its level at the operating point
+xhold hold_inp vcm 0 hold_en hold_out vdda 0 comparator
+vhold_inp hold_inp 0 1.224
+vhold_en hold_en 0 {vdd}
+rhold_level xhold.hold vcm 1e12
+ihold 0 xhold.hold dc 0 ac 1
+
 * poly resistor alone, to show that the kit's rppd makes noise
 xrcheck rcheck 0 0 rppd w=0.5u l=30u
 ircheck 0 rcheck dc 0 ac 1
@@ -70,6 +78,8 @@ wrdata noise_cell.txt onoise_spectrum
 ac lin 1 10meg 10meg
 let top_pf = imag(1/v(atop))/(2*pi*10e6)*1e12
 echo "top_capacitance_pf = $&top_pf"
+let hold_pf = imag(1/v(xhold.hold))/(2*pi*10e6)*1e12
+echo "hold_capacitance_pf = $&hold_pf"
 * the latch's inputs at the preamplifier's own output level
 op
 let pre_level = v(pre_op)

@@ -23,7 +23,9 @@ vcm vcm 0 1.224
 vtclk tclk_s 0 pulse(0 {vdd} 40n 0.2n 0.2n 15.425n 31.25n)
 rtclk tclk_s tclk 50
 vtinp tinp vcm 0.2m
-xcmp_t tinp vcm tclk vdda tout vdda 0 comparator
+* enabled 20 ns before the strobe, after the hold has taken vcm
+vten ten 0 pwl(0 0 20n 0 20.2n {vdd})
+xcmp_t tinp vcm tclk ten tout vdda 0 comparator
 ctout tout 0 10f
 * Its output latch holds either state while the strobe is low.
 .nodeset v(xcmp_t.xlatch.q)=0 v(xcmp_t.xlatch.qb)={vdd}

@@ -19,7 +19,8 @@ ccm vcm 0 10p
 * clock and strobe enable through real source impedances
 vclk clk_s 0 pulse(0 {vdd} 20n 0.2n 0.2n 15.425n 31.25n)
 rclk clk_s clk 50
-ven en_s 0 {vdd}
+* The comparator is enabled 14 ns before its strobe, as after a window.
+ven en_s 0 pwl(0 0 6n 0 6.2n {vdd})
 ren en_s cmp_en 1k
 vrst rst_s 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 rrst rst_s top_rst 50

@@ -125,7 +125,7 @@ def supply(run, label):
 
 
 def noise(run, label):
-    parts = ("cell", "reset", "comparator", "window")
+    parts = ("cell", "reset", "hold", "comparator", "window")
     figure, axes = plt.subplots(figsize=SIZE)
     width = 0.18
     for index, corner in enumerate(CORNERS):

@@ -6,7 +6,7 @@ own charge, then the cell's current along the ramp for T,
     dQ/dt = I(code, V) * C(V) / (C(V) + Cout(V)),    V = V(Q),
 
 where I(code, V) is the cell's current into a plate held at V, C(V) the top
-plate's capacitance with the comparator attached, and Cout(V) the cell's own
+plate's capacitance as the window sees it, and Cout(V) the cell's own
 output capacitance, which takes its share of the current as the plate ramps.
 Once the window closes, the switched-off cell's drain hangs on the plate as
 Coff(V), so the search sees the window's charge less what Coff takes from the
@@ -16,26 +16,29 @@ window's end level Vend to VCM,
 
 The SAR search then moves charge Wk onto the plate for each bit k at VREFP,
 starting from mid-scale, and keeps a bit where the plate stays below the
-comparator's threshold. The threshold is the charge Qcm that takes the plate
-from reset to VCM, plus the offset times C(VCM). The code is the complement of
+comparator's threshold. The comparator's input is off the plate through the
+window and joins it for the search, taking a charge Qj from it by the time the
+plate is back at VCM. The threshold is the charge Qcm that takes the plate
+from reset to VCM, plus Qj, plus the offset times the plate's capacitance at
+VCM with the comparator joined, Cs. The code is the complement of
 the register, so with binary weights of one step q
 
-    code = floor((Qnet + (511 q - Qcm) - Voff C(VCM)) / q) + 1, within 0 and 1023.
+    code = floor((Qnet + (511 q - Qcm - Qj) - Voff Cs) / q) + 1, within 0 and 1023.
 
 The comparator's threshold need not be the same at every strobe: a kick on
 VCM that has not recovered, or a preamplifier that has not settled from the
 last decision, moves it. The decision on bit k is taken against its own
 threshold
 
-    Qth(k) = Qcm + Voff C(VCM) + d(k) q,
+    Qth(k) = Qcm + Qj + Voff Cs + d(k) q,
 
 where d(k) is zero by default, so that the edge of code e, decided by the
 lowest set bit k of e, lies at Qth(k) + (e - 512) q. A raised d(9) moves the
 edge of 512 up, which widens code 511 and narrows 512 by the same amount.
 The code-edge bench measures d(k) against d(9) at the major transitions.
 
-Time noise adds the cell's, the reset's kT/C, the comparator's and the
-window's in power.
+Time noise adds the cell's, the reset's kT/C, the kT/C of the comparator's
+held VCM, the comparator's and the window's in power.
 """
 
 import math
@@ -193,12 +196,15 @@ class Cell:
 
 @dataclass
 class Array:
-    """Top plate's charge against its level from reset, with the comparator
-    attached, and the charge each bit moves from VREFN to VREFP."""
+    """Top plate's charge against its level from reset, the charge each bit
+    moves from VREFN to VREFP, and the charge and capacitance that the
+    comparator's input adds at VCM once it joins the plate."""
     levels: np.ndarray
     charges: np.ndarray
     weights: np.ndarray
     vcm: float
+    joined: float = 0.0
+    joined_capacitance: float = 0.0
 
     def __post_init__(self):
         self.levels = _rising(self.levels, "array levels")
@@ -227,7 +233,11 @@ class Array:
 
     @property
     def threshold(self):
-        return float(self.charge_at(self.vcm))
+        return float(self.charge_at(self.vcm)) + self.joined
+
+    def search_capacitance(self):
+        """The plate's capacitance at VCM with the comparator joined."""
+        return float(self.capacitance(self.vcm)) + self.joined_capacitance
 
     def dac(self, register):
         """Charge of a register's bits at VREFP, bit 9 first in weights."""
@@ -241,7 +251,7 @@ class Array:
         """Codes of the search for window charges, with the comparator's
         offset in V and the per-bit thresholds d(k) in codes, bit 0 first."""
         charge = np.atleast_1d(np.asarray(charge, dtype=float))
-        threshold = self.threshold + offset * float(self.capacitance(self.vcm))
+        threshold = self.threshold + offset * self.search_capacitance()
         terms = bit_terms(thresholds) * self.step
         start = float(self.dac(MID_SCALE))
         register = np.full(charge.shape, MID_SCALE, dtype=np.int64)
@@ -256,7 +266,7 @@ class Array:
         """Charge at which the search goes from code - 1 to code."""
         if not 0 < code <= FULL_SCALE:
             raise SimulationError(f"code {code} has no lower edge")
-        threshold = self.threshold + offset * float(self.capacitance(self.vcm))
+        threshold = self.threshold + offset * self.search_capacitance()
         term = bit_terms(thresholds)[deciding_bit(code)] * self.step
         return threshold + term + float(self.dac(MID_SCALE) - self.dac((1 << BITS) - code))
 
@@ -303,12 +313,13 @@ class Noise:
     """Time noise of each part, in seconds rms."""
     cell: float
     reset: float
+    hold: float
     comparator: float
     window: float
 
     @property
     def total(self):
-        return math.sqrt(self.cell ** 2 + self.reset ** 2 + self.comparator ** 2 + self.window ** 2)
+        return math.sqrt(self.cell ** 2 + self.reset ** 2 + self.hold ** 2 + self.comparator ** 2 + self.window ** 2)
 
 
 @dataclass

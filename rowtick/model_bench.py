@@ -21,6 +21,9 @@ RAMP_CODE = 16
 RAMP = (10e-9, 52e-9)
 # the array deck's steps of charge: one every 4 ns from 15 ns, read just before the next
 CHARGE_STEPS = [15e-9 + 4e-9 * k - 0.05e-9 for k in range(67)]
+# the second comparator joins its held plate at 20 ns and steps 10 mV at 150 ns
+JOIN_SPAN = (15e-9, 149e-9, 279e-9)
+JOIN_STEP = 10e-3
 # the weights deck steps bit 9 at 20 ns and each lower bit 20 ns later
 WEIGHT_SPACING = 20e-9
 WEIGHT_STEPS = [20e-9 + WEIGHT_SPACING * k for k in range(BITS)]
@@ -80,7 +83,14 @@ def array(run_dir, run=True):
         raise SimulationError(f"the weights run ends at {time[-1] * 1e9:.1f} ns")
     weights = [integral(time, held["current"], step - 0.5e-9, step + WEIGHT_SPACING - 0.5e-9)
                for step in WEIGHT_STEPS]
-    return Array(levels, charges, np.array(weights), VCM)
+
+    time, join = read_wrdata(run_dir / "array_join", ["current"])
+    before, stepped, end = JOIN_SPAN
+    if time[-1] < end:
+        raise SimulationError(f"the comparator's join record ends at {time[-1] * 1e9:.1f} ns")
+    joined = integral(time, join["current"], before, stepped)
+    joined_capacitance = integral(time, join["current"], stepped, end) / JOIN_STEP
+    return Array(levels, charges, np.array(weights), VCM, joined, joined_capacitance)
 
 
 def window(run_dir, run=True):
@@ -112,7 +122,7 @@ def noise(run_dir, temperature, supply, run=True):
     if run:
         noise_post.simulate(run_dir, ROOT, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     parts = noise_post.figures(run_dir, temperature, supply)
-    return Noise(*(parts[f"{name}_noise_ps"] * 1e-12 for name in ("cell", "reset", "comparator", "window")))
+    return Noise(*(parts[f"{name}_noise_ps"] * 1e-12 for name in ("cell", "reset", "hold", "comparator", "window")))
 
 
 def fit(run_dir, temperature=None, supply=None, with_offset=True, with_noise=True, run=True):
@@ -136,6 +146,8 @@ def parameters(model):
         "cell_off_ff": float(np.interp(VCM, cell.levels, cell.off_capacitance)) * 1e15,
         "top_capacitance_reset_pf": float(array.capacitance(array.levels[0])) * 1e12,
         "top_capacitance_vcm_pf": float(array.capacitance(VCM)) * 1e12,
+        "comparator_join_codes": array.joined / array.step,
+        "comparator_join_ff": array.joined_capacitance * 1e15,
         "vcm_charge_codes": array.threshold / array.step,
         "step_fc": array.step * 1e15,
         "placement_codes": array.placement_codes(),
@@ -151,6 +163,7 @@ def parameters(model):
             "time_noise_ps": model.noise.total * 1e12,
             "noise_cell_ps": model.noise.cell * 1e12,
             "noise_reset_ps": model.noise.reset * 1e12,
+            "noise_hold_ps": model.noise.hold * 1e12,
             "noise_comparator_ps": model.noise.comparator * 1e12,
             "noise_window_ps": model.noise.window * 1e12,
         })

@@ -44,7 +44,7 @@ def law(model, code=TRIM_CODE):
 def text(model, label):
     step = model.array.step
     weights = model.array.weights / step
-    threshold = (model.array.threshold + model.offset * float(model.array.capacitance(model.array.vcm))) / step
+    threshold = (model.array.threshold + model.offset * model.array.search_capacitance()) / step
     start = float(model.array.dac(1 << (BITS - 1))) / step
     checks = model.array.convert(np.array(CHECK_CHARGES) * step, model.offset)
     charges = law(model)

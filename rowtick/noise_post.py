@@ -36,7 +36,8 @@ GAIN_BAND = (100e3, 1e6)
 # hv pmos threshold, which ends the pair's integration.
 PMOS_THRESHOLD = 0.7
 
-PARTS = ("the cell with its bias, the reset kT/C, the comparator's preamplifier and latch over the "
+PARTS = ("the cell with its bias, the reset kT/C, the kT/C of the comparator's vcm sample, the "
+         "comparator's preamplifier and latch over the "
          "latch's own integration time, "
          "and the window's input buffers, multiplexer inverters, tracking stage, detector, latch "
          "clocks, latch outputs and charge gates; the window's transmission gates and keepers "
@@ -198,6 +199,12 @@ def printed(run_dir):
     return parse_figures(text)
 
 
+def held_noise(kelvin, hold_capacitance, plate_capacitance, current):
+    """Time noise of the comparator's held vcm: its sampled kT/C as the plate
+    charge that would move the plate as far, at the cell's current."""
+    return math.sqrt(BOLTZMANN * kelvin / hold_capacitance) * plate_capacitance / current
+
+
 def figures(run_dir, temperature, supply):
     run_dir = Path(run_dir)
     kelvin = temperature + 273.15
@@ -211,8 +218,9 @@ def figures(run_dir, temperature, supply):
     frequency, waves = read_wrdata(run_dir / "noise_cell.txt", ["density"])
     current = require(log, "cell_current_ua") * 1e-6
     capacitance = require(log, "top_capacitance_pf") * 1e-12
-    if current <= 0 or capacitance <= 0:
-        raise SimulationError("non-positive cell current or top-plate capacitance")
+    hold_capacitance = require(log, "hold_capacitance_pf") * 1e-12
+    if current <= 0 or capacitance <= 0 or hold_capacitance <= 0:
+        raise SimulationError("non-positive cell current, top-plate or hold capacitance")
     time, strobe = read_wrdata(run_dir / "comparator_strobe.txt", ["strobe", "dp", "dn"])
     integration = integration_time(time, strobe["strobe"], strobe["dp"], strobe["dn"], supply)
     decision = decision_time(time, strobe["strobe"], strobe["dp"], strobe["dn"], supply)
@@ -223,6 +231,7 @@ def figures(run_dir, temperature, supply):
         latch_frequency, latch_waves["density"], integration)
     cell = window_charge_noise(frequency, waves["density"]) / current
     reset = math.sqrt(BOLTZMANN * kelvin * capacitance) / current
+    hold = held_noise(kelvin, hold_capacitance, capacitance, current)
     comparator = comparator_voltage * capacitance / current
 
     # window
@@ -244,11 +253,12 @@ def figures(run_dir, temperature, supply):
     detector = stop[[stage for _, _, stage in STOP_PATH].index("detect")]
     window = math.sqrt(sum(x ** 2 for x in start + stop) + ramp ** 2)
 
-    total = math.sqrt(cell ** 2 + reset ** 2 + comparator ** 2 + window ** 2)
+    total = math.sqrt(cell ** 2 + reset ** 2 + hold ** 2 + comparator ** 2 + window ** 2)
     return {
         "time_noise_ps": total * 1e12,
         "cell_noise_ps": cell * 1e12,
         "reset_noise_ps": reset * 1e12,
+        "hold_noise_ps": hold * 1e12,
         "comparator_noise_ps": comparator * 1e12,
         "comparator_noise_uv": comparator_voltage * 1e6,
         "comparator_preamp_uv": preamp * 1e6,

@@ -103,7 +103,8 @@ def test_model_trim_lands_near_the_target():
 
 
 def test_noise_adds_in_power():
-    assert Noise(3e-12, 4e-12, 0.0, 0.0).total == pytest.approx(5e-12)
+    assert Noise(3e-12, 4e-12, 0.0, 0.0, 0.0).total == pytest.approx(5e-12)
+    assert Noise(0.0, 0.0, 3e-12, 0.0, 4e-12).total == pytest.approx(5e-12)
 
 
 def test_interval_outside_the_charge_run_fails():
@@ -191,3 +192,45 @@ def test_a_tracking_window_keeps_its_charge_across_the_trim():
 def test_window_run_at_one_code_fails():
     with pytest.raises(SimulationError):
         Window({16: 200e-15}, {16: 1.2e-9})
+
+
+def write_array_runs(path, join_pulses, join_end=280e-9):
+    """A plate charged at 150 uA, bits of 1, 2, ... 512 fC, and the joining
+    comparator's current as (start, stop, amps) pulses."""
+    steps = model_bench.CHARGE_STEPS
+    time = np.linspace(0, steps[-1] + 1e-9, 400)
+    (path / "array_charge").write_text("\n".join(
+        f"{t:.6e} 1.5e-4 {t:.6e} {0.45 + t * 5e6:.6f}" for t in time) + "\n")
+    rows = []
+    for k, step in enumerate(model_bench.WEIGHT_STEPS):
+        rows += [f"{step - 0.1e-9:.6e} 0", f"{step:.6e} {2 ** k * 1e-6:.6e}",
+                 f"{step + 1e-9:.6e} {2 ** k * 1e-6:.6e}", f"{step + 1.1e-9:.6e} 0"]
+    rows.append(f"{model_bench.WEIGHT_STEPS[-1] + model_bench.WEIGHT_SPACING:.6e} 0")
+    (path / "array_weights").write_text("\n".join(rows) + "\n")
+    join = np.linspace(0, join_end, 28001)
+    current = np.zeros_like(join)
+    for start, stop, amps in join_pulses:
+        current[(join >= start) & (join < stop)] = amps
+    (path / "array_join").write_text("\n".join(f"{t:.6e} {i:.6e}" for t, i in zip(join, current)) + "\n")
+
+
+def test_comparator_join_charge_and_capacitance(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "simulate", lambda run_dir, name: "")
+    # 10 fC on joining, 1 fC for the 10 mV step: 100 fF
+    write_array_runs(tmp_path, [(20e-9, 30e-9, 1e-6), (151e-9, 153e-9, 0.5e-6)])
+    array = model_bench.array(tmp_path)
+    assert array.joined == pytest.approx(10e-15, rel=0.01)
+    assert array.joined_capacitance == pytest.approx(100e-15, rel=0.01)
+    # the other way round, so neither figure reads the other's span
+    write_array_runs(tmp_path, [(20e-9, 22e-9, 0.5e-6), (151e-9, 161e-9, 1e-6)])
+    array = model_bench.array(tmp_path)
+    assert array.joined == pytest.approx(1e-15, rel=0.01)
+    assert array.joined_capacitance == pytest.approx(1e-12, rel=0.01)
+    assert array.threshold == pytest.approx(float(array.charge_at(array.vcm)) + 1e-15)
+
+
+def test_short_join_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "simulate", lambda run_dir, name: "")
+    write_array_runs(tmp_path, [(20e-9, 30e-9, 1e-6)], join_end=200e-9)
+    with pytest.raises(SimulationError, match="join record"):
+        model_bench.array(tmp_path)

@@ -72,6 +72,14 @@ def test_noise_refuses_a_silent_resistor(tmp_path):
         noise_post.figures(tmp_path, 27, 3.3)
 
 
+def test_held_noise_against_hand_figures():
+    # 3 pF held at 300 K: 37.15 uV; on a 3.1 pF plate 115.2 fC, 0.768 ps at 150 uA
+    assert noise_post.held_noise(300.0, 3e-12, 3.1e-12, 150e-6) == pytest.approx(0.7678e-12, rel=1e-3)
+    # a smaller hold is noisier, a larger current quieter
+    assert noise_post.held_noise(300.0, 0.75e-12, 3.1e-12, 150e-6) == pytest.approx(2 * 0.7678e-12, rel=1e-3)
+    assert noise_post.held_noise(300.0, 3e-12, 3.1e-12, 300e-6) == pytest.approx(0.3839e-12, rel=1e-3)
+
+
 def test_integration_time_from_strobe_to_latch():
     # strobe at 1 ns, dp and dn falling 0.35 V/ns from then: 0.7 V after 2 ns
     time = np.linspace(0, 10e-9, 10001)
