@@ -1,9 +1,10 @@
-* Rowtick ramp: cell, bias and boost amplifier charging the array at trim code 31
+* Rowtick ramp: cell, bias and boost amplifier charging the array at trim code 31, comparator on the plate
 .option method=gear reltol=1e-4
 * blocks that stay schematic when this bench judges a drawn one
 .include $ROOT/analog/bias.spice
 .include $ROOT/analog/boost_amp.spice
 .include $ROOT/analog/cdac.spice
+.include $ROOT/analog/comparator.spice
 .param code=31
 
 vdda vdda 0 {vdd}
@@ -27,8 +28,17 @@ xamp vref_s ns vcg vbn iref vdda 0 boost_amp
 xcell vg_src vcg von charge chargeb top ns vdda 0 charge_cell
 xdac top lsb vdda 0 0 0 0 0 0 0 0 0 top_rst vrefp vrefn vdda 0 cdac
 
-* comparator input and stop-path loads, wiring estimates
-ccmp top 0 20f
+* the comparator on the plate as in a window, clock low and not enabled
+vcm vcm_s 0 1.224
+rcm vcm_s vcm 1k
+ccm vcm 0 10p
+vclk clk_s 0 0
+rclk clk_s clk 50
+ven_cmp cmp_en 0 0
+xcmp top vcm clk cmp_en comp vdda 0 comparator
+ccomp comp 0 10f
+
+* stop-path loads and wiring estimates
 cwt top 0 50f
 cwl lsb 0 8f
 cwn ns 0 20f
