@@ -2,8 +2,9 @@
 .include $ROOT/rtl/sar_ctrl.spice
 * Gear as in the channel deck: under trapezoidal integration a search at tt
 * stopped with a time step too small. With XSPICE devices present ngspice cuts
-* trtol to 1, so it is set back as in the channel deck.
-.option method=gear reltol=1e-4 xtrtol=7
+* trtol to 1, so it is set back as in the channel deck. KLU takes less than
+* half the time of the default solver here, with the same codes.
+.option method=gear reltol=1e-4 xtrtol=7 klu
 
 * Every slot is one zero-mode conversion of its own charge. The charge ends
 * 2 ns before closed rises, on the rising edge before the logic first looks
