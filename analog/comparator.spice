@@ -2,20 +2,24 @@
 .subckt comparator inp inn clk cmp_en out vdda vss
 
 * strobe = clk and cmp_en
-xsa1 nstrobe clk vdda vdda sg13_hv_pmos w=1u l=0.4u              ; small, drives one inverter and the equalize gate
-xsa2 nstrobe cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u           ; small, drives one inverter and the equalize gate
-xsa3 nstrobe clk nand_mid vss sg13_hv_nmos w=1u l=0.45u          ; small, drives one inverter and the equalize gate
-xsa4 nand_mid cmp_en vss vss sg13_hv_nmos w=1u l=0.45u           ; small, drives one inverter and the equalize gate
-xsb1 strobe nstrobe vdda vdda sg13_hv_pmos w=4u l=0.4u           ; tail switch, four reset devices and the delay
+xsa1 nstrobe clk vdda vdda sg13_hv_pmos w=1u l=0.4u              ; small, one inverter and two gates
+xsa2 nstrobe cmp_en vdda vdda sg13_hv_pmos w=1u l=0.4u           ; small, one inverter and two gates
+xsa3 nstrobe clk nand_mid vss sg13_hv_nmos w=1u l=0.45u          ; small, one inverter and two gates
+xsa4 nand_mid cmp_en vss vss sg13_hv_nmos w=1u l=0.45u           ; small, one inverter and two gates
+xsb1 strobe nstrobe vdda vdda sg13_hv_pmos w=4u l=0.4u           ; tail switch and four reset devices
 xsb2 strobe nstrobe vss vss sg13_hv_nmos w=2u l=0.45u            ; same edge rate falling
 
 * The preamplifier's outputs are shorted from each falling strobe edge until
-* about 7 ns later, after the array has switched its next bit and the top
-* plate has settled. Each search step then starts from a balanced
-* preamplifier and a settled input, with nothing left of the previous
-* decision or of the plate's settling tail, which a 3 to 4 ns output pole
-* could not forget in time.
-xrdl strobe late_rc vss rhigh w=0.5u l=29u                       ; 86 kOhm, with the cap about 7 ns to half swing
+* 5 to 6 ns later, while the array switches its next bit, and in the same
+* way from the park until 5 to 6 ns after the plate joins the input. Each
+* decision then starts from a balanced preamplifier, with nothing left of
+* the previous decision or of the join, which its slow output pole could not
+* forget in time.
+xbu1 busy nstrobe vdda vdda sg13_hv_pmos w=1u l=0.4u             ; busy = strobe or park, drives the delay
+xbu2 busy park_b vdda vdda sg13_hv_pmos w=1u l=0.4u              ; busy = strobe or park, drives the delay
+xbu3 busy nstrobe bu_mid vss sg13_hv_nmos w=1u l=0.45u           ; busy = strobe or park, drives the delay
+xbu4 bu_mid park_b vss vss sg13_hv_nmos w=1u l=0.45u             ; busy = strobe or park, drives the delay
+xrdl busy late_rc vss rhigh w=0.5u l=29u                         ; 86 kOhm, with the cap 5 to 6 ns to the switching point
 xcdl late_rc vss cap_cmim w=8.8u l=8.8u                          ; 118 fF
 xdl1 late_b late_rc vdda vdda sg13_hv_pmos w=1u l=0.4u           ; minimum, light load on the delay
 xdl2 late_b late_rc vss vss sg13_hv_nmos w=0.5u l=0.45u          ; minimum, light load on the delay
@@ -52,8 +56,8 @@ xpk1 pk_mid cmp_en vdda vdda sg13_hv_pmos w=2u l=0.4u            ; stacked pair,
 xpk2 park en_d pk_mid vdda sg13_hv_pmos w=2u l=0.4u              ; stacked pair, twice the single
 xpk3 park cmp_en vss vss sg13_hv_nmos w=0.5u l=0.45u             ; minimum
 xpk4 park en_d vss vss sg13_hv_nmos w=0.5u l=0.45u               ; minimum
-xpk5 park_b park vdda vdda sg13_hv_pmos w=2u l=0.4u              ; drives two switch gates
-xpk6 park_b park vss vss sg13_hv_nmos w=1u l=0.45u               ; drives two switch gates
+xpk5 park_b park vdda vdda sg13_hv_pmos w=2u l=0.4u              ; drives two switch gates and the delay
+xpk6 park_b park vss vss sg13_hv_nmos w=1u l=0.45u               ; drives two switch gates and the delay
 
 * plate onto the preamplifier during the search
 xsi1 inp conn pin vss sg13_hv_nmos w=2u l=0.45u                  ; under 2 kOhm with the pmos, to 0.3 pF of input
@@ -62,8 +66,8 @@ xsi2 inp conn_b pin vdda sg13_hv_pmos w=4u l=0.4u                ; under 2 kOhm 
 * input parked on vcm, vcm held for the search
 xsp1 pin park inn vss sg13_hv_nmos w=1u l=0.45u                  ; settles 0.3 pF between searches
 xsp2 pin park_b inn vdda sg13_hv_pmos w=2u l=0.4u                ; settles 0.3 pF between searches
-xsh1 hold park inn vss sg13_hv_nmos w=1u l=0.45u                 ; small, its charge is under 0.1 mV on the hold
-xsh2 hold park_b inn vdda sg13_hv_pmos w=2u l=0.4u               ; small, its charge is under 0.1 mV on the hold
+xsh1 hold park inn vss sg13_hv_nmos w=1u l=0.45u                 ; small, a fixed charge on the hold
+xsh2 hold park_b inn vdda sg13_hv_pmos w=2u l=0.4u               ; small, a fixed charge on the hold
 xch hold vss cap_cmim w=45u l=45u                                ; 3.0 pF, about the plate at vcm
 
 * An empty unit joins the plate with the input and holds one unit's charge

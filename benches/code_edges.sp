@@ -3,7 +3,9 @@
 * Gear as in the channel deck: under trapezoidal integration a search at tt
 * stopped with a time step too small. With XSPICE devices present ngspice cuts
 * trtol to 1, so it is set back as in the channel deck. KLU takes less than
-* half the time of the default solver here, with the same codes.
+* half the time of the default solver here, with the same codes, but lost its
+* time step in one search at ff_cold where the default solver did not, so the
+* bench runs such a step again without it.
 .option method=gear reltol=1e-4 xtrtol=7 klu
 
 * Every slot is one zero-mode conversion of its own charge. The charge ends

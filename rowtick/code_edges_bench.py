@@ -19,6 +19,8 @@ RECORD = "code_edges_conversions.txt"
 SAVED = ["done", "saturated"] + CODE_BITS
 SLOTS = 15
 CURRENT = 150e-6
+# the deck's solver, dropped for a step whose time step it loses (ff_cold)
+SOLVER = " klu\n"
 
 # lower code of each transition; its edges are those of codes c, c + 1 and c + 2
 TRANSITIONS = (63, 255, 511, 767, 959)
@@ -140,7 +142,7 @@ class Bench:
         output = self.workdir / OUTPUT
         output.unlink(missing_ok=True)
         run_with_models(self.workdir, DECK, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        name, variables)
+                        name, variables, SOLVER)
         self.steps += 1
         self.conversions += len(widths)
         vddd = float(os.environ["SIGNOFF_VDDD"])

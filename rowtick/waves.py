@@ -83,17 +83,18 @@ def run_deck(workdir, name, variables=None):
     return log, result.returncode
 
 
-# ngspice's words when a deck's operating point is lost
+# ngspice's words when a deck's operating point or its time step is lost
 OPERATING_POINT_LOST = "transient op failed"
+TIME_STEP_LOST = "timestep too small"
 
 
-def run_attempts(workdir, name, texts, variables=None):
-    """Write and run each deck text as NAME.sp in turn, until one keeps its
-    operating point or none is left; return the last log and exit code."""
+def run_attempts(workdir, name, texts, variables=None, lost=(OPERATING_POINT_LOST,)):
+    """Write and run each deck text as NAME.sp in turn, until one loses none
+    of what lost names or none is left; return the last log and exit code."""
     for text in texts:
         Path(workdir, f"{name}.sp").write_text(text)
         log, code = run_deck(workdir, name, variables) if variables else run_deck(workdir, name)
-        if OPERATING_POINT_LOST not in log.lower():
+        if not any(mark in log.lower() for mark in lost):
             break
     return log, code
 
@@ -109,18 +110,26 @@ def require_clean(log, code, name):
 SHUNTS = ("1e12", "1e11", "3e12")
 
 
-def run_with_models(workdir, deck, header, netlist, name=None, variables=None):
+def run_with_models(workdir, deck, header, netlist, name=None, variables=None, solver=None):
     """Run a bench deck (title line first) in workdir with the corner's models
     and cells, and return its log. The window's operating point is as fragile
     in a block deck as in the whole channel, so a deck with a shunt that loses
-    it is run again with the next shunt. name sets the run's own file names."""
+    it is run again with the next shunt. A deck that names its solver (such as
+    " klu" at the end of its options line) is run again without it where it
+    loses its time step. name sets the run's own file names."""
     deck = Path(deck)
     title, body = deck.read_text().split("\n", 1)
     text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     shunt = f"rshunt={SHUNTS[0]}"
     texts = [text.replace(shunt, f"rshunt={other}") for other in SHUNTS] if shunt in text else [text]
+    lost = (OPERATING_POINT_LOST,)
+    if solver:
+        if solver not in text:
+            raise SimulationError(f"{deck.name} does not name the solver {solver.strip()!r}")
+        texts += [variant.replace(solver, "\n") for variant in texts]
+        lost += (TIME_STEP_LOST,)
     name = name or deck.stem
-    log, code = run_attempts(workdir, name, texts, variables)
+    log, code = run_attempts(workdir, name, texts, variables, lost)
     require_clean(log, code, name)
     return log
 

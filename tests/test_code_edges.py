@@ -157,3 +157,59 @@ def test_measured_thresholds_garbled(measured):
 def test_per_bit_term_is_checked():
     with pytest.raises(SimulationError):
         sar().convert([1e-13], thresholds=[0.1] * 9)
+
+
+def write_deck(path, options):
+    path.write_text(f"* a deck\n{options}\nr1 a 0 1k\n.end\n")
+
+
+def test_step_that_loses_its_time_step_runs_again_without_the_solver(tmp_path, monkeypatch):
+    from rowtick import waves
+    ran = []
+
+    def run_deck(workdir, name, variables=None):
+        text = (tmp_path / f"{name}.sp").read_text()
+        ran.append(text)
+        if " klu" in text:
+            return "doAnalyses: TRAN:  Timestep too small; time = 2.8e-06\n", 1
+        return "done\n", 0
+
+    monkeypatch.setattr(waves, "run_deck", run_deck)
+    deck = tmp_path / "deck.sp"
+    write_deck(deck, ".option method=gear klu")
+    waves.run_with_models(tmp_path, deck, "h.spice", "n.spice", "step", {"slots": 1}, bench.SOLVER)
+    assert len(ran) == 2
+    assert ".option method=gear klu\n" in ran[0]
+    assert ".option method=gear\n" in ran[1]
+
+
+def test_time_step_lost_without_the_solver_still_fails(tmp_path, monkeypatch):
+    from rowtick import waves
+    monkeypatch.setattr(waves, "run_deck", lambda workdir, name, variables=None:
+                        ("doAnalyses: TRAN:  Timestep too small; time = 2.8e-06\n", 1))
+    deck = tmp_path / "deck.sp"
+    write_deck(deck, ".option method=gear klu")
+    with pytest.raises(SimulationError, match="exited with 1"):
+        waves.run_with_models(tmp_path, deck, "h.spice", "n.spice", "step", {"slots": 1}, bench.SOLVER)
+
+
+def test_a_clean_first_step_is_not_run_again(tmp_path, monkeypatch):
+    from rowtick import waves
+    ran = []
+    monkeypatch.setattr(waves, "run_deck", lambda workdir, name, variables=None: ran.append(name) or ("done\n", 0))
+    deck = tmp_path / "deck.sp"
+    write_deck(deck, ".option method=gear klu")
+    waves.run_with_models(tmp_path, deck, "h.spice", "n.spice", "step", {"slots": 1}, bench.SOLVER)
+    assert ran == ["step"]
+
+
+def test_deck_without_the_solver_fails(tmp_path):
+    from rowtick import waves
+    deck = tmp_path / "deck.sp"
+    write_deck(deck, ".option method=gear")
+    with pytest.raises(SimulationError, match="solver"):
+        waves.run_with_models(tmp_path, deck, "h.spice", "n.spice", "step", {"slots": 1}, bench.SOLVER)
+
+
+def test_code_edge_deck_names_the_solver():
+    assert bench.SOLVER in bench.DECK.read_text()
