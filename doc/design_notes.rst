@@ -454,6 +454,43 @@ Offset spread at its budget
    larger latch pair are the next step, at the cost of the preamplifier's
    pole. It is not done yet.
 
+Bit 8 late behind the routed logic
+   With the plates switched 1.2 ns after the falling edge, as the routed
+   logic does at its slow corner, bit 8 decided 3.2 LSB late at ss_cold
+   against the same charge with no step before it (scratch deck of array,
+   comparator and shifters, plates driven from the bench, schematic). Its
+   plate was 0.35 V short when the preamplifier's short let go, the 6 uA
+   tail forgot what it then read over about 8 ns, and VCM recovered the
+   pair's gate charge through 1 kOhm. Drivers twice as wide, VCM held on
+   3 pF with the plate input parked through the window, and a doubled tail
+   brought bit 8 within 0.12 LSB at every corner, at 0.3 and 1.2 ns, after
+   either MSB step (same deck).
+
+Bit 9 late after the join
+   With the VCM hold in, ``code_edges`` read code 512 at 0.28 and 0 LSB wide
+   at ss_hot (0.3 and 1.21 ns) and 0.75 and 0.66 LSB at ss_cold, every
+   other edge within about 0.1 LSB (signoff sim of commit d7bc97a,
+   schematic). Bit 9 is the only decision without a short before it, and the
+   preamplifier still held the transient of the plate joining its input. Its
+   short now also runs from the park until 5 to 6 ns after the join. In a
+   scratch copy of the deck at ss_hot and 1.21 ns, code 511 then read
+   1.12 LSB wide against 1.86 before (charges 0.19 LSB apart).
+
+Ramp bent by the comparator's input
+   With the comparator on the plate in place of a 20 fF estimate, the
+   ``ramp`` bench read 3.21 to 5.68 mV in both configurations (signoff sim
+   of commit 777d1c8 with the new deck, schematic). The input device's gate
+   capacitance grew as the plate rose through VCM. The input now stays off
+   the plate while ``cmp_en`` is low, and the bench reads 0.06 to 0.48 mV
+   (signoff sim, schematic).
+
+Zero code raised by the parked input
+   With the input parked, the ``kickback`` bench read a zero code of 101
+   against 77 at tt (signoff sim, schematic), since the plate no longer
+   paid the 119 fC that its input device took on the way to VCM. An empty
+   array unit now joins the plate with the input and takes its charge at
+   VCM instead, 21 codes that track the units, and the code reads 79.
+
 Level shifters
 --------------
 
@@ -681,6 +718,15 @@ Switched-off cell left off the plate
    ramp, and only the gate overlap of about 13 fF does. The cell deck now
    ramps the plate with the switch off as well, and the model subtracts that
    charge from the window's end level to VCM. The span then read 797.
+
+Threshold without the comparator's join
+   With the comparator's input off the plate in the charge run, the model's
+   zero code at trim code 0 read 101 against the transistors' 82 and the
+   full code 898 against 878 (``model``, tt, signoff sim, schematic). The
+   charge run now also enables a second comparator onto a plate held at
+   VCM and integrates what it takes, 21.0 codes, and steps that plate 10 mV
+   for the 329 fF that the joined input adds to the offset's charge. The
+   model then read 877 against 878.
 
 Zero window scaled from one trim code
    The model first ran the zero window at trim code 16 and scaled its charge

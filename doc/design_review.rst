@@ -384,10 +384,10 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        but the top plate reaches ground only through the bottom-plate
        drivers, whose resistance follows vdda and the register.
      - high
-     - No hold capacitor. The preamplifier's cascodes keep the latch's
-       swing off its pair, so neither input is kicked, and the kick that the
-       driver path would turn into a code- and supply-dependent offset does
-       not arise.
+     - The preamplifier's cascodes keep the latch's swing off its pair, so
+       neither input is kicked, and the kick that the driver path would turn
+       into a code- and supply-dependent offset does not arise. VCM is held
+       on 3 pF for the search, against the pair's slower gate charge.
      - ``supply`` at every corner, ``offset`` driven from the array,
        ``code_edges`` with the transitions near both ends of a period's
        codes (63/64 and 959/960). ``supply`` read 0, 1, 0 and 0 LSB and
@@ -405,3 +405,16 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        every corner, 26 to 45 minutes of one core each (clean-clone CI run of commit d398115, schematic), so it is
        the longest bench of CI and over the 12 minutes allowed at a corner
        (``ci-time`` in ``signoff/pending``).
+   * - L1
+     - Plates switched 1.21 ns after the falling edge, the routed logic's
+       slow-corner time: bit 8 decided 3 LSB late at ss_cold.
+     - high
+     - Stronger plate drivers, VCM held for the search, a doubled
+       preamplifier tail.
+     - ``code_widths`` and ``code_edges`` at 0.3 and 1.21 ns, every corner.
+   * - L2
+     - Comparator on the ramping plate: 3.2 to 5.7 mV of bend from its
+       input device.
+     - high
+     - Input off the plate while the window charges it.
+     - ``ramp`` in both configurations, every corner.
