@@ -19,7 +19,13 @@ xbu1 busy nstrobe vdda vdda sg13_hv_pmos w=1u l=0.4u             ; busy = strobe
 xbu2 busy park_b vdda vdda sg13_hv_pmos w=1u l=0.4u              ; busy = strobe or park, drives the delay
 xbu3 busy nstrobe bu_mid vss sg13_hv_nmos w=1u l=0.45u           ; busy = strobe or park, drives the delay
 xbu4 bu_mid park_b vss vss sg13_hv_nmos w=1u l=0.45u             ; busy = strobe or park, drives the delay
-xrdl busy late_rc vss rhigh w=0.5u l=29u                         ; 86 kOhm, with the cap 5 to 6 ns to the switching point
+xbu5 idle busy vdda vdda sg13_hv_pmos w=1u l=0.4u                ; one gate
+xbu6 idle busy vss vss sg13_hv_nmos w=0.5u l=0.45u               ; one gate
+
+* The delay's cap is filled at once while busy, so the short after a strobe
+* and after a long park end alike, whatever the clock's duty.
+xdlc late_rc idle vdda vdda sg13_hv_pmos w=1u l=0.4u             ; fills 118 fF within 0.5 ns
+xrdl busy late_rc vss rhigh w=0.5u l=20.5u                       ; 61 kOhm, with the cap 5 to 6 ns from full to the switching point
 xcdl late_rc vss cap_cmim w=8.8u l=8.8u                          ; 118 fF
 xdl1 late_b late_rc vdda vdda sg13_hv_pmos w=1u l=0.4u           ; minimum, light load on the delay
 xdl2 late_b late_rc vss vss sg13_hv_nmos w=0.5u l=0.45u          ; minimum, light load on the delay

@@ -56,12 +56,10 @@ clat_out lat_out 0 10f
 * Its output latch holds either state while dp and dn are high.
 .nodeset v(xlat.q)=0 v(xlat.qb)={vdd}
 
-* comparator in a search, for its hold capacitance, which keeps the kT/C of
-* vcm's sample; 1 TOhm gives the held node its level at the operating point
-xhold hold_inp vcm 0 hold_en hold_out vdda 0 comparator
+* comparator between searches, for its hold capacitance, which keeps the
+* kT/C of vcm's sample; the closed hold switch adds only a conductance
+xhold hold_inp vcm 0 0 hold_out vdda 0 comparator
 vhold_inp hold_inp 0 1.224
-vhold_en hold_en 0 {vdd}
-rhold_level xhold.hold vcm 1e12
 ihold 0 xhold.hold dc 0 ac 1
 
 * poly resistor alone, to show that the kit's rppd makes noise
