@@ -474,7 +474,13 @@ Bit 9 late after the join
    preamplifier still held the transient of the plate joining its input. Its
    short now also runs from the park until 5 to 6 ns after the join. In a
    scratch copy of the deck at ss_hot and 1.21 ns, code 511 then read
-   1.12 LSB wide against 1.86 before (charges 0.19 LSB apart).
+   1.12 LSB wide against 1.86 before (charges 0.19 LSB apart). In the
+   clean-clone CI run of commit 4d836da, though, codes 508 to 511 were
+   missing at ss_cold: after a long park the short's RC delay started from a
+   full cap and let go only a few ns before the first strobe. The delay's cap
+   is now filled at once while busy, with 61 kOhm for the same 5 to 6 ns,
+   and the scratch deck read codes 511 and 512 0.93 to 1.11 LSB wide at every
+   corner and both delays (charges 0.19 LSB apart).
 
 Ramp bent by the comparator's input
    With the comparator on the plate in place of a 20 fF estimate, the
@@ -718,6 +724,14 @@ Switched-off cell left off the plate
    ramp, and only the gate overlap of about 13 fF does. The cell deck now
    ramps the plate with the switch off as well, and the model subtracts that
    charge from the window's end level to VCM. The span then read 797.
+
+Noise bench lost its operating point with the held node
+   A comparator enabled in ``noise.sp`` for its hold capacitance, its held
+   node tied to VCM by 1 TOhm, lost the deck's operating point at ss_cold
+   (clean-clone CI run of commit 4d836da), and the ``model`` bench with it.
+   The comparator there now stays parked, where the closed hold switch adds
+   only a conductance to the admittance that the deck reads, and the bench
+   read 7.76 to 8.28 ps at the four corners (signoff sim, schematic).
 
 Threshold without the comparator's join
    With the comparator's input off the plate in the charge run, the model's
