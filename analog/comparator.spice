@@ -10,8 +10,8 @@ xsb1 strobe nstrobe vdda vdda sg13_hv_pmos w=4u l=0.4u           ; tail switch a
 xsb2 strobe nstrobe vss vss sg13_hv_nmos w=2u l=0.45u            ; same edge rate falling
 
 * The preamplifier's outputs are shorted from each falling strobe edge until
-* 5 to 6 ns later, while the array switches its next bit, and in the same
-* way from the park until 5 to 6 ns after the plate joins the input. Each
+* 5.6 to 11.1 ns later over the corners, while the array switches its next bit,
+* and in the same way from the park until the plate has joined the input. Each
 * decision then starts from a balanced preamplifier, with nothing left of
 * the previous decision or of the join, which its slow output pole could not
 * forget in time.
@@ -25,7 +25,7 @@ xbu6 idle busy vss vss sg13_hv_nmos w=0.5u l=0.45u               ; one gate
 * The delay's cap is filled at once while busy, so the short after a strobe
 * and after a long park end alike, whatever the clock's duty.
 xdlc late_rc idle vdda vdda sg13_hv_pmos w=1u l=0.4u             ; fills 118 fF within 0.5 ns
-xrdl busy late_rc vss rhigh w=0.5u l=20.5u                       ; 61 kOhm, with the cap 5 to 6 ns from full to the switching point
+xrdl busy late_rc vss rhigh w=0.5u l=20.5u                       ; 61 kOhm, with the cap 7 ns from full to the switching point at tt
 xcdl late_rc vss cap_cmim w=8.8u l=8.8u                          ; 118 fF
 xdl1 late_b late_rc vdda vdda sg13_hv_pmos w=1u l=0.4u           ; minimum, light load on the delay
 xdl2 late_b late_rc vss vss sg13_hv_nmos w=0.5u l=0.45u          ; minimum, light load on the delay

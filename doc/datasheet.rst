@@ -97,18 +97,19 @@ next ``done``, and with ``start`` held high the next conversion begins one
 period after ``done``.
 
 For example, the channel bench at tt (trim code 16, cell and amplifier
-extracted, the clean-clone CI run of commit 8cc8752) reads 499 for an event
-15.000 ns before a clock edge, 63 for zero and 972 for full.
+extracted, the clean-clone CI run of commit c0d95bc) reads 519 for an event
+15.000 ns before a clock edge, 83 for zero and 992 for full.
 
 The zero code comes from two charges, less a third. The placement of VCM
-adds the charge that the search needs beyond the charge from reset to VCM.
-It is a ratio of the plate's parasitics to the cmim units, so it moves with
-the capacitor corner. The zero window adds the charge of the stop path's
-excess, and the switched-off cell's drain takes some back as the plate
-rises to VCM. At trim code 0 the ``model`` bench of the clean-clone CI run
-of commit 8cc8752 put the placement at 25 to 38 codes over the corners, the
-zero window at 33 to 39 codes (1.05 to 1.53 ns wide) and the drain at 5 to
-7 codes (Error model).
+adds the charge that the search needs beyond the charge from reset to VCM,
+less what the comparator's input takes from the plate when it joins it for
+the search (about 21 codes, most of it an empty array unit). It is a ratio
+of capacitors, so it moves little with the corners. The zero window adds
+the charge of the stop path's excess, and the switched-off cell's drain
+takes some back as the plate rises to VCM. At trim code 0 the ``model``
+bench of the clean-clone CI run of commit c0d95bc put the placement at 48 to 50 codes over the corners, the
+zero window at 33 to 39 codes (1.05 to 1.53 ns wide), and the drain at
+about 5 codes, the model's zero code less the other two (Error model).
 
 Start-up
 --------
@@ -202,10 +203,16 @@ decision at the falling edge. With the shortest high of 13 ns at 3.0 V, the
 ``clock_high`` bench measures how long before that edge the slowest decision
 reaches the logic (``decision_slack``), also in ten mismatch samples at
 ss_hot. A preamplifier ahead of the latch keeps the latch's kick off VCM
-and the top plate. Its outputs are shorted for about 7 ns after each
-strobe, until the array has switched its next bit and the top plate has
-settled, so every decision starts from a balanced preamplifier and a
-settled input, with about 8 ns of the clock low left to amplify. The
+and the top plate. Its outputs are shorted after each strobe, for 7.1 ns
+at tt, 8.2 ns at ss_hot, 11.1 ns at ss_cold and 5.6 ns at ff_cold (scratch
+run of the comparator alone, schematic), while the array switches its next
+bit, so every decision starts from a balanced preamplifier, with 4.5 to
+10 ns of a 50 % clock's low left to amplify a settled input. Between searches the preamplifier's plate input
+is parked on VCM and VCM is sampled onto a 3 pF hold capacitor. When
+``cmp_en`` rises the hold lets go and the plate joins the input, so
+neither input has a resistive path during the search and the gate charge
+that a large step moves comes back as the step settles. The plate also
+sees no input device while the window charges it. The
 same charges read the same codes with the 13 ns high as at 49 % duty at
 every corner, and the slowest decision reaches the logic 11.4 ns before the
 falling edge at ss_hot, 11.3 ns in the worst of the ten samples (clean-clone
@@ -270,18 +277,20 @@ own output capacitance as the plate rises. Once the window closes, the
 switched-off cell's drain stays on the plate and takes charge as the plate
 moves from the window's end level to VCM during the search. The search adds
 each bit's charge from mid-scale down, bit 9 first, and keeps a bit where
-the plate stays below the comparator's threshold, which is the charge from
-reset to VCM plus the offset times the plate's capacitance there. With
-exactly binary weights the search reduces to the last line below. The time
-noise adds its four parts in power.
+the plate stays below the comparator's threshold. That is the charge from
+reset to VCM, plus Qj, the charge that the comparator's input takes from the
+plate once it joins it for the search, plus the offset times the plate's
+capacitance at VCM with the input joined, Cs. With exactly binary weights
+the search reduces to the last line below. The time noise adds its five
+parts in power.
 
 ::
 
     dQ/dt = I(n, V) * C(V) / (C(V) + Cout(V)),   V = V(Q),   Q = Qzero(n) at T = 0
     Qnet  = Q(T) - Qoff(VCM) + Qoff(Vend)
     q     = (W0 + ... + W9) / 1023
-    code  = floor((Qnet + 511 q - Qcm - Voff C(VCM)) / q) + 1,   within 0 and 1023
-    noise = sqrt(cell^2 + reset^2 + comparator^2 + window^2)
+    code  = floor((Qnet + 511 q - Qcm - Qj - Voff Cs) / q) + 1,   within 0 and 1023
+    noise = sqrt(cell^2 + reset^2 + hold^2 + comparator^2 + window^2)
 
 Here n is the trim code, V(Q) the plate's level against its charge from
 reset, Qoff the charge that the switched-off drain holds at a level, and
@@ -306,18 +315,20 @@ I(n, V), cell current into a held plate   ``model_cell``, plate level swept at  
                                           trim codes 0, 16 and 31                     at VCM
 Cout(V), cell output capacitance          ``model_cell``, plate ramped at code 16     13.0 fF at VCM
 Qoff(V), switched-off drain               ``model_cell``, plate ramped, switch off    40.8 fF at VCM
-V(Q) and C(V), plate with the comparator  ``model_array``, charged in 100 fC steps    3.14 pF at reset,
-                                          from reset                                  3.22 pF at VCM
-Qcm, charge from reset to VCM             ``model_array``                             479.9 codes
+V(Q) and C(V), plate in the window        ``model_array``, charged in 100 fC steps    2.94 pF at reset
+                                          from reset, comparator not enabled          and at VCM
+Qj and Cs less C(VCM), the comparator's   ``model_array``, a second comparator        21.0 codes, 329 fF
+join                                      enabled onto a plate held at VCM
+Qcm + Qj, threshold charge                ``model_array``                             461.8 codes
 W0 to W9, charge of each bit              ``model_weights``, plate held at VCM        q = 5.185 fC
 Qzero(n), zero window's charge            ``model_window``, at codes 0 and 31         185 and 200 fC
-Voff, comparator offset                   ``offset``, trip point against VCM          0.59 mV
-noise parts                               ``noise``, ``noise_stages``,                7.58 ps in all (Noise)
+Voff, comparator offset                   ``offset``, trip point against VCM          -0.31 mV
+noise parts                               ``noise``, ``noise_stages``,                8.11 ps in all (Noise)
                                           ``noise_window``
 ========================================  ==========================================  ==============================
 
-The figures at tt are from the ``model`` bench of the clean-clone CI run of
-commit 8cc8752. The bench prints every parameter at every corner.
+The figures at tt are from the ``model`` bench of the clean-clone CI run of commit c0d95bc. The bench prints
+every parameter at every corner.
 
 The bench compares the model with one transistor conversion of the whole
 channel, zero and full at trim code 0. Its row is the full-period code
@@ -327,13 +338,13 @@ channel, zero and full at trim code 0. Its row is the full-period code
 corner     zero code, model and   full code, model and
            transistors            transistors
 =========  =====================  =====================
-tt         61 and 61              857 and 858
-ss_hot     70 and 71              795 and 797
-ss_cold    70 and 71              793 and 794
-ff_cold    51 and 50              934 and 934
+tt         80 and 82              877 and 878
+ss_hot     83 and 86              809 and 811
+ss_cold    84 and 86              808 and 809
+ff_cold    76 and 77              960 and 960
 =========  =====================  =====================
 
-The model is within two codes of the transistors at every corner, and its
+The model is within three codes of the transistors at every corner, and its
 span at trim code 0 within one. Earlier versions of the model missed by up to
 21 codes, and the design notes (Model) have the charge run, the
 switched-off drain and the zero window that closed the gap.
@@ -371,7 +382,7 @@ The specification's limit is a DNL within ±0.9 LSB in every sample, with
 the missing codes, the trim code, and the LSB half's weight against 31/32
 of an MSB unit (``lsb_half_error_lsb``), which is zero when the bridge is
 exact. The figures below come from the ten mismatch samples at tt of the
-clean-clone CI run of commit 8cc8752, with the cell and amplifier extracted
+clean-clone CI run of commit c0d95bc, with the cell and amplifier extracted
 from their layouts and the other blocks schematic. signoff runs this row's
 samples at tt only. Without mismatch, an earlier ``signoff sim`` of the
 bench (commit b89d097, with the weights deck of that time) read at most
@@ -380,22 +391,22 @@ bench (commit b89d097, with the weights deck of that time) read at most
 ==================  ====  ==============  =====  =======  =========
 run                 trim  DNL (code)      INL    missing  LSB half
 ==================  ====  ==============  =====  =======  =========
-tt sample 1         17    -0.209 (512)    0.304  0        -0.077
-tt sample 2         14    -0.177 (512)    0.286  0        -0.048
-tt sample 3         13    -0.143 (768)    0.201  0        +0.022
-tt sample 4         14    -0.160 (896)    0.211  0        +0.069
-tt sample 5         17    +0.086 (256)    0.164  0        +0.038
-tt sample 6         16    +0.164 (128)    0.206  0        +0.032
-tt sample 7         15    -0.189 (512)    0.258  0        +0.025
-tt sample 8         15    -0.344 (512)    0.316  0        +0.137
-tt sample 9         13    -0.454 (512)    0.307  0        +0.125
-tt sample 10        14    -0.207 (768)    0.214  0        +0.041
+tt sample 1         17    -0.228 (512)    0.293  0        -0.080
+tt sample 2         14    -0.196 (512)    0.300  0        -0.052
+tt sample 3         13    -0.150 (768)    0.225  0        +0.019
+tt sample 4         14    -0.160 (896)    0.290  0        +0.067
+tt sample 5         17    -0.089 (512)    0.231  0        +0.035
+tt sample 6         15    +0.165 (128)    0.275  0        +0.029
+tt sample 7         15    -0.208 (512)    0.279  0        +0.022
+tt sample 8         15    -0.364 (512)    0.467  0        +0.134
+tt sample 9         13    -0.474 (512)    0.399  0        +0.122
+tt sample 10        14    -0.215 (768)    0.274  0        +0.038
 ==================  ====  ==============  =====  =======  =========
 
 DNL and INL are in LSB of the mean width, 34.6 to 34.8 ps. In every sample
 the largest DNL is at a multiple of 128, where the larger MSB bits take over
 from the smaller ones and their unit mismatch adds up, and the worst sample
-leaves 0.046 LSB to the stretch. A second unit on bit 0 of the LSB half, a
+leaves 0.026 LSB to the stretch. A second unit on bit 0 of the LSB half, a
 slip that the bench must catch, is planted by the CI run and was caught
 there (its ``signoff sim`` at tt read a DNL of -1 with 226 missing codes).
 
@@ -422,6 +433,8 @@ power:
 - the cell with its bias, as current noise integrated over one full
   31.25 ns window and divided by the cell current
 - the reset's kT/C charge on the top plate
+- the kT/C of the comparator's held VCM, as the plate charge that would
+  move the plate as far
 - the comparator: its preamplifier's output noise averaged over the
   latch's integration time, from the strobe until the latch's pmos pair
   takes over, and the latch's white input noise over that time, both
@@ -432,23 +445,25 @@ power:
 
 The window's transmission gates and keepers are left out.
 
-The parts below come from the ``noise`` bench of the clean-clone CI run of
-commit d398115 (``time_noise_stretch``), with the preamplified comparator.
-The budget column is from Rowtick channel architecture (Budgets).
+The parts below come from the ``noise`` bench of the clean-clone CI run of commit c0d95bc
+(``time_noise_stretch``, schematic with the cell and amplifier extracted).
+The budget column is from Rowtick channel architecture (Budgets), which has
+no held VCM.
 
 ==========  =====  ======  =======  =======  ======
 part (ps)   tt     ss_hot  ss_cold  ff_cold  budget
 ==========  =====  ======  =======  =======  ======
 cell        7.32   7.04    6.87     7.49     6
 reset       0.74   0.87    0.68     0.62     1
-comparator  3.54   4.48    3.65     2.76     5
+hold        0.70   0.82    0.65     0.58
+comparator  3.23   4.03    3.36     2.54     5
 window      0.89   1.10    0.95     0.69     2
-total       8.21   8.46    7.87     8.04     8
+total       8.11   8.28    7.76     7.98     8
 ==========  =====  ======  =======  =======  ======
 
-The cell and its mirror make 79 % of the noise power at tt, and at the
-trimmed code the total is 0.23 to 0.24 codes rms (``model``, same run). The
-comparator's part is its preamplifier's noise, 150 to 202 uV rms at its
+The cell and its mirror make 81 % of the noise power at tt, and at the
+trimmed code the total is 0.22 to 0.24 codes rms (``model``, same run). The
+comparator's part is its preamplifier's noise, 143 to 187 uV rms at its
 input over the latch's integration time, and the stretch row allows
 10 ps.
 
@@ -504,12 +519,15 @@ fast        0.642               0.095              ``closed`` to ``done``
 
 The path from ``comp`` into the bottom-plate register leaves 0.29 ns at the
 slow corner, so the logic's own input path and the clock uncertainty use
-about 0.7 ns of the nanosecond that ``decision_slack`` keeps. The outputs
-reach their pins 1.2 ns after the falling edge at the slow corner (slack
-1.69 ns). The whole-channel benches co-simulate the logic with about 0.3 ns
-from the falling edge to its outputs, so the routed logic switches the
-plates about 0.9 ns later than they do, with about 14 ns of a 50 % clock's
-low still left to settle.
+about 0.7 ns of the nanosecond that ``decision_slack`` keeps. The shifted
+outputs reach their pins between 0.34 ns (fast corner) and 1.21 ns (slow
+corner) after the falling edge (``flow`` bench of the clean-clone CI run of
+commit c0d95bc), and the bench holds them to the ``logic_output_earliest``
+and ``logic_output_latest`` rows. Every bench that
+co-simulates the logic switches the plates 1.21 ns after the edge (the
+``logic_delay`` parameter of ``rtl/sar_ctrl.spice``), and the ``code_edges``
+bench runs at 0.3 ns as well, so the code widths are judged at both ends of
+the routed logic's range.
 
 The router used Metal2 to Metal5 for 8254 um of wire and 2090 vias, and
 left 0 violations after its fourth iteration, with no antenna violations.

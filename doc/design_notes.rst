@@ -478,9 +478,10 @@ Bit 9 late after the join
    clean-clone CI run of commit 4d836da, though, codes 508 to 511 were
    missing at ss_cold: after a long park the short's RC delay started from a
    full cap and let go only a few ns before the first strobe. The delay's cap
-   is now filled at once while busy, with 61 kOhm for the same 5 to 6 ns,
-   and the scratch deck read codes 511 and 512 0.93 to 1.11 LSB wide at every
-   corner and both delays (charges 0.19 LSB apart).
+   is now filled at once while busy, through 61 kOhm, so every short lasts
+   alike, 5.6 to 11.1 ns over the corners (scratch run of the comparator
+   alone), and the scratch deck read codes 511 and 512 0.93 to 1.11 LSB wide
+   at every corner and both delays (charges 0.19 LSB apart).
 
 Ramp bent by the comparator's input
    With the comparator on the plate in place of a 20 fF estimate, the

@@ -342,8 +342,8 @@ stood before them (cell and amplifier extracted, other blocks schematic).
      - high
      - An always-on cascoded nmos preamplifier (gain about 9) ahead of the
        StrongARM keeps the latch's kick off both inputs. Its outputs are
-       shorted for about 7 ns after each strobe, until the plate has settled
-       on its next bit. The model takes a threshold for each bit, zero
+       shorted after each strobe, 5.6 to 11.1 ns over the corners, until
+       the plate has settled on its next bit. The model takes a threshold for each bit, zero
        unless a run sets it (see the datasheet, Error model).
      - ``code_edges`` (new row, 0.2 LSB at every corner), ``kickback``,
        ``clock_high``. Codes 511 and 512 read within 0.11 LSB of one LSB,
