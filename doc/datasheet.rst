@@ -60,13 +60,14 @@ channel is armed two falling edges later, so the stop path has seen two
 clock edges before the first one that can close a window.
 
 In measure mode the channel stays armed while ``start`` is high. The first
-event rising edge after arming opens the charge window, and the next rising clock edge,
-through the stop path, closes it. The logic sees the window closed at the
-following falling edge. The comparator then decides once per rising edge,
-bit 9 first with the array at mid-scale, and the logic takes each decision
-at the falling edge after it and switches the next bit's bottom plate.
-``done`` rises at the tenth of those falling edges, with the code, which is
-the complement of the bottom-plate register, and the plates return to reset.
+event rising edge after arming opens the charge window, and the next rising
+clock edge, through the stop path, closes it. The logic sees the window
+closed at the following falling edge. The comparator then decides once per
+rising edge, bit 9 first with the array at mid-scale, and the logic takes
+each decision at the falling edge after it and switches the next bit's
+bottom plate. ``done`` rises at the tenth of those falling edges, with the
+code, which is the complement of the bottom-plate register, and the plates
+return to reset.
 
 Zero and full modes use the clock for both ends of the window. Zero mode
 opens and closes on the same edge, so its code is the channel's offset. Full
@@ -97,19 +98,20 @@ next ``done``, and with ``start`` held high the next conversion begins one
 period after ``done``.
 
 For example, the channel bench at tt (trim code 16, cell and amplifier
-extracted, the clean-clone CI run of commit c0d95bc) reads 519 for an event
+extracted, the clean-clone CI run of commit a0aa3e5) reads 519 for an event
 15.000 ns before a clock edge, 83 for zero and 992 for full.
 
 The zero code comes from two charges, less a third. The placement of VCM
 adds the charge that the search needs beyond the charge from reset to VCM,
 less what the comparator's input takes from the plate when it joins it for
 the search (about 21 codes, most of it an empty array unit). It is a ratio
-of capacitors, so it moves little with the corners. The zero window adds
-the charge of the stop path's excess, and the switched-off cell's drain
-takes some back as the plate rises to VCM. At trim code 0 the ``model``
-bench of the clean-clone CI run of commit c0d95bc put the placement at 48 to 50 codes over the corners, the
-zero window at 33 to 39 codes (1.05 to 1.53 ns wide), and the drain at
-about 5 codes, the model's zero code less the other two (Error model).
+of capacitors, so it moves little with the corners. The zero window adds the
+charge of the stop path's excess, and the switched-off cell's drain takes
+some back as the plate rises to VCM. At trim code 0 the ``model`` bench of
+the clean-clone CI run of commit a0aa3e5 put the placement at 48 to 50 codes
+over the corners, the zero window at 33 to 39 codes (1.05 to 1.53 ns wide),
+and the drain at about 5 codes, the model's zero code less the other two
+(Error model).
 
 Start-up
 --------
@@ -142,29 +144,25 @@ the final code, converting only those that the procedure has not.
 
 The same procedure run on the error model predicts the code from block runs
 alone, before any conversion. The ``model`` bench prints that prediction
-(``model_trim_code``) from its own fit. In the clean-clone CI run of commit
-8cc8752 the ``trim`` bench also fitted the model, without the comparator's
-offset, which moves both ends of the span alike, and printed the same figure
-beside the procedure's code. The two agreed at tt, ss_cold and ff_cold. At
-ss_hot the procedure kept code 27, whose span of 897 sits within half a step
-of 900, while the model read that span a code lower, tried the neighbour and
-took 28:
+(``model_trim_code``) from its own fit, with the comparator's offset. In the
+clean-clone CI run of commit a0aa3e5 it set the same code as the procedure
+on the transistors at every corner:
 
 =========  ==================  ================  ==================  ============
 corner     span at code 0,     procedure's code  span at code 0,     model's code
            transistors                           model
 =========  ==================  ================  ==================  ============
-tt         797                 15                796                 15
-ss_hot     726                 27                725                 28
-ss_cold    723                 28                723                 28
-ff_cold    884                 2                 883                 2
+tt         796                 15                797                 15
+ss_hot     725                 27                726                 27
+ss_cold    723                 28                724                 28
+ff_cold    883                 2                 884                 2
 =========  ==================  ================  ==================  ============
 
-The codes come from the ``trim`` bench and the spans from the ``model``
-bench, both in that run, with the linear law then in the procedure. The
-``model`` bench, with the offset, took 27 at ss_hot. The trimmed span and the
-15 ns code are the ``span_trimmed``, ``interval_15ns_typical`` and
-``interval_15ns_corners`` rows in Characteristics.
+The procedure's codes and the transistors' spans come from the ``trim``
+bench and the model's from the ``model`` bench, both in that run. The
+trimmed span and the 15 ns code are the ``span_trimmed``,
+``interval_15ns_typical`` and ``interval_15ns_corners`` rows in
+Characteristics.
 
 Events near the window's edges
 ------------------------------
@@ -179,15 +177,15 @@ excess, is closed by that same edge and reads below the zero code. One that
 comes later is closed by the next edge and reads near the zero code plus a
 full period. The ``late_event`` bench shows this at ff_cold, where the zero
 code is lowest (trim code 0, cell and amplifier extracted, the clean-clone
-CI run of commit 8cc8752):
+CI run of commit a0aa3e5):
 
 =====================================  ======
 case                                   code
 =====================================  ======
-zero interval                          50
-event 0.6 ns after the edge            32
-event 0.8 ns after the edge            911
-event 0.9 ns after the edge            908
+zero interval                          77
+event 0.6 ns after the edge            60
+event 0.8 ns after the edge            938
+event 0.9 ns after the edge            935
 =====================================  ======
 
 The codes fall by about 30 for each ns of delay, and a window that the same
@@ -207,16 +205,16 @@ and the top plate. Its outputs are shorted after each strobe, for 7.1 ns
 at tt, 8.2 ns at ss_hot, 11.1 ns at ss_cold and 5.6 ns at ff_cold (scratch
 run of the comparator alone, schematic), while the array switches its next
 bit, so every decision starts from a balanced preamplifier, with 4.5 to
-10 ns of a 50 % clock's low left to amplify a settled input. Between searches the preamplifier's plate input
-is parked on VCM and VCM is sampled onto a 3 pF hold capacitor. When
-``cmp_en`` rises the hold lets go and the plate joins the input, so
-neither input has a resistive path during the search and the gate charge
-that a large step moves comes back as the step settles. The plate also
-sees no input device while the window charges it. The
-same charges read the same codes with the 13 ns high as at 49 % duty at
-every corner, and the slowest decision reaches the logic 11.4 ns before the
-falling edge at ss_hot, 11.3 ns in the worst of the ten samples (clean-clone
-CI run of commit d398115, schematic).
+10 ns of a 50 % clock's low left to amplify a settled input. Between
+searches the preamplifier's plate input is parked on VCM and VCM is sampled
+onto a 3 pF hold capacitor. When ``cmp_en`` rises the hold lets go and the
+plate joins the input, so neither input has a resistive path during the
+search and the gate charge that a large step moves comes back as the step
+settles. The plate also sees no input device while the window charges it.
+The same charges read the same codes with the 13 ns high as at 49 % duty at
+every corner, and the slowest decision reaches the logic 11.3 ns before the
+falling edge at ss_hot, 11.2 ns in the worst of the ten samples (clean-clone
+CI run of commit a0aa3e5, schematic).
 
 Characteristics
 ---------------
@@ -244,8 +242,10 @@ ranges, Zero code with mismatch).
 .. image:: ramp_tt.png
 
 The top plate and the cascode drain while the cell charges the array at
-trim code 31, tt, with the cell extracted, and below them the plate's
-deviation from a straight line across 0.6 to 2.2 V (``ramp_nonlinearity``).
+trim code 31, tt, with the cell extracted and the comparator on the plate,
+its input parked on VCM, and below them the plate's deviation from a
+straight line across 0.6 to 2.2 V (``ramp_nonlinearity``, 0.061 mV; the
+clean-clone CI run of commit a0aa3e5).
 
 .. image:: supply_drift.png
 
@@ -300,13 +300,17 @@ are taken linear in the trim ratio between the codes that were run.
 The model can also give each bit's decision its own threshold, d(k) codes
 above the common one (``Qcm + Voff C(VCM) + d(k) q``), for a comparator
 whose threshold follows the bit. The ``code_edges`` bench measures the
-thresholds of bits 8, 6 and 0 against bit 9's on transistors. With the
-preamplified comparator bit 8's still sits about 0.2 LSB above bit 9's
-(0.22 LSB at ss_hot, signoff sim of commit ca4e054, schematic), so the
-``code_edges`` row is open. The ``model`` and ``linearity`` benches keep
-d(k) at zero, because each linearity sample would need a code-edge search
-of its own, about a quarter of an hour of CPU, and the DNL they print
-leaves that term out.
+thresholds of bits 8, 6 and 0 against bit 9's on transistors, with the
+plates switched 0.3 ns and 1.21 ns after the falling edge. At tt, ss_hot
+and ff_cold they agree within the bench's 1/16 LSB bracket at both times.
+At ss_cold with the plates switched at 1.21 ns bit 9's edge sits about
+0.1 LSB above the others, so code 511 is 1.17 LSB wide and 512 0.85 LSB
+(``code_edges``, clean-clone CI run of commit a0aa3e5, schematic). The
+``linearity`` bench runs its samples at tt, where that run leaves no
+threshold to carry, so the ``model`` and ``linearity`` benches keep d(k) at
+zero. The transistors' worst, 0.17 LSB at ss_cold, and the worst mismatch
+sample's 0.47 LSB (Linearity) add up to 0.65 LSB, within the
+specification's 0.9 LSB (``code_widths``).
 
 ========================================  ==========================================  ==============================
 parameter                                 block run (deck of the ``model`` bench)     tt
@@ -327,8 +331,8 @@ noise parts                               ``noise``, ``noise_stages``,          
                                           ``noise_window``
 ========================================  ==========================================  ==============================
 
-The figures at tt are from the ``model`` bench of the clean-clone CI run of commit c0d95bc. The bench prints
-every parameter at every corner.
+The figures at tt are from the ``model`` bench of the clean-clone CI run of
+commit a0aa3e5. The bench prints every parameter at every corner.
 
 The bench compares the model with one transistor conversion of the whole
 channel, zero and full at trim code 0. Its row is the full-period code
@@ -382,7 +386,7 @@ The specification's limit is a DNL within ±0.9 LSB in every sample, with
 the missing codes, the trim code, and the LSB half's weight against 31/32
 of an MSB unit (``lsb_half_error_lsb``), which is zero when the bridge is
 exact. The figures below come from the ten mismatch samples at tt of the
-clean-clone CI run of commit c0d95bc, with the cell and amplifier extracted
+clean-clone CI run of commit a0aa3e5, with the cell and amplifier extracted
 from their layouts and the other blocks schematic. signoff runs this row's
 samples at tt only. Without mismatch, an earlier ``signoff sim`` of the
 bench (commit b89d097, with the weights deck of that time) read at most
@@ -445,10 +449,10 @@ power:
 
 The window's transmission gates and keepers are left out.
 
-The parts below come from the ``noise`` bench of the clean-clone CI run of commit c0d95bc
-(``time_noise_stretch``, schematic with the cell and amplifier extracted).
-The budget column is from Rowtick channel architecture (Budgets), which has
-no held VCM.
+The parts below come from the ``noise`` bench of the clean-clone CI run of
+commit a0aa3e5 (``time_noise_stretch``, schematic with the cell and
+amplifier extracted). The budget column is from Rowtick channel architecture
+(Budgets), which has no held VCM.
 
 ==========  =====  ======  =======  =======  ======
 part (ps)   tt     ss_hot  ss_cold  ff_cold  budget
@@ -486,7 +490,7 @@ report, because its own LVS step fails as installed.
 
 All figures below come from ``signoff sim`` of the ``flow`` bench on commit
 94308a4, and from the final report of that run. The ``flow`` bench of the
-clean-clone CI run of commit 8cc8752, whose figures stand in
+clean-clone CI run of commit a0aa3e5, whose figures stand in
 Characteristics, read the same slacks and no violations.
 
 =============================================  =====  ==========
@@ -506,8 +510,9 @@ Every register takes the falling edge, so the flip-flops are clocked through
 The constraints count every port's budget from the clock edge that uses it.
 ``comp`` and ``closed`` must reach their registers by the falling edge, and
 both are given until 1.0 ns before it, the floor of ``decision_slack``. The
-comparator's slowest decision arrives 11.4 ns before the edge with a 13 ns
-clock high at 3.0 V and ss_hot (``clock_high``, schematic). The outputs leave at the falling edge, and the logic
+comparator's slowest decision arrives 11.3 ns before the edge with a 13 ns
+clock high at 3.0 V and ss_hot (``clock_high``, schematic, clean-clone CI
+run of commit a0aa3e5). The outputs leave at the falling edge, and the logic
 gets the first 3 ns of the clock low for them.
 
 ==========  ==================  =================  ======================
@@ -522,7 +527,7 @@ slow corner, so the logic's own input path and the clock uncertainty use
 about 0.7 ns of the nanosecond that ``decision_slack`` keeps. The shifted
 outputs reach their pins between 0.34 ns (fast corner) and 1.21 ns (slow
 corner) after the falling edge (``flow`` bench of the clean-clone CI run of
-commit c0d95bc), and the bench holds them to the ``logic_output_earliest``
+commit a0aa3e5), and the bench holds them to the ``logic_output_earliest``
 and ``logic_output_latest`` rows. Every bench that
 co-simulates the logic switches the plates 1.21 ns after the edge (the
 ``logic_delay`` parameter of ``rtl/sar_ctrl.spice``), and the ``code_edges``
@@ -587,24 +592,29 @@ the nmos half of the NAND pairs. The 46 fF return capacitor and the 5 pF
 ``von`` capacitor, one 58 um cmim, are on the right.
 
 The blocks' benches at every corner, on the extracted block, with the other
-blocks as schematics (``signoff run`` on each block's configuration):
+blocks as schematics (``signoff run`` on each block's configuration in the
+clean-clone CI run of commit a0aa3e5; the ramp's plate carries the
+comparator as the top level connects it):
 
 ========================================  =====  ======  =======  =======
 row                                       tt     ss_hot  ss_cold  ff_cold
 ========================================  =====  ======  =======  =======
-ramp nonlinearity (``ramp``, mV)          0.07   0.59    0.25     0.07
-boost phase margin (``boost``, degrees)   71.0   73.5    70.1     68.5
+ramp nonlinearity (``ramp``, mV)          0.07   0.48    0.27     0.07
+boost phase margin (``boost``, degrees)   71.7   74.1    70.5     69.0
 ========================================  =====  ======  =======  =======
 
 With both blocks extracted in the channel's configuration, the block
 benches at tt read as follows, beside the schematic
-(``signoff/rowtick.toml``, tt, 3.3 V unless given, ``signoff sim`` runs made
-before the start-up and trim changes to the bias):
+(``signoff/rowtick.toml``, tt, 3.3 V unless given). The ramp's row, with
+the comparator on the plate, is from ``signoff sim --schematic`` on commit
+a0aa3e5 and from the clean-clone CI run of that commit; the other rows are
+from ``signoff sim`` runs made before the start-up and trim changes to the
+bias:
 
 ==============================================  ==========  =========
 row                                             schematic   extracted
 ==============================================  ==========  =========
-ramp nonlinearity (``ramp``, mV)                0.12        0.08
+ramp nonlinearity (``ramp``, mV)                0.068       0.061
 boost phase margin (``boost``, degrees)         72.7        69.8
 start-up (``startup``, ns)                      1858        1887
 start-up current error (``startup``, %)         -0.007      -0.007

@@ -15,13 +15,13 @@
      - status
    * - ``function_typical``
      - 873 to 927 codes
-     - 908
+     - 909
      -
      -
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``function_corners``
      - 384 to 497 codes
@@ -31,77 +31,77 @@
      - 483
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``charge_power``
      - at most 1.6 mW
-     - 1.071
+     - 1.109
      -
      -
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``zero_code``
      - 10 to 100 codes
-     - 79
+     - 82
      - 86
-     - 87
-     - 71
+     - 86
+     - 77
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``span_trimmed``
      - 892 to 908 codes
-     - 900
-     - 897
      - 901
      - 898
+     - 901
+     - 899
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``interval_15ns_typical``
      - 430 to 434 codes
-     - 432
+     - 432.5
      -
      -
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``interval_15ns_corners``
      - 428 to 436 codes
-     - 432
-     - 431.4
      - 432.5
      - 432
+     - 431.5
+     - 431.5
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``supply_sensitivity``
      - at most 2 LSB
-     - 0
+     - 1
      - 1
      - 0
-     - 0
+     - 1
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``ramp_nonlinearity``
      - at most 1.56 mV
-     - 0.06143
-     - 0.5506
-     - 0.297
-     - 0.05964
+     - 0.06136
+     - 0.4774
+     - 0.2689
+     - 0.06329
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``boost_stability``
      - at least 60 deg
@@ -111,7 +111,7 @@
      - 67.46
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``startup``
      - at most 2000 ns
@@ -121,17 +121,17 @@
      - 1113
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``model_agreement``
      - at most 3 LSB
      - 1
      - 2
      - 1
-     - 1
+     - 0
      -
      - model against transistors
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``dnl``
      - at most 0.9 LSB
@@ -139,9 +139,9 @@
      -
      -
      -
-     - 0.08635 to 0.4535 over 10 runs, worst tt sample 9
+     - 0.08942 to 0.4736 over 10 runs, worst tt sample 9
      - model
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``dnl_stretch`` (stretch)
      - at most 0.5 LSB
@@ -149,19 +149,19 @@
      -
      -
      -
-     - 0.08635 to 0.4535 over 10 runs, worst tt sample 9
+     - 0.08942 to 0.4736 over 10 runs, worst tt sample 9
      - model
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``time_noise_stretch`` (stretch)
      - at most 10 ps
-     - 8.212
-     - 8.465
-     - 7.868
-     - 8.037
+     - 8.112
+     - 8.276
+     - 7.763
+     - 7.983
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``logic_bench``
      - at most 0
@@ -171,7 +171,7 @@
      -
      -
      - RTL
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``logic_reset``
      - at most 0
@@ -181,7 +181,7 @@
      -
      -
      - RTL
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``flow_setup``
      - at least 0 ns
@@ -191,7 +191,7 @@
      -
      -
      - routed logic
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``flow_hold``
      - at least 0 ns
@@ -201,7 +201,7 @@
      -
      -
      - routed logic
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``flow_routing``
      - at most 0
@@ -211,7 +211,7 @@
      -
      -
      - routed logic
-     - CI d398115
+     - CI a0aa3e5
      - met
 
 .. list-table:: Rows of the project
@@ -235,7 +235,7 @@
      - 1
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``window_legs``
      - -10 to 10 ps
@@ -243,9 +243,9 @@
      -
      -
      -
-     - -2.653 to 3.537 over 10 runs, worst tt sample 7
+     - -2.622 to 3.568 over 10 runs, worst tt sample 7
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``window_held_event``
      - at most 0
@@ -255,17 +255,17 @@
      - 0
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``late_event_code``
      - at least 1 code
      -
      -
      -
-     - 54
+     - 60
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``startup_current``
      - -1 to 1 %
@@ -275,7 +275,7 @@
      - -0.1228
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``trim_reach``
      - at least 1 steps
@@ -283,19 +283,19 @@
      -
      -
      -
-     - -1.142 to 15.27 over 40 runs, worst ss_cold sample 1
+     - -1.127 to 15.27 over 40 runs, worst ss_cold sample 1
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - unmet in 5 of 40 runs
    * - ``kickback_drift``
      - at most 1 codes
-     - 1
+     - 0
      - 0
      - 0
      - 1
      -
      - schematic
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``clock_high_minimum``
      - at most 0 codes
@@ -305,17 +305,17 @@
      - 0
      -
      - schematic
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``decision_slack``
      - at least 1 ns
-     - 11.87
-     - 11.42
-     - 11.83
-     - 12.15
+     - 11.78
+     - 11.35
+     - 11.85
+     - 12.04
      -
      - schematic
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``decision_slack_mismatch``
      - at least 1 ns
@@ -323,19 +323,19 @@
      -
      -
      -
-     - 11.33 to 11.49 over 10 runs, worst ss_hot sample 10
+     - 11.17 to 11.36 over 10 runs, worst ss_hot sample 8
      - schematic
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``clock_gate_low``
      - at most 0.5 V
-     - 0.002503
-     - 0.001749
+     - 0.002507
+     - 0.001748
      - 0.002516
      - 0.002925
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``comparator_offset``
      - -5 to 5 mV
@@ -343,9 +343,9 @@
      -
      -
      -
-     - -2.699 to 1.928 over 10 runs, worst tt sample 9
+     - -3.049 to 1.593 over 10 runs, worst tt sample 1
      - schematic
-     - CI d398115
+     - CI a0aa3e5
      - met
    * - ``window_charge``
      - at most 0.5 LSB
@@ -353,25 +353,55 @@
      -
      -
      -
-     - 0.06528 to 0.3173 over 8 runs, worst ss_hot vdd=3.6
+     - 0.1646 to 0.3398 over 8 runs, worst ss_hot vdd=3.6
      - schematic, charge_cell and boost_amp extracted
-     - CI d398115
+     - CI a0aa3e5
+     - met
+   * - ``code_widths``
+     - at most 0.9 LSB
+     -
+     -
+     -
+     -
+     - 0.06229 to 0.1727 over 8 runs, worst ss_cold logic_delay=1.21n
+     - schematic
+     - CI a0aa3e5
      - met
    * - ``code_edges``
      - at most 0.2 LSB
-     - 0.3593 (unmet)
-     - 0.2967 (unmet)
-     - 0.7185 (unmet)
-     - 0.4533 (unmet)
      -
+     -
+     -
+     -
+     - 0.06229 to 0.1727 over 8 runs, worst ss_cold logic_delay=1.21n
      - schematic
-     - CI d398115
-     - unmet in 4 of 4 runs
+     - CI a0aa3e5
+     - met
+   * - ``logic_output_latest``
+     - at most 1.21 ns
+     - 1.207
+     - 1.207
+     - 1.207
+     - 1.207
+     -
+     - routed logic
+     - CI a0aa3e5
+     - met
+   * - ``logic_output_earliest``
+     - at least 0.3 ns
+     - 0.3425
+     - 0.3425
+     - 0.3425
+     - 0.3425
+     -
+     - routed logic
+     - CI a0aa3e5
+     - met
 
 .. list-table:: Runs
    :header-rows: 1
 
    * - run
      - what ran
-   * - CI d398115
-     - the clean-clone CI run (bash .ci/run, 8 cores, 82 minutes) of commit d398115, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing
+   * - CI a0aa3e5
+     - the clean-clone CI run (bash .ci/run, 8 cores, 74 minutes) of commit a0aa3e5, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing

@@ -463,33 +463,29 @@ Bit 8 late behind the routed logic
    tail forgot what it then read over about 8 ns, and VCM recovered the
    pair's gate charge through 1 kOhm. Drivers twice as wide, VCM held on
    3 pF with the plate input parked through the window, and a doubled tail
-   brought bit 8 within 0.12 LSB at every corner, at 0.3 and 1.2 ns, after
-   either MSB step (same deck).
+   brought bit 8 within 0.12 LSB at every corner, at 0.3 and 1.2 ns (same
+   deck). The bench's result is in the next note.
 
 Bit 9 late after the join
-   With the VCM hold in, ``code_edges`` read code 512 at 0.28 and 0 LSB wide
-   at ss_hot (0.3 and 1.21 ns) and 0.75 and 0.66 LSB at ss_cold, every
-   other edge within about 0.1 LSB (signoff sim of commit d7bc97a,
-   schematic). Bit 9 is the only decision without a short before it, and the
-   preamplifier still held the transient of the plate joining its input. Its
-   short now also runs from the park until 5 to 6 ns after the join. In a
-   scratch copy of the deck at ss_hot and 1.21 ns, code 511 then read
-   1.12 LSB wide against 1.86 before (charges 0.19 LSB apart). In the
-   clean-clone CI run of commit 4d836da, though, codes 508 to 511 were
-   missing at ss_cold: after a long park the short's RC delay started from a
-   full cap and let go only a few ns before the first strobe. The delay's cap
-   is now filled at once while busy, through 61 kOhm, so every short lasts
-   alike, 5.6 to 11.1 ns over the corners (scratch run of the comparator
-   alone), and the scratch deck read codes 511 and 512 0.93 to 1.11 LSB wide
-   at every corner and both delays (charges 0.19 LSB apart).
+   With the VCM hold in, ``code_edges`` read code 512 0 to 0.75 LSB wide at
+   ss_hot and ss_cold (signoff sim of commit d7bc97a, schematic): bit 9
+   alone had no short before it, and the preamplifier still held the plate's
+   join. Its short now also runs from the park past the join. Codes 508 to
+   511 then went missing at ss_cold (clean-clone CI run of commit 4d836da),
+   as after a long park the short's RC delay started from a full cap. That
+   cap is now filled at once while busy, through 61 kOhm, so every short
+   lasts alike, 5.6 to 11.1 ns over the corners, and the codes beside the
+   transitions read within 0.17 LSB of one LSB at every corner and both
+   delays (clean-clone CI run of commit a0aa3e5, schematic).
 
 Ramp bent by the comparator's input
    With the comparator on the plate in place of a 20 fF estimate, the
    ``ramp`` bench read 3.21 to 5.68 mV in both configurations (signoff sim
    of commit 777d1c8 with the new deck, schematic). The input device's gate
-   capacitance grew as the plate rose through VCM. The input now stays off
-   the plate while ``cmp_en`` is low, and the bench reads 0.06 to 0.48 mV
-   (signoff sim, schematic).
+   capacitance grew as the plate rose through VCM. The input now stays
+   parked on VCM, off the plate, while ``cmp_en`` is low, and the bench
+   reads 0.06 to 0.48 mV over the corners in both configurations
+   (clean-clone CI run of commit a0aa3e5, cell extracted).
 
 Zero code raised by the parked input
    With the input parked, the ``kickback`` bench read a zero code of 101

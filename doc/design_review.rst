@@ -37,8 +37,9 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
      - IREF enters a cascoded NMOS diode stack at VSS (pin near 1.6 V). The
        NMOS transfer to the PMOS mirror is cascoded, so its output does not
        follow VDDA.
-     - ``supply`` at every corner, 0, 1, 0 and 0 LSB at tt, ss_hot, ss_cold
-       and ff_cold (clean-clone CI run of commit d398115, schematic, cell and amplifier extracted).
+     - ``supply`` at every corner, 1, 1, 0 and 1 LSB at tt, ss_hot, ss_cold
+       and ff_cold (clean-clone CI run of commit a0aa3e5, schematic, cell and
+       amplifier extracted).
    * - R3
      - With the switch gate at VSS the switch leaves saturation above about
        1.1 V and the cascode drain follows the top plate.
@@ -82,20 +83,20 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
        resistor until a timer started by the bias lets go, 680 to 790 ns
        after ``en``, and a start-up branch that copies the reference ten
        times over, trim included, charges the filter meanwhile.
-     - ``noise`` and ``startup`` at every corner. ``noise`` estimates 7.87
-       to 8.46 ps and ``startup`` settles in 1.02 to 1.26 us (clean-clone CI run of commit d398115, schematic, cell and
-       amplifier extracted).
+     - ``noise`` and ``startup`` at every corner. ``noise`` estimates 7.76
+       to 8.28 ps and ``startup`` settles in 1.02 to 1.26 us (clean-clone CI
+       run of commit a0aa3e5, schematic, cell and amplifier extracted).
    * - R8
      - A parasitic CpL on the LSB-half node adds CpL/Cu to every step at an
        MSB-half boundary.
      - high
      - The bridge is one unit plus CpL/31 for an estimated 11 fF, and the
        LSB node carries only the reset switch and short wiring.
-     - ``linearity`` in ten mismatch samples at tt, its
-       weights run with the LSB node's 8 fF of wiring and reset switch. The
-       LSB half reads -0.077 to +0.137 LSB against 31/32 of an MSB unit
-       (``lsb_half_error_lsb``) and the DNL at most 0.454 LSB (``dnl``, tt
-       sample 9, code 512), in the clean-clone CI run of commit 8cc8752 with
+     - ``linearity`` in ten mismatch samples at tt, its weights run with
+       the LSB node's 8 fF of wiring and reset switch. The LSB half reads
+       -0.080 to +0.134 LSB against 31/32 of an MSB unit
+       (``lsb_half_error_lsb``) and the DNL at most 0.474 LSB (``dnl``, tt
+       sample 9, code 512), in the clean-clone CI run of commit a0aa3e5 with
        the cell and amplifier extracted.
    * - C1
      - Measure mode fixed r0 at ``start`` and accepted only an event before
@@ -343,13 +344,15 @@ stood before them (cell and amplifier extracted, other blocks schematic).
      - An always-on cascoded nmos preamplifier (gain about 9) ahead of the
        StrongARM keeps the latch's kick off both inputs. Its outputs are
        shorted after each strobe, 5.6 to 11.1 ns over the corners, until
-       the plate has settled on its next bit. The model takes a threshold for each bit, zero
-       unless a run sets it (see the datasheet, Error model).
-     - ``code_edges`` (new row, 0.2 LSB at every corner), ``kickback``,
-       ``clock_high``. Codes 511 and 512 read within 0.11 LSB of one LSB,
-       but the row reads 0.36, 0.30, 0.72 and 0.45 LSB at tt, ss_hot,
-       ss_cold and ff_cold, worst at code 768, and stays open with its
-       attempts in ``signoff/pending`` (clean-clone CI run of commit d398115, schematic).
+       the plate has settled on its next bit. The model takes a threshold
+       for each bit, zero unless a run sets it (see the datasheet, Error
+       model).
+     - ``code_edges`` (0.2 LSB at every corner), ``kickback``,
+       ``clock_high``. The codes beside the transitions read within 0.17 LSB
+       of one LSB at every corner with the plates switched 0.3 and 1.21 ns
+       after the falling edge, worst at ss_cold (code 511), and within
+       1/16 LSB at tt, ss_hot and ff_cold (clean-clone CI run of commit
+       a0aa3e5, schematic).
    * - W2
      - The comparator's tail was starved to 0.5/1 um to spread the kick:
        decisions took 4.6 to 8.2 ns at tt, ``decision_slack`` read 1.003 ns
@@ -360,10 +363,10 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        decides in 0.25 to 0.53 ns at tt.
      - ``clock_high`` at every corner (``decision_slack``) and in ten
        mismatch samples at ss_hot (``decision_slack_mismatch``).
-       ``decision_slack`` read 11.87, 11.42, 11.83 and 12.15 ns at tt,
-       ss_hot, ss_cold and ff_cold, and 11.33 to 11.49 ns in the ten samples
+       ``decision_slack`` read 11.78, 11.35, 11.85 and 12.04 ns at tt,
+       ss_hot, ss_cold and ff_cold, and 11.17 to 11.36 ns in the ten samples
        at ss_hot, and every corner read the same codes at both duties
-       (clean-clone CI run of commit d398115, schematic).
+       (clean-clone CI run of commit a0aa3e5, schematic).
    * - W6
      - The clean-clone CI run took 10,050 s of CPU and 33 minutes on 8
        cores, ``supply`` 1,050 to 1,110 s and ``trim`` 670 to 770 s at each
@@ -374,10 +377,10 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        a step, the supply bench converts nothing twice, the trim bench no
        longer fits the model, and block runs save only what they read.
      - README run-time table and ``ci-time`` in ``signoff/pending``.
-       The clean-clone CI run of commit d398115 took 82 minutes and 20,759 s
-       of user time on 8 cores. Its runs add up to about 19,900 s, 7,856 s of
-       them in the new code-edge bench, and to about 12,100 s without it,
-       against 24,343 s before. Both CI figures stay open.
+       The clean-clone CI run of commit a0aa3e5 took 74 minutes and 31,397 s
+       of user time on 8 cores. Its runs add up to about 30,900 s, 16,369 s
+       of them in the code-edge bench at two logic delays, and to about
+       14,500 s without it. Both CI figures stay open.
    * - T1
      - ``vcm`` sampled onto a plain capacitor with a normal tail: the pair's
        falling drains pull charge through their overlap from both inputs,
@@ -390,8 +393,9 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        on 3 pF for the search, against the pair's slower gate charge.
      - ``supply`` at every corner, ``offset`` driven from the array,
        ``code_edges`` with the transitions near both ends of a period's
-       codes (63/64 and 959/960). ``supply`` read 0, 1, 0 and 0 LSB and
-       ``offset`` -2.70 to 1.93 mV over ten samples at tt (clean-clone CI run of commit d398115, schematic).
+       codes (63/64 and 959/960). ``supply`` read 1, 1, 0 and 1 LSB and
+       ``offset`` -3.05 to 1.59 mV over ten samples at tt (clean-clone CI
+       run of commit a0aa3e5, schematic).
    * - T3
      - Extraction keeps every finger as a device, and a code-edge bench
        that bisects 4 transitions by 3 edges in 4 steps costs about 48
@@ -401,20 +405,22 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        and logic alone, 15 conversions a transient, and its bisection is
        bounded to ten runs a corner. The second channel stays out of this
        configuration.
-     - README run-time table. The bench took 100 conversions in 9 runs at
-       every corner, 26 to 45 minutes of one core each (clean-clone CI run of commit d398115, schematic), so it is
-       the longest bench of CI and over the 12 minutes allowed at a corner
-       (``ci-time`` in ``signoff/pending``).
+     - README run-time table. The bench took about 100 conversions in 9
+       runs at every corner and each of its two logic delays, 30 to 38
+       minutes of one core each (clean-clone CI run of commit a0aa3e5,
+       schematic), so it is the longest bench of CI and over the 12 minutes
+       allowed at a corner (``ci-time`` in ``signoff/pending``).
    * - L1
-     - Plates switched 1.21 ns after the falling edge, the routed logic's
-       slow-corner time: bit 8 decided 3 LSB late at ss_cold.
+     - Plates switched at the routed logic's slow-corner 1.21 ns: bit 8
+       decided 3 LSB late at ss_cold.
      - high
-     - Stronger plate drivers, VCM held for the search, a doubled
-       preamplifier tail.
-     - ``code_widths`` and ``code_edges`` at 0.3 and 1.21 ns, every corner.
+     - Stronger plate drivers, VCM held, doubled preamplifier tail, shorted
+       after the join.
+     - ``code_widths``, ``code_edges`` at 0.3 and 1.21 ns, every corner.
    * - L2
      - Comparator on the ramping plate: 3.2 to 5.7 mV of bend from its
        input device.
      - high
-     - Input off the plate while the window charges it.
-     - ``ramp`` in both configurations, every corner.
+     - Input parked on VCM while the window charges the plate.
+     - ``ramp`` in both configurations, every corner: 0.06 to 0.48 mV (CI
+       a0aa3e5).

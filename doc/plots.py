@@ -58,7 +58,7 @@ def ramp(run, label):
     upper.plot(time * 1e9, waves["nx"], label="cascode drain")
     upper.set_ylabel("V")
     upper.legend(loc="center right")
-    upper.set_title(f"Ramp at trim code 31, tt, cell extracted ({label})", fontsize=9)
+    upper.set_title(f"Ramp at trim code 31, tt, cell extracted, comparator on the plate\n({label})", fontsize=9)
     lower.plot(grid * 1e9, (ramp - fit) * 1e3)
     lower.set_ylabel("deviation from line, mV")
     lower.set_xlabel("time, ns")

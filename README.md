@@ -41,14 +41,13 @@ production trim of the cell current.
 
 ## Results
 
-The last clean-clone CI run, of commit d398115 (`bash .ci/run` in a fresh
+The last clean-clone CI run, of commit a0aa3e5 (`bash .ci/run` in a fresh
 clone beside a copy of `shared/`, with an empty HOME, on 8 cores), took
-82 minutes and 20,759 s of user time. It ended SIGNOFF PASS for
+74 minutes and 31,397 s of user time. It ended SIGNOFF PASS for
 `signoff/charge_cell.toml` and `signoff/boost_amp.toml`, and SIGNOFF OPEN
-for `signoff/rowtick.toml`, where 30 of 32 rows passed. The two that
-failed are open in `signoff/pending`: `trim_reach` (5 of 40 mismatch
-samples short of one trim step) and `code_edges` (0.30 to 0.72 LSB against
-0.2 LSB). The three planted faults were caught.
+for `signoff/rowtick.toml`, where 34 of 35 rows passed. The one that
+failed, `trim_reach` (5 of 40 mismatch samples short of one trim step), is
+open in `signoff/pending`. The three planted faults were caught.
 
 Every row below comes from that run, at the specification's corners (tt,
 ss_hot, ss_cold, ff_cold), and otherwise from a run of its bench outside CI.
@@ -60,40 +59,43 @@ written by `doc/results.py` from the values kept in `doc/results/`.
 <!-- rows written by doc/results.py -->
 | row (limit) | figures at tt, ss_hot, ss_cold, ff_cold | netlist | run | status |
 |---|---|---|---|---|
-| function_typical (873 to 927 codes) | 908 at tt | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| function_corners (384 to 497 codes) | 436, 397, 396, 483 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| charge_power (at most 1.6 mW) | 1.071 at tt | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| zero_code (10 to 100 codes) | 79, 86, 87, 71 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| span_trimmed (892 to 908 codes) | 900, 897, 901, 898 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| interval_15ns_typical (430 to 434 codes) | 432 at tt | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| interval_15ns_corners (428 to 436 codes) | 432, 431.4, 432.5, 432 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| supply_sensitivity (at most 2 LSB) | 0, 1, 0, 0 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| ramp_nonlinearity (at most 1.56 mV) | 0.06143, 0.5506, 0.297, 0.05964 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| model_agreement (at most 3 LSB) | 1, 2, 1, 1 | model against transistors | CI d398115 | met |
-| dnl (at most 0.9 LSB) | 0.08635 to 0.4535 over 10 runs, worst tt sample 9 | model | CI d398115 | met |
-| dnl_stretch (stretch, at most 0.5 LSB) | 0.08635 to 0.4535 over 10 runs, worst tt sample 9 | model | CI d398115 | met |
-| time_noise_stretch (stretch, at most 10 ps) | 8.212, 8.465, 7.868, 8.037 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| logic_bench (at most 0) | 0 | RTL | CI d398115 | met |
-| logic_reset (at most 0) | 0 | RTL | CI d398115 | met |
-| flow_setup (at least 0 ns) | 0.2339 | routed logic | CI d398115 | met |
-| flow_hold (at least 0 ns) | 0.0948 | routed logic | CI d398115 | met |
-| flow_routing (at most 0) | 0 | routed logic | CI d398115 | met |
-| early_event (at least 1) | 1, 1, 1, 1 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| window_legs (-10 to 10 ps) | -2.653 to 3.537 over 10 runs, worst tt sample 7 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| window_held_event (at most 0) | 0, 0, 0, 0 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| late_event_code (at least 1 code) | 54 at ff_cold | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| startup_current (-1 to 1 %) | -0.0632, 0.02639, -0.1851, -0.1228 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| trim_reach (at least 1 steps) | -1.142 to 15.27 over 40 runs, worst ss_cold sample 1 | schematic, charge_cell and boost_amp extracted | CI d398115 | unmet in 5 of 40 runs |
-| kickback_drift (at most 1 codes) | 1, 0, 0, 1 | schematic | CI d398115 | met |
-| clock_high_minimum (at most 0 codes) | 0, 0, 0, 0 | schematic | CI d398115 | met |
-| decision_slack (at least 1 ns) | 11.87, 11.42, 11.83, 12.15 | schematic | CI d398115 | met |
-| decision_slack_mismatch (at least 1 ns) | 11.33 to 11.49 over 10 runs, worst ss_hot sample 10 | schematic | CI d398115 | met |
-| clock_gate_low (at most 0.5 V) | 0.002503, 0.001749, 0.002516, 0.002925 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| comparator_offset (-5 to 5 mV) | -2.699 to 1.928 over 10 runs, worst tt sample 9 | schematic | CI d398115 | met |
-| window_charge (at most 0.5 LSB) | 0.06528 to 0.3173 over 8 runs, worst ss_hot vdd=3.6 | schematic, charge_cell and boost_amp extracted | CI d398115 | met |
-| code_edges (at most 0.2 LSB) | 0.3593 (unmet), 0.2967 (unmet), 0.7185 (unmet), 0.4533 (unmet) | schematic | CI d398115 | unmet in 4 of 4 runs |
+| function_typical (873 to 927 codes) | 909 at tt | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| function_corners (384 to 497 codes) | 436, 397, 396, 483 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| charge_power (at most 1.6 mW) | 1.109 at tt | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| zero_code (10 to 100 codes) | 82, 86, 86, 77 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| span_trimmed (892 to 908 codes) | 901, 898, 901, 899 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| interval_15ns_typical (430 to 434 codes) | 432.5 at tt | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| interval_15ns_corners (428 to 436 codes) | 432.5, 432, 431.5, 431.5 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| supply_sensitivity (at most 2 LSB) | 1, 1, 0, 1 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| ramp_nonlinearity (at most 1.56 mV) | 0.06136, 0.4774, 0.2689, 0.06329 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| boost_stability (at least 60 deg) | 70.46, 73.1, 69.62, 67.46 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| startup (at most 2000 ns) | 1091, 1257, 1019, 1113 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| model_agreement (at most 3 LSB) | 1, 2, 1, 0 | model against transistors | CI a0aa3e5 | met |
+| dnl (at most 0.9 LSB) | 0.08942 to 0.4736 over 10 runs, worst tt sample 9 | model | CI a0aa3e5 | met |
+| dnl_stretch (stretch, at most 0.5 LSB) | 0.08942 to 0.4736 over 10 runs, worst tt sample 9 | model | CI a0aa3e5 | met |
+| time_noise_stretch (stretch, at most 10 ps) | 8.112, 8.276, 7.763, 7.983 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| logic_bench (at most 0) | 0 | RTL | CI a0aa3e5 | met |
+| logic_reset (at most 0) | 0 | RTL | CI a0aa3e5 | met |
+| flow_setup (at least 0 ns) | 0.2339 | routed logic | CI a0aa3e5 | met |
+| flow_hold (at least 0 ns) | 0.0948 | routed logic | CI a0aa3e5 | met |
+| flow_routing (at most 0) | 0 | routed logic | CI a0aa3e5 | met |
+| early_event (at least 1) | 1, 1, 1, 1 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| window_legs (-10 to 10 ps) | -2.622 to 3.568 over 10 runs, worst tt sample 7 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| window_held_event (at most 0) | 0, 0, 0, 0 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| late_event_code (at least 1 code) | 60 at ff_cold | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| startup_current (-1 to 1 %) | -0.0632, 0.02639, -0.1851, -0.1228 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| trim_reach (at least 1 steps) | -1.127 to 15.27 over 40 runs, worst ss_cold sample 1 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | unmet in 5 of 40 runs |
+| kickback_drift (at most 1 codes) | 0, 0, 0, 1 | schematic | CI a0aa3e5 | met |
+| clock_high_minimum (at most 0 codes) | 0, 0, 0, 0 | schematic | CI a0aa3e5 | met |
+| decision_slack (at least 1 ns) | 11.78, 11.35, 11.85, 12.04 | schematic | CI a0aa3e5 | met |
+| decision_slack_mismatch (at least 1 ns) | 11.17 to 11.36 over 10 runs, worst ss_hot sample 8 | schematic | CI a0aa3e5 | met |
+| clock_gate_low (at most 0.5 V) | 0.002507, 0.001748, 0.002516, 0.002925 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| comparator_offset (-5 to 5 mV) | -3.049 to 1.593 over 10 runs, worst tt sample 1 | schematic | CI a0aa3e5 | met |
+| window_charge (at most 0.5 LSB) | 0.1646 to 0.3398 over 8 runs, worst ss_hot vdd=3.6 | schematic, charge_cell and boost_amp extracted | CI a0aa3e5 | met |
+| code_widths (at most 0.9 LSB) | 0.06229 to 0.1727 over 8 runs, worst ss_cold logic_delay=1.21n | schematic | CI a0aa3e5 | met |
+| code_edges (at most 0.2 LSB) | 0.06229 to 0.1727 over 8 runs, worst ss_cold logic_delay=1.21n | schematic | CI a0aa3e5 | met |
+| logic_output_latest (at most 1.21 ns) | 1.207, 1.207, 1.207, 1.207 | routed logic | CI a0aa3e5 | met |
+| logic_output_earliest (at least 0.3 ns) | 0.3425, 0.3425, 0.3425, 0.3425 | routed logic | CI a0aa3e5 | met |
 <!-- end of the rows written by doc/results.py -->
 
 In that run the drawn charging cell and boost amplifier are DRC-clean and
@@ -117,42 +119,46 @@ and slow passives, where the 15 ns charge sat at a code edge.
 
 ## Run times
 
-Each bench run of the clean-clone CI run of commit d398115, as the time
+Each bench run of the clean-clone CI run of commit a0aa3e5, as the time
 from its first file to its last in the run's folder, with 8 runs at once on
 8 cores and one thread each. A mismatch sample is a run of its own. The
 whole-channel benches run the top level with the logic co-simulated.
 
 | bench | runs and conversions at a corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `code_edges` | 9 runs, 100 conversions on bench charges | 1682 s | 1558 s | 2678 s | 1938 s |
-| `supply` | 4 runs, 8 conversions (9 at ss_hot, where the set code is checked) | 612 s | 654 s | 652 s | 648 s |
-| `trim` | 2 runs, 5 conversions (4 runs and 8 at ss_hot) | 386 s | 572 s | 398 s | 419 s |
-| `channel` | 1 run, 4 conversions | 260 s | 267 s | 274 s | 300 s |
-| `model` | block runs, then 2 conversions at trim code 0 | 270 s | 242 s | 258 s | 281 s |
-| `late_event` | 1 run, 4 conversions | | | | 352 s |
-| `window_charge` | 1 run at 3.0 V and 1 at 3.6 V | 148, 156 s | 137, 143 s | 148, 154 s | 149, 152 s |
-| `kickback` | 3 supplies, 2 searches each | 144 s | 139 s | 287 s | 167 s |
-| `clock_high` | 2 runs, and 10 mismatch samples at ss_hot (932 s in all) | 88 s | 89 s | 180 s | 111 s |
-| `window` | 1 run, and 10 mismatch samples at tt (465 s in all) | 88 s | 85 s | 93 s | 100 s |
-| `noise` | several .noise decks and two short transients | 40 s | 32 s | 38 s | 44 s |
-| `linearity` | 10 mismatch samples at tt, block runs only | 356 s in all | | | |
-| `trim_reach` | 10 mismatch samples at every corner | 269 s in all | | | |
-| `offset` | 10 mismatch samples at tt | 150 s in all | | | |
-| `flow` | the OpenROAD flow, no analog corner | 83 s | | | |
-| `startup`, `ramp`, `boost` | 1 run | 10, 5, 4 s | 11, 5, 3 s | 11, 9, 4 s | 11, 6, 3 s |
+| `code_edges` | 9 runs, about 100 conversions on bench charges, at each of two logic delays (0.3 and 1.21 ns) | 1928, 2118 s | 1810, 2013 s | 1943, 2140 s | 2154, 2263 s |
+| `supply` | 4 runs, 8 conversions (9 at ss_hot, where the set code is checked) | 665 s | 731 s | 686 s | 699 s |
+| `trim` | 2 runs, 5 conversions (4 runs and 8 at ss_hot) | 409 s | 635 s | 412 s | 424 s |
+| `channel` | 1 run, 4 conversions | 282 s | 271 s | 277 s | 296 s |
+| `model` | block runs, then 2 conversions at trim code 0 | 309 s | 287 s | 310 s | 307 s |
+| `late_event` | 1 run, 4 conversions | | | | 450 s |
+| `kickback` | 3 supplies, 2 searches each | 226 s | 207 s | 481 s | 257 s |
+| `window_charge` | 1 run at 3.0 V and 1 at 3.6 V | 156, 157 s | 157, 173 s | 168, 171 s | 166, 166 s |
+| `clock_high` | 2 runs, and 10 mismatch samples at ss_hot (1291 s in all) | 150 s | 145 s | 320 s | 155 s |
+| `window` | 1 run, and 10 mismatch samples at tt (465 s in all) | 98 s | 94 s | 103 s | 110 s |
+| `flow` | the OpenROAD flow, no analog corner, run once for each corner | 78 s | 82 s | 101 s | 99 s |
+| `noise` | several .noise decks and two short transients | 47 s | 35 s | 46 s | 42 s |
+| `linearity` | 10 mismatch samples at tt, block runs only | 511 s in all | | | |
+| `trim_reach` | 10 mismatch samples at every corner | 309 s in all | | | |
+| `offset` | 10 mismatch samples at tt | 211 s in all | | | |
+| `startup`, `ramp`, `boost` | 1 run | 12, 7, 3 s | 11, 8, 3 s | 11, 12, 4 s | 12, 9, 4 s |
 
-The runs add up to about 19,900 s, of which `code_edges` takes 7,856 s,
-and the whole run took 20,759 s of user time, against the 10,000 s and 25
+The runs add up to about 30,900 s, of which `code_edges` takes 16,369 s,
+and the whole run took 31,397 s of user time, against the 10,000 s and 25
 minutes on 8 cores that CI aims at. Without the code-edge bench the runs
-would add up to about 12,100 s, against 24,343 s in the clean-clone CI run
-of commit 8cc8752. The code-edge bench needs about 100 conversions to place
-15 edges to 1/16 LSB, about 16 to 27 s of CPU each, and it is the only
-bench over 12 minutes at a corner. Both figures stay open in
-`signoff/pending` (`ci-time`).
+would add up to about 14,500 s, against about 12,100 s in the clean-clone
+CI run of commit d398115, before the comparator's hold and park and the
+logic's routed output delay. The code-edge bench needs about 100
+conversions to place 15 edges to 1/16 LSB, 18 to 23 s of CPU each, and it
+now runs at both ends of the routed logic's output delay. It is the only
+bench over 12 minutes at a corner, 30 to 38 minutes at each delay. Both
+figures stay open in `signoff/pending` (`ci-time`). The flow ran once for
+each corner in that run; it now runs once, at tt, as its rows have no
+analog corner.
 
-A whole-channel conversion now takes about 65 s of CPU at tt (the
-`channel` bench's 260 s for four), against 60 s by aim and about 100 s with
-the comparator's old starved tail, whose 4 to 8 ns decisions set half of a
+A whole-channel conversion takes about 70 s of CPU at tt (the `channel`
+bench's 282 s for four), against 60 s by aim and about 100 s with the
+comparator's old starved tail, whose 4 to 8 ns decisions set half of a
 search's time steps (`channel-cpu` in `signoff/pending`). The trim sets its
 code from the trim mirror's ratios (`make trim-law`) and converts zero and
 full at that code only where the span it predicts may miss 900 by more than

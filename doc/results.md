@@ -4,45 +4,48 @@ Written by doc/results.py from the values that each run left, kept in doc/result
 
 ## Sign-off corners
 
-Figures from the clean-clone CI run (bash .ci/run, 8 cores, 82 minutes) of commit d398115, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing.
+Figures from the clean-clone CI run (bash .ci/run, 8 cores, 74 minutes) of commit a0aa3e5, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing.
 A blank cell is a corner the row does not cover or a run that gave no value.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | other runs | netlist |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | >= 873 and <= 927 | codes | 908 |  |  |  |  | schematic |
+| function_typical | >= 873 and <= 927 | codes | 909 |  |  |  |  | schematic |
 | function_corners | >= 384 and <= 497 | codes | 436 | 397 | 396 | 483 |  | schematic |
-| charge_power | <= 1.6 | mW | 1.071 |  |  |  |  | schematic |
-| zero_code | >= 10 and <= 100 | codes | 79 | 86 | 87 | 71 |  | schematic |
-| span_trimmed | >= 892 and <= 908 | codes | 900 | 897 | 901 | 898 |  | schematic |
-| interval_15ns_typical | >= 430 and <= 434 | codes | 432 |  |  |  |  | schematic |
-| interval_15ns_corners | >= 428 and <= 436 | codes | 432 | 431.4 | 432.5 | 432 |  | schematic |
-| supply_sensitivity | <= 2 | LSB | 0 | 1 | 0 | 0 |  | schematic |
-| ramp_nonlinearity | <= 1.56 | mV | 0.06143 | 0.5506 | 0.297 | 0.05964 |  | schematic |
+| charge_power | <= 1.6 | mW | 1.109 |  |  |  |  | schematic |
+| zero_code | >= 10 and <= 100 | codes | 82 | 86 | 86 | 77 |  | schematic |
+| span_trimmed | >= 892 and <= 908 | codes | 901 | 898 | 901 | 899 |  | schematic |
+| interval_15ns_typical | >= 430 and <= 434 | codes | 432.5 |  |  |  |  | schematic |
+| interval_15ns_corners | >= 428 and <= 436 | codes | 432.5 | 432 | 431.5 | 431.5 |  | schematic |
+| supply_sensitivity | <= 2 | LSB | 1 | 1 | 0 | 1 |  | schematic |
+| ramp_nonlinearity | <= 1.56 | mV | 0.06136 | 0.4774 | 0.2689 | 0.06329 |  | schematic |
 | boost_stability | >= 60 | deg | 70.46 | 73.1 | 69.62 | 67.46 |  | schematic |
 | startup | <= 2000 | ns | 1091 | 1257 | 1019 | 1113 |  | schematic |
-| model_agreement | <= 3 | LSB | 1 | 2 | 1 | 1 |  | schematic |
-| dnl | <= 0.9 | LSB |  |  |  |  | 0.08635 to 0.4535 over 10 runs (mismatch samples or supplies), worst tt sample 9 | schematic |
-| dnl_stretch (stretch) | <= 0.5 | LSB |  |  |  |  | 0.08635 to 0.4535 over 10 runs (mismatch samples or supplies), worst tt sample 9 | schematic |
-| time_noise_stretch (stretch) | <= 10 | ps | 8.212 | 8.465 | 7.868 | 8.037 |  | schematic |
+| model_agreement | <= 3 | LSB | 1 | 2 | 1 | 0 |  | schematic |
+| dnl | <= 0.9 | LSB |  |  |  |  | 0.08942 to 0.4736 over 10 runs (mismatch samples or supplies), worst tt sample 9 | schematic |
+| dnl_stretch (stretch) | <= 0.5 | LSB |  |  |  |  | 0.08942 to 0.4736 over 10 runs (mismatch samples or supplies), worst tt sample 9 | schematic |
+| time_noise_stretch (stretch) | <= 10 | ps | 8.112 | 8.276 | 7.763 | 7.983 |  | schematic |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | configured |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | configured |
 | flow_setup | >= 0 | ns | 0.2339 |  |  |  |  | configured |
 | flow_hold | >= 0 | ns | 0.0948 |  |  |  |  | configured |
 | flow_routing | <= 0 | count | 0 |  |  |  |  | configured |
 | early_event | >= 1 | flag | 1 | 1 | 1 | 1 |  | schematic |
-| window_legs | >= -10 and <= 10 | ps |  |  |  |  | -2.653 to 3.537 over 10 runs (mismatch samples or supplies), worst tt sample 7 | schematic |
+| window_legs | >= -10 and <= 10 | ps |  |  |  |  | -2.622 to 3.568 over 10 runs (mismatch samples or supplies), worst tt sample 7 | schematic |
 | window_held_event | <= 0 | count | 0 | 0 | 0 | 0 |  | schematic |
-| late_event_code | >= 1 | code |  |  |  | 54 |  | schematic |
+| late_event_code | >= 1 | code |  |  |  | 60 |  | schematic |
 | startup_current | >= -1 and <= 1 | % | -0.0632 | 0.02639 | -0.1851 | -0.1228 |  | schematic |
-| trim_reach | >= 1 | steps |  |  |  |  | -1.142 to 15.27 over 40 runs (mismatch samples or supplies), worst ss_cold sample 1 | schematic |
-| kickback_drift | <= 1 | codes | 1 | 0 | 0 | 1 |  | schematic |
+| trim_reach | >= 1 | steps |  |  |  |  | -1.127 to 15.27 over 40 runs (mismatch samples or supplies), worst ss_cold sample 1 | schematic |
+| kickback_drift | <= 1 | codes | 0 | 0 | 0 | 1 |  | schematic |
 | clock_high_minimum | <= 0 | codes | 0 | 0 | 0 | 0 |  | schematic |
-| decision_slack | >= 1 | ns | 11.87 | 11.42 | 11.83 | 12.15 |  | schematic |
-| decision_slack_mismatch | >= 1 | ns |  |  |  |  | 11.33 to 11.49 over 10 runs (mismatch samples or supplies), worst ss_hot sample 10 | schematic |
-| clock_gate_low | <= 0.5 | V | 0.002503 | 0.001749 | 0.002516 | 0.002925 |  | schematic |
-| comparator_offset | >= -5 and <= 5 | mV |  |  |  |  | -2.699 to 1.928 over 10 runs (mismatch samples or supplies), worst tt sample 9 | schematic |
-| window_charge | <= 0.5 | LSB |  |  |  |  | 0.06528 to 0.3173 over 8 runs (mismatch samples or supplies), worst ss_hot vdd=3.6 | schematic |
-| code_edges | <= 0.2 | LSB | 0.3593 (unmet) | 0.2967 (unmet) | 0.7185 (unmet) | 0.4533 (unmet) |  | schematic |
+| decision_slack | >= 1 | ns | 11.78 | 11.35 | 11.85 | 12.04 |  | schematic |
+| decision_slack_mismatch | >= 1 | ns |  |  |  |  | 11.17 to 11.36 over 10 runs (mismatch samples or supplies), worst ss_hot sample 8 | schematic |
+| clock_gate_low | <= 0.5 | V | 0.002507 | 0.001748 | 0.002516 | 0.002925 |  | schematic |
+| comparator_offset | >= -5 and <= 5 | mV |  |  |  |  | -3.049 to 1.593 over 10 runs (mismatch samples or supplies), worst tt sample 1 | schematic |
+| window_charge | <= 0.5 | LSB |  |  |  |  | 0.1646 to 0.3398 over 8 runs (mismatch samples or supplies), worst ss_hot vdd=3.6 | schematic |
+| code_widths | <= 0.9 | LSB |  |  |  |  | 0.06229 to 0.1727 over 8 runs (mismatch samples or supplies), worst ss_cold logic_delay=1.21n | schematic |
+| code_edges | <= 0.2 | LSB |  |  |  |  | 0.06229 to 0.1727 over 8 runs (mismatch samples or supplies), worst ss_cold logic_delay=1.21n | schematic |
+| logic_output_latest | <= 1.21 | ns | 1.207 | 1.207 | 1.207 | 1.207 |  | configured |
+| logic_output_earliest | >= 0.3 | ns | 0.3425 | 0.3425 | 0.3425 | 0.3425 |  | configured |
 
 ## Crossings of the ranges
 
