@@ -98,7 +98,7 @@ next ``done``, and with ``start`` held high the next conversion begins one
 period after ``done``.
 
 For example, the channel bench at tt (trim code 16, cell and amplifier
-extracted, the clean-clone CI run of commit a0aa3e5) reads 519 for an event
+extracted, the clean-clone CI run of commit d7ae48d) reads 519 for an event
 15.000 ns before a clock edge, 83 for zero and 992 for full.
 
 The zero code comes from two charges, less a third. The placement of VCM
@@ -108,7 +108,7 @@ the search (about 21 codes, most of it an empty array unit). It is a ratio
 of capacitors, so it moves little with the corners. The zero window adds the
 charge of the stop path's excess, and the switched-off cell's drain takes
 some back as the plate rises to VCM. At trim code 0 the ``model`` bench of
-the clean-clone CI run of commit a0aa3e5 put the placement at 48 to 50 codes
+the clean-clone CI run of commit d7ae48d put the placement at 48 to 50 codes
 over the corners, the zero window at 33 to 39 codes (1.05 to 1.53 ns wide),
 and the drain at about 5 codes, the model's zero code less the other two
 (Error model).
@@ -145,7 +145,7 @@ the final code, converting only those that the procedure has not.
 The same procedure run on the error model predicts the code from block runs
 alone, before any conversion. The ``model`` bench prints that prediction
 (``model_trim_code``) from its own fit, with the comparator's offset. In the
-clean-clone CI run of commit a0aa3e5 it set the same code as the procedure
+clean-clone CI run of commit d7ae48d it set the same code as the procedure
 on the transistors at every corner:
 
 =========  ==================  ================  ==================  ============
@@ -177,7 +177,7 @@ excess, is closed by that same edge and reads below the zero code. One that
 comes later is closed by the next edge and reads near the zero code plus a
 full period. The ``late_event`` bench shows this at ff_cold, where the zero
 code is lowest (trim code 0, cell and amplifier extracted, the clean-clone
-CI run of commit a0aa3e5):
+CI run of commit d7ae48d):
 
 =====================================  ======
 case                                   code
@@ -214,7 +214,7 @@ settles. The plate also sees no input device while the window charges it.
 The same charges read the same codes with the 13 ns high as at 49 % duty at
 every corner, and the slowest decision reaches the logic 11.3 ns before the
 falling edge at ss_hot, 11.2 ns in the worst of the ten samples (clean-clone
-CI run of commit a0aa3e5, schematic).
+CI run of commit d7ae48d, schematic).
 
 Characteristics
 ---------------
@@ -245,7 +245,7 @@ The top plate and the cascode drain while the cell charges the array at
 trim code 31, tt, with the cell extracted and the comparator on the plate,
 its input parked on VCM, and below them the plate's deviation from a
 straight line across 0.6 to 2.2 V (``ramp_nonlinearity``, 0.061 mV; the
-clean-clone CI run of commit a0aa3e5).
+clean-clone CI run of commit d7ae48d).
 
 .. image:: supply_drift.png
 
@@ -305,7 +305,7 @@ plates switched 0.3 ns and 1.21 ns after the falling edge. At tt, ss_hot
 and ff_cold they agree within the bench's 1/16 LSB bracket at both times.
 At ss_cold with the plates switched at 1.21 ns bit 9's edge sits about
 0.1 LSB above the others, so code 511 is 1.17 LSB wide and 512 0.85 LSB
-(``code_edges``, clean-clone CI run of commit a0aa3e5, schematic). The
+(``code_edges``, clean-clone CI run of commit d7ae48d, schematic). The
 ``linearity`` bench runs its samples at tt, where that run leaves no
 threshold to carry, so the ``model`` and ``linearity`` benches keep d(k) at
 zero. The transistors' worst, 0.17 LSB at ss_cold, and the worst mismatch
@@ -332,7 +332,7 @@ noise parts                               ``noise``, ``noise_stages``,          
 ========================================  ==========================================  ==============================
 
 The figures at tt are from the ``model`` bench of the clean-clone CI run of
-commit a0aa3e5. The bench prints every parameter at every corner.
+commit d7ae48d. The bench prints every parameter at every corner.
 
 The bench compares the model with one transistor conversion of the whole
 channel, zero and full at trim code 0. Its row is the full-period code
@@ -386,7 +386,7 @@ The specification's limit is a DNL within ±0.9 LSB in every sample, with
 the missing codes, the trim code, and the LSB half's weight against 31/32
 of an MSB unit (``lsb_half_error_lsb``), which is zero when the bridge is
 exact. The figures below come from the ten mismatch samples at tt of the
-clean-clone CI run of commit a0aa3e5, with the cell and amplifier extracted
+clean-clone CI run of commit d7ae48d, with the cell and amplifier extracted
 from their layouts and the other blocks schematic. signoff runs this row's
 samples at tt only. Without mismatch, an earlier ``signoff sim`` of the
 bench (commit b89d097, with the weights deck of that time) read at most
@@ -450,7 +450,7 @@ power:
 The window's transmission gates and keepers are left out.
 
 The parts below come from the ``noise`` bench of the clean-clone CI run of
-commit a0aa3e5 (``time_noise_stretch``, schematic with the cell and
+commit d7ae48d (``time_noise_stretch``, schematic with the cell and
 amplifier extracted). The budget column is from Rowtick channel architecture
 (Budgets), which has no held VCM.
 
@@ -490,7 +490,7 @@ report, because its own LVS step fails as installed.
 
 All figures below come from ``signoff sim`` of the ``flow`` bench on commit
 94308a4, and from the final report of that run. The ``flow`` bench of the
-clean-clone CI run of commit a0aa3e5, whose figures stand in
+clean-clone CI run of commit d7ae48d, whose figures stand in
 Characteristics, read the same slacks and no violations.
 
 =============================================  =====  ==========
@@ -512,7 +512,7 @@ The constraints count every port's budget from the clock edge that uses it.
 both are given until 1.0 ns before it, the floor of ``decision_slack``. The
 comparator's slowest decision arrives 11.3 ns before the edge with a 13 ns
 clock high at 3.0 V and ss_hot (``clock_high``, schematic, clean-clone CI
-run of commit a0aa3e5). The outputs leave at the falling edge, and the logic
+run of commit d7ae48d). The outputs leave at the falling edge, and the logic
 gets the first 3 ns of the clock low for them.
 
 ==========  ==================  =================  ======================
@@ -527,7 +527,7 @@ slow corner, so the logic's own input path and the clock uncertainty use
 about 0.7 ns of the nanosecond that ``decision_slack`` keeps. The shifted
 outputs reach their pins between 0.34 ns (fast corner) and 1.21 ns (slow
 corner) after the falling edge (``flow`` bench of the clean-clone CI run of
-commit a0aa3e5), and the bench holds them to the ``logic_output_earliest``
+commit d7ae48d), and the bench holds them to the ``logic_output_earliest``
 and ``logic_output_latest`` rows. Every bench that
 co-simulates the logic switches the plates 1.21 ns after the edge (the
 ``logic_delay`` parameter of ``rtl/sar_ctrl.spice``), and the ``code_edges``
@@ -593,7 +593,7 @@ the nmos half of the NAND pairs. The 46 fF return capacitor and the 5 pF
 
 The blocks' benches at every corner, on the extracted block, with the other
 blocks as schematics (``signoff run`` on each block's configuration in the
-clean-clone CI run of commit a0aa3e5; the ramp's plate carries the
+clean-clone CI run of commit d7ae48d; the ramp's plate carries the
 comparator as the top level connects it):
 
 ========================================  =====  ======  =======  =======
@@ -607,7 +607,7 @@ With both blocks extracted in the channel's configuration, the block
 benches at tt read as follows, beside the schematic
 (``signoff/rowtick.toml``, tt, 3.3 V unless given). The ramp's row, with
 the comparator on the plate, is from ``signoff sim --schematic`` on commit
-a0aa3e5 and from the clean-clone CI run of that commit; the other rows are
+d7ae48d and from the clean-clone CI run of that commit; the other rows are
 from ``signoff sim`` runs made before the start-up and trim changes to the
 bias:
 

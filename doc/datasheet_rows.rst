@@ -21,7 +21,7 @@
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``function_corners``
      - 384 to 497 codes
@@ -31,7 +31,7 @@
      - 483
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``charge_power``
      - at most 1.6 mW
@@ -41,7 +41,7 @@
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``zero_code``
      - 10 to 100 codes
@@ -51,7 +51,7 @@
      - 77
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``span_trimmed``
      - 892 to 908 codes
@@ -61,7 +61,7 @@
      - 899
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``interval_15ns_typical``
      - 430 to 434 codes
@@ -71,7 +71,7 @@
      -
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``interval_15ns_corners``
      - 428 to 436 codes
@@ -81,7 +81,7 @@
      - 431.5
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``supply_sensitivity``
      - at most 2 LSB
@@ -91,7 +91,7 @@
      - 1
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``ramp_nonlinearity``
      - at most 1.56 mV
@@ -101,7 +101,7 @@
      - 0.06329
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``boost_stability``
      - at least 60 deg
@@ -111,7 +111,7 @@
      - 67.46
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``startup``
      - at most 2000 ns
@@ -121,7 +121,7 @@
      - 1113
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``model_agreement``
      - at most 3 LSB
@@ -131,7 +131,7 @@
      - 0
      -
      - model against transistors
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``dnl``
      - at most 0.9 LSB
@@ -141,7 +141,7 @@
      -
      - 0.08942 to 0.4736 over 10 runs, worst tt sample 9
      - model
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``dnl_stretch`` (stretch)
      - at most 0.5 LSB
@@ -151,7 +151,7 @@
      -
      - 0.08942 to 0.4736 over 10 runs, worst tt sample 9
      - model
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``time_noise_stretch`` (stretch)
      - at most 10 ps
@@ -161,7 +161,7 @@
      - 7.983
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``logic_bench``
      - at most 0
@@ -171,7 +171,7 @@
      -
      -
      - RTL
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``logic_reset``
      - at most 0
@@ -181,7 +181,7 @@
      -
      -
      - RTL
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``flow_setup``
      - at least 0 ns
@@ -191,7 +191,7 @@
      -
      -
      - routed logic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``flow_hold``
      - at least 0 ns
@@ -201,7 +201,7 @@
      -
      -
      - routed logic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``flow_routing``
      - at most 0
@@ -211,7 +211,7 @@
      -
      -
      - routed logic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
 
 .. list-table:: Rows of the project
@@ -235,7 +235,7 @@
      - 1
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``window_legs``
      - -10 to 10 ps
@@ -245,7 +245,7 @@
      -
      - -2.622 to 3.568 over 10 runs, worst tt sample 7
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``window_held_event``
      - at most 0
@@ -255,7 +255,7 @@
      - 0
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``late_event_code``
      - at least 1 code
@@ -265,7 +265,7 @@
      - 60
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``startup_current``
      - -1 to 1 %
@@ -275,7 +275,7 @@
      - -0.1228
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``trim_reach``
      - at least 1 steps
@@ -285,7 +285,7 @@
      -
      - -1.127 to 15.27 over 40 runs, worst ss_cold sample 1
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - unmet in 5 of 40 runs
    * - ``kickback_drift``
      - at most 1 codes
@@ -295,7 +295,7 @@
      - 1
      -
      - schematic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``clock_high_minimum``
      - at most 0 codes
@@ -305,7 +305,7 @@
      - 0
      -
      - schematic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``decision_slack``
      - at least 1 ns
@@ -315,7 +315,7 @@
      - 12.04
      -
      - schematic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``decision_slack_mismatch``
      - at least 1 ns
@@ -325,7 +325,7 @@
      -
      - 11.17 to 11.36 over 10 runs, worst ss_hot sample 8
      - schematic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``clock_gate_low``
      - at most 0.5 V
@@ -335,7 +335,7 @@
      - 0.002925
      -
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``comparator_offset``
      - -5 to 5 mV
@@ -345,7 +345,7 @@
      -
      - -3.049 to 1.593 over 10 runs, worst tt sample 1
      - schematic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``window_charge``
      - at most 0.5 LSB
@@ -355,7 +355,7 @@
      -
      - 0.1646 to 0.3398 over 8 runs, worst ss_hot vdd=3.6
      - schematic, charge_cell and boost_amp extracted
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``code_widths``
      - at most 0.9 LSB
@@ -365,7 +365,7 @@
      -
      - 0.06229 to 0.1727 over 8 runs, worst ss_cold logic_delay=1.21n
      - schematic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``code_edges``
      - at most 0.2 LSB
@@ -375,27 +375,27 @@
      -
      - 0.06229 to 0.1727 over 8 runs, worst ss_cold logic_delay=1.21n
      - schematic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``logic_output_latest``
      - at most 1.21 ns
      - 1.207
-     - 1.207
-     - 1.207
-     - 1.207
+     -
+     -
+     -
      -
      - routed logic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
    * - ``logic_output_earliest``
      - at least 0.3 ns
      - 0.3425
-     - 0.3425
-     - 0.3425
-     - 0.3425
+     -
+     -
+     -
      -
      - routed logic
-     - CI a0aa3e5
+     - CI d7ae48d
      - met
 
 .. list-table:: Runs
@@ -403,5 +403,5 @@
 
    * - run
      - what ran
-   * - CI a0aa3e5
-     - the clean-clone CI run (bash .ci/run, 8 cores, 74 minutes) of commit a0aa3e5, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing
+   * - CI d7ae48d
+     - the clean-clone CI run (bash .ci/run, 8 cores, 75 minutes) of commit d7ae48d, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing

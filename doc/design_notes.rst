@@ -476,7 +476,7 @@ Bit 9 late after the join
    cap is now filled at once while busy, through 61 kOhm, so every short
    lasts alike, 5.6 to 11.1 ns over the corners, and the codes beside the
    transitions read within 0.17 LSB of one LSB at every corner and both
-   delays (clean-clone CI run of commit a0aa3e5, schematic).
+   delays (clean-clone CI run of commit d7ae48d, schematic).
 
 Ramp bent by the comparator's input
    With the comparator on the plate in place of a 20 fF estimate, the
@@ -485,7 +485,7 @@ Ramp bent by the comparator's input
    capacitance grew as the plate rose through VCM. The input now stays
    parked on VCM, off the plate, while ``cmp_en`` is low, and the bench
    reads 0.06 to 0.48 mV over the corners in both configurations
-   (clean-clone CI run of commit a0aa3e5, cell extracted).
+   (clean-clone CI run of commit d7ae48d, cell extracted).
 
 Zero code raised by the parked input
    With the input parked, the ``kickback`` bench read a zero code of 101

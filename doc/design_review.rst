@@ -38,7 +38,7 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
        NMOS transfer to the PMOS mirror is cascoded, so its output does not
        follow VDDA.
      - ``supply`` at every corner, 1, 1, 0 and 1 LSB at tt, ss_hot, ss_cold
-       and ff_cold (clean-clone CI run of commit a0aa3e5, schematic, cell and
+       and ff_cold (clean-clone CI run of commit d7ae48d, schematic, cell and
        amplifier extracted).
    * - R3
      - With the switch gate at VSS the switch leaves saturation above about
@@ -85,7 +85,7 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
        times over, trim included, charges the filter meanwhile.
      - ``noise`` and ``startup`` at every corner. ``noise`` estimates 7.76
        to 8.28 ps and ``startup`` settles in 1.02 to 1.26 us (clean-clone CI
-       run of commit a0aa3e5, schematic, cell and amplifier extracted).
+       run of commit d7ae48d, schematic, cell and amplifier extracted).
    * - R8
      - A parasitic CpL on the LSB-half node adds CpL/Cu to every step at an
        MSB-half boundary.
@@ -96,7 +96,7 @@ bench and corners that now cover it. Benches are those of ``signoff/rowtick.toml
        the LSB node's 8 fF of wiring and reset switch. The LSB half reads
        -0.080 to +0.134 LSB against 31/32 of an MSB unit
        (``lsb_half_error_lsb``) and the DNL at most 0.474 LSB (``dnl``, tt
-       sample 9, code 512), in the clean-clone CI run of commit a0aa3e5 with
+       sample 9, code 512), in the clean-clone CI run of commit d7ae48d with
        the cell and amplifier extracted.
    * - C1
      - Measure mode fixed r0 at ``start`` and accepted only an event before
@@ -352,7 +352,7 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        of one LSB at every corner with the plates switched 0.3 and 1.21 ns
        after the falling edge, worst at ss_cold (code 511), and within
        1/16 LSB at tt, ss_hot and ff_cold (clean-clone CI run of commit
-       a0aa3e5, schematic).
+       d7ae48d, schematic).
    * - W2
      - The comparator's tail was starved to 0.5/1 um to spread the kick:
        decisions took 4.6 to 8.2 ns at tt, ``decision_slack`` read 1.003 ns
@@ -366,7 +366,7 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        ``decision_slack`` read 11.78, 11.35, 11.85 and 12.04 ns at tt,
        ss_hot, ss_cold and ff_cold, and 11.17 to 11.36 ns in the ten samples
        at ss_hot, and every corner read the same codes at both duties
-       (clean-clone CI run of commit a0aa3e5, schematic).
+       (clean-clone CI run of commit d7ae48d, schematic).
    * - W6
      - The clean-clone CI run took 10,050 s of CPU and 33 minutes on 8
        cores, ``supply`` 1,050 to 1,110 s and ``trim`` 670 to 770 s at each
@@ -377,10 +377,10 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        a step, the supply bench converts nothing twice, the trim bench no
        longer fits the model, and block runs save only what they read.
      - README run-time table and ``ci-time`` in ``signoff/pending``.
-       The clean-clone CI run of commit a0aa3e5 took 74 minutes and 31,397 s
-       of user time on 8 cores. Its runs add up to about 30,900 s, 16,369 s
+       The clean-clone CI run of commit d7ae48d took 75 minutes and 32,067 s
+       of user time on 8 cores. Its runs add up to about 31,600 s, 14,860 s
        of them in the code-edge bench at two logic delays, and to about
-       14,500 s without it. Both CI figures stay open.
+       16,700 s without it. Both CI figures stay open.
    * - T1
      - ``vcm`` sampled onto a plain capacitor with a normal tail: the pair's
        falling drains pull charge through their overlap from both inputs,
@@ -395,7 +395,7 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        ``code_edges`` with the transitions near both ends of a period's
        codes (63/64 and 959/960). ``supply`` read 1, 1, 0 and 1 LSB and
        ``offset`` -3.05 to 1.59 mV over ten samples at tt (clean-clone CI
-       run of commit a0aa3e5, schematic).
+       run of commit d7ae48d, schematic).
    * - T3
      - Extraction keeps every finger as a device, and a code-edge bench
        that bisects 4 transitions by 3 edges in 4 steps costs about 48
@@ -406,8 +406,8 @@ stood before them (cell and amplifier extracted, other blocks schematic).
        bounded to ten runs a corner. The second channel stays out of this
        configuration.
      - README run-time table. The bench took about 100 conversions in 9
-       runs at every corner and each of its two logic delays, 30 to 38
-       minutes of one core each (clean-clone CI run of commit a0aa3e5,
+       runs at every corner and each of its two logic delays, 27 to 34
+       minutes of one core each (clean-clone CI run of commit d7ae48d,
        schematic), so it is the longest bench of CI and over the 12 minutes
        allowed at a corner (``ci-time`` in ``signoff/pending``).
    * - L1
@@ -423,4 +423,4 @@ stood before them (cell and amplifier extracted, other blocks schematic).
      - high
      - Input parked on VCM while the window charges the plate.
      - ``ramp`` in both configurations, every corner: 0.06 to 0.48 mV (CI
-       a0aa3e5).
+       d7ae48d).

@@ -4,7 +4,7 @@ Written by doc/results.py from the values that each run left, kept in doc/result
 
 ## Sign-off corners
 
-Figures from the clean-clone CI run (bash .ci/run, 8 cores, 74 minutes) of commit a0aa3e5, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing.
+Figures from the clean-clone CI run (bash .ci/run, 8 cores, 75 minutes) of commit d7ae48d, charging cell and boost amplifier extracted, other blocks schematic; it ended SIGNOFF OPEN with only the rows of signoff/pending failing.
 A blank cell is a corner the row does not cover or a run that gave no value.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | other runs | netlist |
@@ -44,8 +44,8 @@ A blank cell is a corner the row does not cover or a run that gave no value.
 | window_charge | <= 0.5 | LSB |  |  |  |  | 0.1646 to 0.3398 over 8 runs (mismatch samples or supplies), worst ss_hot vdd=3.6 | schematic |
 | code_widths | <= 0.9 | LSB |  |  |  |  | 0.06229 to 0.1727 over 8 runs (mismatch samples or supplies), worst ss_cold logic_delay=1.21n | schematic |
 | code_edges | <= 0.2 | LSB |  |  |  |  | 0.06229 to 0.1727 over 8 runs (mismatch samples or supplies), worst ss_cold logic_delay=1.21n | schematic |
-| logic_output_latest | <= 1.21 | ns | 1.207 | 1.207 | 1.207 | 1.207 |  | configured |
-| logic_output_earliest | >= 0.3 | ns | 0.3425 | 0.3425 | 0.3425 | 0.3425 |  | configured |
+| logic_output_latest | <= 1.21 | ns | 1.207 |  |  |  |  | configured |
+| logic_output_earliest | >= 0.3 | ns | 0.3425 |  |  |  |  | configured |
 
 ## Crossings of the ranges
 
