@@ -156,8 +156,11 @@ in the run of commit a0aa3e5 (14,500 s without the code-edge bench), so
 these figures move by that much with what shares the cores. The code-edge
 bench needs about 100 conversions to place 15 edges to 1/16 LSB, 16 to
 20 s each, and it now runs at both ends of the routed logic's output
-delay. It is the only bench over 12 minutes at a corner, 27 to 34 minutes
-at each delay. Both figures stay open in `signoff/pending` (`ci-time`).
+delay. Three benches ran over the 12 minutes allowed at a corner: the
+code-edge bench, 27 to 34 minutes at each delay, `supply`, 15.5 to
+17 minutes at every corner, and `trim`, 15 minutes at ss_hot. In the run of
+commit a0aa3e5 `supply` took 11.1 to 12.2 minutes and `trim` 10.6 at
+ss_hot. Both figures stay open in `signoff/pending` (`ci-time`).
 
 A whole-channel conversion takes about 90 s at tt (the `channel` bench's
 359 s for four; 282 s in the run of commit a0aa3e5), against 60 s by aim
